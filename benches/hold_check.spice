@@ -1,0 +1,102 @@
+* hold-phase lead-in and operating-point check
+
+* Converge in a transient that ends in the hold phase
+tran 1n 1.29u
+let last = length(time) - 1
+let level = v(outp)[last]
+set level_outp = "$&level"
+let level = v(outn)[last]
+set level_outn = "$&level"
+let level = v(xdut.o1p)[last]
+set level_o1p = "$&level"
+let level = v(xdut.o1n)[last]
+set level_o1n = "$&level"
+let level = v(xdut.ctl1)[last]
+set level_ctl1 = "$&level"
+let level = v(xdut.ctl2)[last]
+set level_ctl2 = "$&level"
+let level = v(xdut.topp)[last]
+set level_topp = "$&level"
+let level = v(xdut.topn)[last]
+set level_topn = "$&level"
+let level = v(xdut.botp)[last]
+set level_botp = "$&level"
+let level = v(xdut.botn)[last]
+set level_botn = "$&level"
+let level = v(xdut.xflip_p.gate)[last]
+set level_flip_p = "$&level"
+let level = v(xdut.xflip_n.gate)[last]
+set level_flip_n = "$&level"
+let level = v(xnext_p.gate)[last]
+set level_next_p = "$&level"
+let level = v(xnext_n.gate)[last]
+set level_next_n = "$&level"
+
+* Set the hold sources so that each divider gives the transient's level
+let level = $level_topp + 6.7 * ($level_topp - $level_botp)
+set hold_topp = "$&level"
+let level = $level_topn + 6.7 * ($level_topn - $level_botn)
+set hold_topn = "$&level"
+let level = 2 * $level_ctl2 - ($level_outp + $level_outn) / 2
+set hold_ctl2 = "$&level"
+let level = 2 * $level_ctl1 - ($level_o1p + $level_o1n) / 2
+set hold_ctl1 = "$&level"
+alter rdc_topp = 10meg
+alter rdc_topn = 10meg
+alter rhold_topp = 67meg
+alter rhold_topn = 67meg
+alter rdc_ctl2p = 10meg
+alter rdc_ctl2n = 10meg
+alter rhold_ctl2 = 5meg
+alter rdc_ctl1p = 10meg
+alter rdc_ctl1n = 10meg
+alter rhold_ctl1 = 5meg
+alter vhold_topp dc = $hold_topp
+alter vhold_topn dc = $hold_topn
+alter vhold_ctl2 dc = $hold_ctl2
+alter vhold_ctl1 dc = $hold_ctl1
+alter vhold_flip_p dc = $level_flip_p
+alter vhold_flip_n dc = $level_flip_n
+alter vhold_next_p dc = $level_next_p
+alter vhold_next_n dc = $level_next_n
+
+* Check the operating point against the transient
+op
+let error = abs(v(outp) - $level_outp)
+let error = max(error, abs(v(outn) - $level_outn))
+let error = max(error, abs(v(xdut.o1p) - $level_o1p))
+let error = max(error, abs(v(xdut.o1n) - $level_o1n))
+let error = max(error, abs(v(xdut.ctl1) - $level_ctl1))
+let error = max(error, abs(v(xdut.ctl2) - $level_ctl2))
+let error = max(error, abs(v(xdut.topp) - $level_topp))
+let error = max(error, abs(v(xdut.topn) - $level_topn))
+let error_mv = error * 1000
+echo "op_error_mv = $&error_mv"
+if error_mv > 5
+  echo "error: operating point differs from the transient by $&error_mv mV"
+  quit 1
+end
+* Check that every OTA device is saturated
+set devices = ( xtail.msky130_fd_pr__nfet_01v8
++ xinp.msky130_fd_pr__nfet_01v8_lvt
++ xinn.msky130_fd_pr__nfet_01v8_lvt
++ xcasnp.msky130_fd_pr__nfet_01v8_lvt
++ xcasnn.msky130_fd_pr__nfet_01v8_lvt
++ xcaspp.msky130_fd_pr__pfet_01v8
++ xcaspn.msky130_fd_pr__pfet_01v8
++ xloadp.msky130_fd_pr__pfet_01v8
++ xloadn.msky130_fd_pr__pfet_01v8
++ xdrivep.msky130_fd_pr__pfet_01v8_lvt
++ xdriven.msky130_fd_pr__pfet_01v8_lvt
++ xsinkp.msky130_fd_pr__nfet_01v8
++ xsinkn.msky130_fd_pr__nfet_01v8 )
+let saturation_mv = 1e6
+foreach device $devices
+  let margin = abs(@m.xdut.xota.{$device}[vds]) - abs(@m.xdut.xota.{$device}[vdsat])
+  let saturation_mv = min(saturation_mv, margin * 1000)
+end
+echo "saturation_margin_mv = $&saturation_mv"
+if saturation_mv < 0
+  echo "error: an OTA device is out of saturation"
+  quit 1
+end

@@ -1,0 +1,38 @@
+* hold-phase operating point
+
+* DC equivalents of the hold phase's capacitive loops
+* Each capacitive loop gets a noiseless resistive divider in parallel, so that the operating point
+* has the transient's levels and the loops stay closed at DC. At the summing nodes the divider has
+* the ratio of Cs to Cp, so the hold network's response is unchanged at every frequency. The
+* dividers are stiff enough that switch leakage at 125 C moves a node by well under 1 mV. The
+* first-stage control divider loads each first-stage output with 10 MOhm, which lowers the DC gain
+* read by ota_ac by about 2 dB, so that figure is conservative.
+* The dividers are open (1e15 Ohm) during the lead-in and take their values after it, with each
+* hold source set so that every divider gives the transient's level.
+rdc_topp xdut.botp xdut.topp 1e15 noisy=0
+rdc_topn xdut.botn xdut.topn 1e15 noisy=0
+rhold_topp xdut.topp hold_topp 1e15 noisy=0
+rhold_topn xdut.topn hold_topn 1e15 noisy=0
+vhold_topp hold_topp 0 0.9
+vhold_topn hold_topn 0 0.9
+rdc_ctl2p outp xdut.ctl2 1e15 noisy=0
+rdc_ctl2n outn xdut.ctl2 1e15 noisy=0
+rhold_ctl2 xdut.ctl2 hold_ctl2 1e15 noisy=0
+vhold_ctl2 hold_ctl2 0 0.6
+rdc_ctl1p xdut.o1p xdut.ctl1 1e15 noisy=0
+rdc_ctl1n xdut.o1n xdut.ctl1 1e15 noisy=0
+rhold_ctl1 xdut.ctl1 hold_ctl1 1e15 noisy=0
+vhold_ctl1 hold_ctl1 0 0.6
+
+* Start the operating point near the hold phase's levels, away from the latched state
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.topp)=0.9 v(xdut.topn)=0.9 v(xdut.o1p)=1.0 v(xdut.o1n)=1.0
+
+* bootstrapped gates of the closed switches, held at their lead-in levels through 1 GOhm
+vhold_flip_p hold_flip_p 0 2.7
+vhold_flip_n hold_flip_n 0 2.7
+vhold_next_p hold_next_p 0 2.7
+vhold_next_n hold_next_n 0 2.7
+rhold_flip_p xdut.xflip_p.gate hold_flip_p 1g noisy=0
+rhold_flip_n xdut.xflip_n.gate hold_flip_n 1g noisy=0
+rhold_next_p xnext_p.gate hold_next_p 1g noisy=0
+rhold_next_n xnext_n.gate hold_next_n 1g noisy=0

@@ -1,0 +1,89 @@
+* hold phase with its loops opened for probes
+
+* The top with its loops opened for probes: at each OTA output (differential loop)
+* and at each common-mode control node, between the CMFB network and the OTA.
+xclocks phi1 phi1e phi2 track_en zero_en c_in c_zero c_top c_flip c_short c_cm1 c_cm2 vdd 0 clock_driver
+xboost_top c_top vcm gtop vdd 0 gate_booster
+xboost_short c_short vcm gshort vdd 0 gate_booster
+xboost_zero c_zero vcm gzero vdd 0 gate_booster
+xinput_p inp botp c_in vdd 0 bootstrap_switch
+xinput_n inn botn c_in vdd 0 bootstrap_switch
+xflip_p outp botp c_flip vdd 0 bootstrap_switch
+xflip_n outn botn c_flip vdd 0 bootstrap_switch
+xsampling botp botn topp topn outp outn o1p o1n vcm gtop gshort gzero 0 sampling_network
+xota topn topp ota_outp ota_outn o1p o1n ctl1_ota ctl2_ota vtail vcasn vcasp vdd 0 ota_core
+xcmfb_out outp outn ctl2_cmfb vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb
+xcmfb_first o1p o1n ctl1_cmfb vrep vbp c_cm1 c_cm2 vdd 0 cmfb
+xbias iref vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
+
+* wire estimates, as in the top
+cwire_botp botp 0 20f
+cwire_botn botn 0 20f
+cwire_topp topp 0 10f
+cwire_topn topn 0 10f
+cwire_outp outp 0 40f
+cwire_outn outn 0 40f
+cwire_o1p o1p 0 5f
+cwire_o1n o1n 0 5f
+cwire_ctl1 ctl1_cmfb 0 5f
+cwire_ctl2 ctl2_cmfb 0 10f
+cwire_c_in c_in 0 15f
+cwire_c_flip c_flip 0 15f
+cwire_c_top c_top 0 10f
+cwire_c_short c_short 0 10f
+cwire_c_zero c_zero 0 10f
+cwire_gtop gtop 0 15f
+cwire_gshort gshort 0 15f
+cwire_gzero gzero 0 15f
+
+
+* Tian probes: a voltage source from the driving side to the driven side, a current into the driven side
+vprobe_p outp ota_outp dc 0 ac 0
+vprobe_n outn ota_outn dc 0 ac 0
+iprobe_p 0 outp dc 0 ac 0
+iprobe_n 0 outn dc 0 ac 0
+vprobe_ctl1 ctl1_ota ctl1_cmfb dc 0 ac 0
+iprobe_ctl1 0 ctl1_ota dc 0 ac 0
+vprobe_ctl2 ctl2_ota ctl2_cmfb dc 0 ac 0
+iprobe_ctl2 0 ctl2_ota dc 0 ac 0
+
+* Start each CMFB control node at its nominal bias level
+rstart_ctl1 ctl1_cmfb vbp 10g noisy=0
+rstart_ctl2 ctl2_cmfb vbn2 10g noisy=0
+
+* DC equivalents of the hold phase's capacitive loops
+* Each capacitive loop gets a noiseless resistive divider in parallel, so that the operating point
+* has the transient's levels and the loops stay closed at DC. At the summing nodes the divider has
+* the ratio of Cs to Cp, so the hold network's response is unchanged at every frequency. The
+* dividers are stiff enough that switch leakage at 125 C moves a node by well under 1 mV. The
+* first-stage control divider loads each first-stage output with 10 MOhm, which lowers the DC gain
+* read by ota_ac by about 2 dB, so that figure is conservative.
+* The dividers are open (1e15 Ohm) during the lead-in and take their values after it, with each
+* hold source set so that every divider gives the transient's level.
+rdc_topp botp topp 1e15 noisy=0
+rdc_topn botn topn 1e15 noisy=0
+rhold_topp topp hold_topp 1e15 noisy=0
+rhold_topn topn hold_topn 1e15 noisy=0
+vhold_topp hold_topp 0 0.9
+vhold_topn hold_topn 0 0.9
+rdc_ctl2p outp ctl2_cmfb 1e15 noisy=0
+rdc_ctl2n outn ctl2_cmfb 1e15 noisy=0
+rhold_ctl2 ctl2_cmfb hold_ctl2 1e15 noisy=0
+vhold_ctl2 hold_ctl2 0 0.6
+rdc_ctl1p o1p ctl1_cmfb 1e15 noisy=0
+rdc_ctl1n o1n ctl1_cmfb 1e15 noisy=0
+rhold_ctl1 ctl1_cmfb hold_ctl1 1e15 noisy=0
+vhold_ctl1 hold_ctl1 0 0.6
+
+* Start the operating point near the hold phase's levels, away from the latched state
+.nodeset v(outp)=0.9 v(outn)=0.9 v(topp)=0.9 v(topn)=0.9 v(o1p)=1.0 v(o1n)=1.0
+
+* bootstrapped gates of the closed switches, held at their lead-in levels through 1 GOhm
+vhold_flip_p hold_flip_p 0 2.7
+vhold_flip_n hold_flip_n 0 2.7
+vhold_next_p hold_next_p 0 2.7
+vhold_next_n hold_next_n 0 2.7
+rhold_flip_p xflip_p.gate hold_flip_p 1g noisy=0
+rhold_flip_n xflip_n.gate hold_flip_n 1g noisy=0
+rhold_next_p xnext_p.gate hold_next_p 1g noisy=0
+rhold_next_n xnext_n.gate hold_next_n 1g noisy=0

@@ -1,0 +1,28 @@
+offset bench of lapwing-hold
+.include ../spice/lapwing_th.spice
+.include harness.spice
+.include supply.spice
+.include clocks.spice
+
+* zero-input mode, (track_en, zero_en) = (1, 1)
+.param track=1 zero=1
+xdut inp inn outp outn vcm iref phi1 phi1e phi2 track_en zero_en vdd 0 lapwing_th
+.include lead_in.spice
+
+* A live input shows that the input switches stay off.
+vinp inp_source 0 1.025
+vinn inn_source 0 0.775
+
+.save v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* Run the lead-in and one ripple period of held samples
+tran 0.5n 3u
+wrdata offset.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+.endc
+.end

@@ -1,0 +1,28 @@
+ripple bench of lapwing-hold
+.include ../spice/lapwing_th.spice
+.include harness.spice
+.include supply.spice
+.include clocks.spice
+
+* normal mode
+.param track=1 zero=0
+xdut inp inn outp outn vcm iref phi1 phi1e phi2 track_en zero_en vdd 0 lapwing_th
+.include lead_in.spice
+
+* constant +0.25 V differential input
+vinp inp_source 0 1.025
+vinn inn_source 0 0.775
+
+.save v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* Run the lead-in and 20 held samples
+tran 0.5n 4u
+wrdata ripple.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+.endc
+.end

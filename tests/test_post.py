@@ -1,0 +1,200 @@
+"""Bench figure tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from lapwing import post
+
+VCM = 0.9
+
+
+def record(differential, common=VCM, controls=(0.7, 0.8), drift=0.0, stop=3.1e-6, step=0.1e-9):
+    """A bench record with a given differential output, output common mode and control drift."""
+    t = np.arange(0.0, stop + step / 2, step)
+    output = differential(t)
+    return {
+        "time": t,
+        "v(outp)": common + output / 2,
+        "v(outn)": common - output / 2,
+        "v(vcm)": np.full_like(t, VCM),
+        "v(xdut.ctl1)": controls[0] + drift * t / post.PERIOD,
+        "v(xdut.ctl2)": controls[1] - drift * t / post.PERIOD,
+    }
+
+
+def flat(t):
+    return np.zeros_like(t)
+
+
+# Lead-in convergence
+
+def test_leadin_accepts_converged_loops():
+    print("checking a converged lead-in")
+    assert post.check_leadin(record(flat, common=VCM + 5e-3, drift=0.05e-3)) == pytest.approx(5e-3)
+
+
+@pytest.mark.parametrize("common", [VCM + 15e-3, VCM - 15e-3])
+def test_leadin_rejects_common_mode_error(common):
+    print(f"checking a lead-in that ends at {common:.3f} V")
+    with pytest.raises(post.LeadInError, match="common mode"):
+        post.check_leadin(record(flat, common=common))
+
+
+@pytest.mark.parametrize("drift", [0.2e-3, -0.2e-3])
+def test_leadin_rejects_moving_control_node(drift):
+    print(f"checking a control node drifting {drift * 1e3:.1f} mV a period")
+    with pytest.raises(post.LeadInError, match="moves"):
+        post.check_leadin(record(flat, drift=drift))
+
+
+def test_leadin_compares_one_ripple_period_apart():
+    print("checking that a 1 MHz ripple on a settled control node passes")
+    data = record(flat)
+    ripple = 5e-3 * np.sin(2 * np.pi * 1e6 * data["time"])
+    data["v(xdut.ctl2)"] = data["v(xdut.ctl2)"] + ripple
+    post.check_leadin(data)
+
+
+# Settling of the stretched hold
+
+def exponential_step(tau, final=0.5):
+    start = post.LEADIN_PERIODS * post.PERIOD + post.HOLD_START
+
+    def waveform(t):
+        elapsed = np.maximum(t - start, 0.0)
+        return np.where(t < start, -final, final - 2 * final * np.exp(-elapsed / tau))
+    return waveform
+
+
+@pytest.mark.parametrize("tau", [1e-9, 2e-9])
+def test_settle_of_first_order_step(tau):
+    print(f"checking a first-order step with tau {tau * 1e9:.0f} ns")
+    figures = post.settle_figures(record(exponential_step(tau)))
+    expected = tau * math.log(2 * 0.5 / (post.SETTLE_BAND * 0.5)) * 1e9
+    assert figures["settle_ns"] == pytest.approx(expected, abs=0.05)
+
+
+def test_settle_cancels_periodic_ripple():
+    print("checking that a ripple on the held output does not count as settling error")
+    step = exponential_step(1e-9)
+    figures = post.settle_figures(record(lambda t: step(t) + 1e-3 * np.sin(2 * np.pi * 1e6 * t)))
+    assert figures["settle_ns"] == pytest.approx(1e-9 * math.log(4000) * 1e9, abs=0.3)
+
+
+def test_settle_needs_a_stretched_record():
+    print("checking that a record without the stretched hold fails")
+    with pytest.raises(ValueError):
+        post.settle_figures(record(exponential_step(1e-9), stop=2.2e-6))
+
+
+# Phase margin
+
+def two_pole_loop(gain, pole1, pole2, frequency):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def exact_margin(gain, pole1, pole2):
+    frequency = np.logspace(0, 11, 2_000_001)
+    loop = two_pole_loop(gain, pole1, pole2, frequency)
+    i = np.argmin(np.abs(np.abs(loop) - 1))
+    return 180 + np.degrees(np.angle(loop[i])), frequency[i]
+
+
+@pytest.mark.parametrize("pole2", [50e6, 200e6])
+def test_phase_margin_of_two_pole_loop(pole2):
+    print(f"checking a two-pole loop with its second pole at {pole2 / 1e6:.0f} MHz")
+    frequency = np.logspace(3, 10, 141)
+    loop = two_pole_loop(1e4, 10e3, pole2, frequency)
+    margin, crossover = post.phase_margin(
+        frequency, np.abs(loop), np.degrees(np.unwrap(np.angle(loop))))
+    expected_margin, expected_crossover = exact_margin(1e4, 10e3, pole2)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+    assert crossover == pytest.approx(expected_crossover, rel=0.02)
+
+
+def test_phase_margin_of_positive_feedback_is_negative():
+    print("checking a loop with positive feedback at low frequency")
+    frequency = np.logspace(3, 10, 141)
+    loop = -two_pole_loop(1e4, 10e3, 100e6, frequency)
+    margin, _ = post.phase_margin(frequency, np.abs(loop), np.degrees(np.unwrap(np.angle(loop))))
+    expected, _ = exact_margin(1e4, 10e3, 100e6)
+    assert margin == pytest.approx(expected - 180, abs=0.5)
+
+
+@pytest.mark.parametrize("turns", [-1, 0, 1])
+def test_phase_margin_ignores_whole_turns(turns):
+    print(f"checking a phase record offset by {turns} turns")
+    frequency = np.logspace(3, 10, 141)
+    loop = two_pole_loop(1e4, 10e3, 100e6, frequency)
+    phase = np.degrees(np.unwrap(np.angle(loop))) + 360 * turns
+    margin, _ = post.phase_margin(frequency, np.abs(loop), phase)
+    expected, _ = exact_margin(1e4, 10e3, 100e6)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("gain", [0.5, 1e12])
+def test_phase_margin_needs_a_crossover(gain):
+    print(f"checking a loop of gain {gain:g} with no crossover in the sweep")
+    frequency = np.logspace(3, 6, 61)
+    loop = two_pole_loop(gain, 1e9, 1e10, frequency)
+    with pytest.raises(ValueError, match="crossover"):
+        post.phase_margin(frequency, np.abs(loop), np.degrees(np.angle(loop)))
+
+
+def test_loop_reports_the_lower_common_mode_margin():
+    print("checking that the lower of the two common-mode margins is reported, in both orders")
+    frequency = np.logspace(3, 10, 141)
+    weak = two_pole_loop(1e3, 10e3, 20e6, frequency)
+    strong = two_pole_loop(1e3, 10e3, 500e6, frequency)
+    weak_margin, _ = exact_margin(1e3, 10e3, 20e6)
+    for first, second in ((weak, strong), (strong, weak)):
+        data = {"frequency": frequency}
+        for name, loop in (("dm", strong), ("cm1", first), ("cm2", second)):
+            data[f"{name}_mag"] = np.abs(loop)
+            data[f"{name}_phase"] = np.degrees(np.unwrap(np.angle(loop)))
+        assert post.loop_figures(data)["pm_cm_deg"] == pytest.approx(weak_margin, abs=0.5)
+
+
+# Noise
+
+def test_noise_adds_the_sampled_term():
+    print("checking the noise sum at a feedback factor of 0.5 and 125 C")
+    figures = post.noise_figures({"ota_noise_uvrms": 100.0, "beta": 0.5, "cs_pf": 1.0}, 125.0)
+    sampled = 2 * 1.380649e-23 * 398.15 * 2e-12 / 1e-24
+    assert figures["cp_pf"] == pytest.approx(1.0)
+    assert figures["noise_uvrms"] == pytest.approx(math.sqrt(100e-6 ** 2 + sampled) * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("beta", [0.0, 1.5])
+def test_noise_rejects_a_bad_feedback_factor(beta):
+    print(f"checking that a feedback factor of {beta} fails")
+    with pytest.raises(ValueError):
+        post.noise_figures({"ota_noise_uvrms": 100.0, "beta": beta, "cs_pf": 1.0}, 125.0)
+
+
+# Deck logs
+
+def test_log_figures_are_read(tmp_path):
+    print("reading figures from a deck log")
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nbeta = 0.87\nota_noise_uvrms = 120.5\ncs_pf = 1.01\n")
+    assert post.read_log_figures(log, ("beta", "cs_pf")) == {"beta": 0.87, "cs_pf": 1.01}
+
+
+def test_log_without_a_figure_fails(tmp_path):
+    print("checking that a log without its figure fails")
+    log = tmp_path / "run.log"
+    log.write_text("beta = 0.87\n")
+    with pytest.raises(ValueError, match="cs_pf"):
+        post.read_log_figures(log, ("beta", "cs_pf"))
+
+
+def test_garbled_log_figure_fails(tmp_path):
+    print("checking that a garbled figure fails")
+    log = tmp_path / "run.log"
+    log.write_text("beta = nearly one\ncs_pf = 1.0\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        post.read_log_figures(log, ("beta", "cs_pf"))

@@ -1,0 +1,332 @@
+"""Pole-positioning sizing tests"""
+
+import json
+import math
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+from scipy.special import lambertw
+
+from lapwing import gmid, sizing
+
+BAND = sizing.BAND
+CASES = Path(__file__).parent / "cases"
+
+
+# Step responses with closed forms
+
+def test_first_order_settling_time():
+    omega = 2e8
+    settle = sizing.settling_time([omega], [1.0, omega])
+    assert settle == pytest.approx(math.log(2000) / omega, rel=1e-9)
+
+
+def test_critically_damped_settling_time():
+    # The error (1 + x) exp(-x) reaches the band at x = -1 - W(-band/e) on the lower branch
+    omega = 3e8
+    exact = (-1 - lambertw(-BAND / math.e, -1).real) / omega
+    assert (1 + exact * omega) * math.exp(-exact * omega) == pytest.approx(BAND)
+    settle = sizing.settling_time([omega ** 2], [1.0, 2 * omega, omega ** 2])
+    assert settle == pytest.approx(exact, rel=1e-9)
+
+
+def test_second_order_overshoot():
+    zeta = 0.5
+    peak = sizing.overshoot([1.0], [1.0, 2 * zeta, 1.0])
+    assert peak == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=1e-4)
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(ValueError, match="unstable"):
+        sizing.settling_time([1.0], [1.0, -0.1, 1.0])
+
+
+def test_settling_map_matches_the_exact_settling_time():
+    omega_ts, peaks = sizing.settling_map([0.5, 2.0], [0.4, 0.8])
+    for i, alpha in enumerate([0.5, 2.0]):
+        for j, zeta in enumerate([0.4, 0.8]):
+            denominator = sizing.standard_denominator(alpha, zeta)
+            exact = sizing.settling_time([1.0], denominator)
+            assert omega_ts[i, j] == pytest.approx(exact, rel=2e-3)
+            assert peaks[i, j] == pytest.approx(sizing.overshoot([1.0], denominator), abs=1e-5)
+
+
+def test_settling_error_at_the_settling_time_is_the_band():
+    omega_ts = sizing.settling_time([1.0], sizing.standard_denominator(1.5, 0.8))
+    assert sizing.settling_error(1.5, 0.8, omega_ts) == pytest.approx(BAND, rel=1e-3)
+    assert sizing.settling_error(1.5, 0.8, 0.9 * omega_ts) > BAND
+
+
+def test_settling_map_shows_the_second_order_jump():
+    # A distant real pole leaves the pair alone; 0.05% settling jumps where the overshoot
+    # crosses the band
+    omega_ts, _ = sizing.settling_map([1000.0], [0.923, 0.925])
+    assert omega_ts[0, 0] == pytest.approx(8.57, abs=0.01)
+    assert omega_ts[0, 1] == pytest.approx(6.94, abs=0.01)
+
+
+# Loop model
+
+LOOP = sizing.Loop(gm1=0.6e-3, gmc=1.3e-3, gm2=1.8e-3, cc=1.4e-12, c1=0.24e-12, c2=0.4e-12,
+                   cl=0.8e-12, beta=0.9)
+
+
+def test_loop_matches_nodal_analysis():
+    # Solve the node equations of X, Y and the output with vin = u - beta vout
+    loop = LOOP
+    for frequency in (1e6, 50e6, 300e6, 2e9):
+        s = 2j * math.pi * frequency
+        matrix = np.array([
+            [loop.gmc + s * (loop.c1 + loop.cc), 0.0, -loop.gm1 * loop.beta - s * loop.cc],
+            [-loop.gmc, s * loop.c2, 0.0],
+            [-s * loop.cc, loop.gm2, s * (loop.cl + loop.cc)],
+        ])
+        node = np.linalg.solve(matrix, np.array([-loop.gm1, 0.0, 0.0]))
+        model = np.polyval(loop.numerator(), s) / np.polyval(loop.denominator(), s)
+        assert node[2] == pytest.approx(model, rel=1e-9)
+
+
+def test_loop_dc_gain_is_one_over_beta():
+    assert LOOP.numerator()[-1] / LOOP.denominator()[-1] == pytest.approx(1 / LOOP.beta)
+
+
+def test_placed_poles_map_back_to_the_standard_form():
+    alpha, zeta, omega_n = 0.5, 0.7, 1.2e9
+    caps = dict(cc=1.4e-12, c1=0.2e-12, c2=0.3e-12, cl=0.8e-12, beta=0.9)
+    gm1, gmc, gm2 = sizing.place_poles(alpha, zeta, omega_n, **caps)
+    loop = sizing.Loop(gm1, gmc, gm2, **caps)
+    assert loop.standard_form() == pytest.approx((alpha, zeta, omega_n), rel=1e-6)
+
+
+def test_loop_margins_of_a_single_pole_loop():
+    # With gmc and gm2 very large the loop gain is beta gm1/(s Cc)
+    loop = sizing.Loop(0.6e-3, 1.0, 1.0, 1.4e-12, 1e-15, 1e-15, 0.8e-12, 0.9)
+    phase_margin, gain_margin = sizing.loop_margins(loop)
+    assert phase_margin == pytest.approx(90.0, abs=1.0)
+    assert gain_margin == math.inf
+
+
+# Hold network
+
+NETWORK = sizing.HoldNetwork(
+    gm1=0.78e-3, gmc=1.43e-3, gm2=2.05e-3, gx=10e-6, gcas=20e-6, gy=0.07e-6, gout=160e-6,
+    cc=1.4e-12, cx=0.15e-12, cy=0.35e-12, cout=0.22e-12, cin_gd=3e-15, cmiller=1.3e-15,
+    csum=0.13e-12, cs=1e-12, cbottom=60e-15, cload=0.5e-12, rflip=83.0, rload=83.0)
+
+# Short switches and no conductance, bridge or body effect: the three-node loop
+SHORTED = replace(NETWORK, gx=0.0, gcas=0.0, gy=0.0, gout=0.0, cin_gd=0.0, cmiller=0.0,
+                  rflip=1e-3, rload=1e-3)
+
+
+def _pair(network):
+    return network.standard_form()[1:]
+
+
+def test_network_without_its_extra_elements_has_the_three_node_loops_poles():
+    network = SHORTED
+    series = network.cs * network.csum / (network.cs + network.csum)
+    loop = sizing.Loop(network.gm1, network.gmc, network.gm2, network.cc, network.cx,
+                       network.cy, network.cout + network.cbottom + network.cload + series,
+                       network.beta)
+    expected = np.sort_complex(np.roots(loop.denominator()))
+    slowest = np.roots(network.denominator())
+    slowest = np.sort_complex(slowest[np.argsort(np.abs(slowest))[:3]])
+    assert slowest == pytest.approx(expected, rel=1e-4)
+
+
+def test_network_step_matches_its_state_space():
+    matrix, initial, output = NETWORK._state_space()
+    times = np.linspace(0.0, 30e-9, 31)
+    direct = [output @ expm(matrix * time) @ initial for time in times]
+    response = sizing.step_response(NETWORK.numerator(), NETWORK.denominator(), times)
+    assert response[0] == 0.0
+    assert response == pytest.approx(direct, abs=1e-9)
+
+
+def test_flip_switch_shares_the_bottom_plate_charge_through_its_resistance():
+    # With the amplifier off the bottom plate charges the output with one time constant
+    network = replace(NETWORK, gm1=0.0, gmc=0.0, gm2=0.0, gcas=0.0, gout=1e-12, cc=0.0,
+                      cin_gd=0.0, cmiller=0.0, rload=1e-3)
+    bottom = network.cbottom + network.cs * network.csum / (network.cs + network.csum)
+    output = network.cout + network.cload
+    rate = (bottom + output) / (network.rflip * bottom * output)
+    poles = np.roots(network.denominator())
+    assert np.min(np.abs(poles + rate)) < 1e-4 * rate
+
+
+def test_output_conductance_sets_the_gain_error():
+    network = replace(NETWORK, cin_gd=0.0)
+    cascode = (network.gcas + network.gy) / (network.gmc + network.gcas)
+    first = network.gm1 / (network.gcas - (network.gx + network.gmc + network.gcas) * cascode)
+    gain = -first * network.gm2 / network.gout
+    loop_gain = network.beta * gain
+    final = network.numerator()[-1] / network.denominator()[-1]
+    assert final == pytest.approx(loop_gain / (1 + loop_gain), rel=1e-9)
+    assert final < 1.0
+
+
+def test_switch_resistance_and_output_conductance_damp_the_pair():
+    assert _pair(NETWORK)[0] > _pair(replace(NETWORK, rload=1e-3))[0]
+    assert _pair(NETWORK)[0] > _pair(replace(NETWORK, gout=0.0))[0]
+
+
+def test_body_effect_speeds_the_pair(monkeypatch):
+    devices, cc = sizing.read_devices(sizing.OUTPUT_PATH)
+    _, values = sizing.small_signal(devices, 27)
+    with_body = sizing.hold_network(values, 27, cc)
+    monkeypatch.setattr(sizing, "CASCODE_BODY_FACTOR", 0.0)
+    without = sizing.hold_network(values, 27, cc)
+    assert with_body.gmc == pytest.approx(without.gmc * 1.15)
+    assert _pair(with_body)[1] > _pair(without)[1]
+
+
+def test_miller_bridge_splits_the_second_stage_poles():
+    # Cut the first stage off; Y and the output then have the two-node Miller polynomial
+    network = replace(NETWORK, gm1=0.0, gmc=0.0, gcas=0.0, gy=10e-6, cc=0.0, cin_gd=0.0,
+                      cmiller=50e-15, rflip=1e-2, rload=1e-2)
+    load = (network.cout + network.cbottom + network.cload
+            + network.cs * network.csum / (network.cs + network.csum))
+    bridge, first = network.cmiller, network.cy
+    polynomial = [(first + bridge) * (load + bridge) - bridge ** 2,
+                  network.gy * (load + bridge) + network.gout * (first + bridge)
+                  + network.gm2 * bridge, network.gy * network.gout]
+    poles = np.roots(network.denominator())
+    for expected in np.roots(polynomial):
+        assert np.min(np.abs(poles - expected)) < 1e-3 * abs(expected)
+    assert min(abs(np.roots(polynomial))) < network.gy / first
+
+
+def test_input_pair_bridge_is_crossed_and_the_miller_bridge_is_not():
+    _, capacitance = NETWORK.matrices()
+    summing, cascode, first_output, output = range(4)
+    assert capacitance[summing, cascode] == NETWORK.cin_gd
+    assert capacitance[first_output, output] == -NETWORK.cmiller
+
+
+def test_cmfb_capacitors_load_both_outputs(monkeypatch):
+    devices, cc = sizing.read_devices(sizing.OUTPUT_PATH)
+    _, values = sizing.small_signal(devices, 27)
+    loaded = sizing.hold_network(values, 27, cc)
+    monkeypatch.setattr(sizing, "CMFB_CAP", 0.0)
+    bare = sizing.hold_network(values, 27, cc)
+    assert loaded.cy - bare.cy == pytest.approx(100e-15)
+    assert loaded.cout - bare.cout == pytest.approx(100e-15)
+
+
+# Choice among candidates
+
+def _standard(alpha, zeta, settle):
+    """Standard-form loop scaled so that it settles in the given time."""
+    normalised = sizing.settling_time([1.0], sizing.standard_denominator(alpha, zeta))
+    return sizing.StandardLoop(alpha, zeta, normalised / settle)
+
+
+def test_unequal_candidates_in_either_order_give_the_same_choice():
+    target = 20e-9
+    candidates = [sizing.Candidate(1.3e-4, _standard(1.0, 1.1, 15e-9)),
+                  sizing.Candidate(1.1e-4, _standard(2.0, 1.2, 18e-9)),
+                  sizing.Candidate(1.2e-4, _standard(0.6, 0.8, 12e-9))]
+    forward = sizing.choose(candidates, target)
+    backward = sizing.choose(candidates[::-1], target)
+    assert forward is backward
+    assert forward.current == 1.1e-4
+
+
+def test_cheapest_candidate_that_misses_the_target_is_passed_over():
+    target = 20e-9
+    candidates = [sizing.Candidate(1.1e-4, _standard(2.0, 1.2, 25e-9)),
+                  sizing.Candidate(1.3e-4, _standard(1.0, 1.1, 15e-9)),
+                  sizing.Candidate(1.2e-4, _standard(0.6, 0.8, 12e-9))]
+    assert sizing.choose(candidates, target).current == 1.2e-4
+    assert sizing.choose(candidates[::-1], target).current == 1.2e-4
+
+
+def test_choice_avoids_the_candidate_on_the_settling_jump():
+    target = 20e-9
+    omega_n = 6.94 / 18e-9
+    on_jump = sizing.StandardLoop(50.0, 0.926, omega_n)
+    just_below = sizing.StandardLoop(50.0, 0.924, omega_n)
+
+    # The cheaper loop settles in time but sits where 0.05% settling jumps by over 15%
+    assert on_jump.settling_time() < target
+    assert just_below.settling_time() > 1.15 * on_jump.settling_time()
+    assert on_jump.overshoot() < BAND
+
+    robust = _standard(50.0, 1.1, 19e-9)
+    candidates = [sizing.Candidate(1.0e-4, on_jump), sizing.Candidate(1.2e-4, robust)]
+    assert sizing.worst_overshoot(candidates[0]) > sizing.OVERSHOOT_SHARE * BAND
+    assert sizing.choose(candidates, target).loop is robust
+    assert sizing.choose(candidates[::-1], target).loop is robust
+
+
+def test_choice_fails_when_nothing_qualifies():
+    with pytest.raises(ValueError, match="no candidate"):
+        sizing.choose([sizing.Candidate(1e-4, _standard(1.0, 1.1, 30e-9))], 20e-9)
+
+
+# Tables and sizes
+
+def _sizes_file(tmp_path, **changes):
+    record = json.loads(sizing.OUTPUT_PATH.read_text())
+    for kind, fields in changes.items():
+        record["devices"][kind].update(fields)
+    path = tmp_path / "as_built.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_committed_sizing_is_generated_and_meets_its_targets():
+    record = json.loads(sizing.OUTPUT_PATH.read_text())
+    assert "lapwing.sizing" in record["generated_by"]
+    assert 0 < record["predicted_settle_ns"] <= sizing.TARGET_SETTLE * 1e9
+    assert record["gain_db"] >= sizing.MIN_GAIN_DB
+    assert record["gain_db_125c"] >= sizing.MIN_GAIN_HOT_DB
+    assert record["worst_overshoot_of_band"] <= sizing.OVERSHOOT_SHARE
+    assert record["phase_margin_deg"] >= sizing.MIN_PHASE_MARGIN
+    assert min(record["headroom_v_1v62"].values()) >= 0
+    assert min(record["headroom_v_1v62_125c"].values()) >= 0
+    assert set(record["devices"]) == set(sizing.KINDS)
+
+
+def test_as_built_prediction_reproduces_the_committed_one(tmp_path):
+    record = json.loads(sizing.OUTPUT_PATH.read_text())
+    renewed = sizing.predict_as_built(_sizes_file(tmp_path))
+    assert renewed["predicted_settle_ns"] == pytest.approx(record["predicted_settle_ns"],
+                                                           rel=1e-6)
+
+
+def test_as_built_prediction_follows_the_current(tmp_path):
+    record = json.loads(sizing.OUTPUT_PATH.read_text())
+    pair = record["devices"]["input_pair"]
+    weaker = sizing.predict_as_built(_sizes_file(
+        tmp_path, input_pair={"drain_current": 0.8 * pair["drain_current"]}))
+    assert weaker["gm1"] < record["gm1"]
+
+
+def test_missing_table_fails_with_its_name(tmp_path):
+    path = _sizes_file(tmp_path, input_pair={"l": 0.7})
+    with pytest.raises(FileNotFoundError, match="nfet_01v8_lvt_l0.70_t27.csv"):
+        sizing.predict_as_built(path)
+
+
+def test_garbled_table_fails_with_its_name(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(gmid.TABLE_FOLDER, folder)
+    name = gmid.table_path("nfet_01v8_lvt", 0.35, 27).name
+    shutil.copy(CASES / "gmid_text.csv", folder / name)
+    devices, cc = sizing.read_devices(_sizes_file(tmp_path, input_pair={"l": 0.35}))
+    with pytest.raises(ValueError, match=name):
+        sizing.evaluate(devices, cc, folder)
+
+
+def test_missing_or_garbled_sizes_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sizing.read_devices(tmp_path / "absent.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"devices": {"input_pair": {"model": "nfet_01v8_lvt"}}}')
+    with pytest.raises(ValueError, match="broken.json"):
+        sizing.read_devices(broken)
