@@ -33,9 +33,10 @@ let level = v(xnext_n.gate)[last]
 set level_next_n = "$&level"
 
 * Set the hold sources so that each divider gives the transient's level
-let level = $level_topp + 6.7 * ($level_topp - $level_botp)
+* A summing-node hold is base - 6.7 times the bottom plates' common mode.
+let level = 7.7 * $level_topp - 6.7 * ($level_botp - $level_botn) / 2
 set hold_topp = "$&level"
-let level = $level_topn + 6.7 * ($level_topn - $level_botn)
+let level = 7.7 * $level_topn - 6.7 * ($level_botn - $level_botp) / 2
 set hold_topn = "$&level"
 let level = 2 * $level_ctl2 - ($level_outp + $level_outn) / 2
 set hold_ctl2 = "$&level"
@@ -51,8 +52,12 @@ alter rhold_ctl2 = 5meg
 alter rdc_ctl1p = 10meg
 alter rdc_ctl1n = 10meg
 alter rhold_ctl1 = 5meg
-alter vhold_topp dc = $hold_topp
-alter vhold_topn dc = $hold_topn
+alter rhold_flip_p = 10meg
+alter rhold_flip_n = 10meg
+alter rhold_next_p = 10meg
+alter rhold_next_n = 10meg
+alter vbase_topp dc = $hold_topp
+alter vbase_topn dc = $hold_topn
 alter vhold_ctl2 dc = $hold_ctl2
 alter vhold_ctl1 dc = $hold_ctl1
 alter vhold_flip_p dc = $level_flip_p

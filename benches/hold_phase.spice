@@ -13,8 +13,13 @@ rdc_topp xdut.botp xdut.topp 1e15 noisy=0
 rdc_topn xdut.botn xdut.topn 1e15 noisy=0
 rhold_topp xdut.topp hold_topp 1e15 noisy=0
 rhold_topn xdut.topn hold_topn 1e15 noisy=0
-vhold_topp hold_topp 0 0.9
-vhold_topn hold_topn 0 0.9
+* Take the bottom plates' common mode out of each summing-node hold, so that the dividers feed
+* back the differential output only. Through Cs the common mode feeds back positively, and at DC
+* that would give the operating point a second, latched state with both outputs near vss.
+vbase_topp base_topp 0 6.2
+vbase_topn base_topn 0 6.2
+bhold_topp hold_topp 0 v = v(base_topp) - 6.7 * (v(xdut.botp) + v(xdut.botn)) / 2
+bhold_topn hold_topn 0 v = v(base_topn) - 6.7 * (v(xdut.botp) + v(xdut.botn)) / 2
 rdc_ctl2p outp xdut.ctl2 1e15 noisy=0
 rdc_ctl2n outn xdut.ctl2 1e15 noisy=0
 rhold_ctl2 xdut.ctl2 hold_ctl2 1e15 noisy=0
@@ -24,15 +29,15 @@ rdc_ctl1n xdut.o1n xdut.ctl1 1e15 noisy=0
 rhold_ctl1 xdut.ctl1 hold_ctl1 1e15 noisy=0
 vhold_ctl1 hold_ctl1 0 0.6
 
-* Start the operating point near the hold phase's levels, away from the latched state
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.topp)=0.9 v(xdut.topn)=0.9 v(xdut.o1p)=1.0 v(xdut.o1n)=1.0
-
-* bootstrapped gates of the closed switches, held at their lead-in levels through 1 GOhm
+* bootstrapped gates of the closed switches, held at their lead-in levels
+* The holds are open during the lead-in and 10 MOhm after it. At 125 C, 1 GOhm let junction
+* leakage pull a flip switch's gate down by 0.75 V, which made the switch 13 kOhm in the
+* operating point. In the circuit the boost capacitor holds the gate for the whole hold phase.
 vhold_flip_p hold_flip_p 0 2.7
 vhold_flip_n hold_flip_n 0 2.7
 vhold_next_p hold_next_p 0 2.7
 vhold_next_n hold_next_n 0 2.7
-rhold_flip_p xdut.xflip_p.gate hold_flip_p 1g noisy=0
-rhold_flip_n xdut.xflip_n.gate hold_flip_n 1g noisy=0
-rhold_next_p xnext_p.gate hold_next_p 1g noisy=0
-rhold_next_n xnext_n.gate hold_next_n 1g noisy=0
+rhold_flip_p xdut.xflip_p.gate hold_flip_p 1e15 noisy=0
+rhold_flip_n xdut.xflip_n.gate hold_flip_n 1e15 noisy=0
+rhold_next_p xnext_p.gate hold_next_p 1e15 noisy=0
+rhold_next_n xnext_n.gate hold_next_n 1e15 noisy=0

@@ -22,7 +22,7 @@ set wr_vecnames
 option numdgt=8
 
 * Run the lead-in and one ripple period of held samples
-tran 0.5n 3u
+tran 1n 3u
 wrdata offset.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
 .endc
 .end

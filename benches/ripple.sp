@@ -22,7 +22,7 @@ set wr_vecnames
 option numdgt=8
 
 * Run the lead-in and 20 held samples
-tran 0.5n 4u
+tran 1n 4u
 wrdata ripple.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
 .endc
 .end

@@ -28,6 +28,70 @@ Pre-lift of the cascode source
    A PMOS that lifted the discharge cascode's source early coupled that node above vdd. It was
    removed.
 
+OTA, CMFB and bias
+------------------
+
+Common-mode latch at start-up
+   With the summing nodes floating, the outputs fell to vss and starved the first stage. The
+   output common mode couples through Cs into the input common mode, and the tail, with about
+   0.2 V across it, has a low output resistance. The full circuit resets the summing nodes and
+   shorts the outputs in track, which removes the latched state. The open-loop benches start
+   their operating point near the hold levels for the same reason.
+
+Positive common-mode path seen at the first-stage probe
+   The loop probed at ctl1 starts near 180 degrees at low frequency. With ctl1 broken, the path
+   from the outputs through Cs to the input common mode, the tail and the first-stage outputs has
+   a gain of about 30, so the broken loop is unstable on its own and the closed ctl1 loop
+   stabilises it. The loop bench takes the margin at the unity crossing with the phase referred to
+   -180 degrees, and says when the low-frequency phase is near 180 degrees.
+
+Gain margin of the Ahuja pair
+   The differential loop has only 5.5 to 6 dB of gain margin near 300 to 500 MHz, from the
+   complex pair of the local cascode loop. A wider cascode at L = 0.35 um raised it from 3 dB.
+
+Output common mode of the first cut
+   The second-stage load replica was 1.5 um wide at 10 uA, and with mismatch the output common
+   mode ended up to 31 mV from vcm in 3 of 10 seeds at tt. The lead-in check stopped those runs.
+   The replicas of the second-stage load and of the second stage now carry 60 uA with six times the
+   area, and so does the PMOS master, which leaves 1 of 10 seeds at 13.2 mV. The replica width was
+   trimmed twice for a nominal common mode within 1 mV of vcm. The bias network now draws about
+   230 uA, over the plan's 80 uA, for a total of about 1.8 mW.
+
+CMFB convergence in the lead-in
+   The first-stage control node carries about 0.5 pF of load gates against 50 fF refresh
+   capacitors, so the CMFB settles over many periods from an arbitrary start. Each transient bench
+   now starts the control nodes at their nominal bias levels through 10 GOhm and runs a lead-in of
+   20 periods, two ripple periods, so that the drift check compares two converged points one ripple
+   period apart.
+
+Noise in hold
+   The input-referred noise row is missed after three recorded attempts, all at 125 C from the
+   noise bench on the schematic:
+
+   1. First cut: 573 uV at tt and 705 uV at ss_hot against 200 uV. The output spectrum is flat
+      near 15 nV/rtHz to 100 MHz, peaks near 300 MHz at the Ahuja pair, and integrates mostly
+      between 100 MHz and 3 GHz. The largest contributors are the channel noise of the
+      second-stage sinks, the NMOS cascodes, the input pair and the flip switches.
+   2. Half the input pair's width (gm about half the cascode's), twice the tail's width and a
+      2 pF MIM load on each output: 359 uV at tt and 412 uV at ss_hot, with the phase margin at
+      ss_hot down to 57.8 degrees and settling at ss_hot up to 24 ns. Above the second stage's
+      bandwidth the pair's current reaches the output through Cc, so the loop gain flattens at
+      about beta gm1/gmc, and the load ends that plateau sooner. It was not adopted, because it
+      still misses the row by a factor of two and leaves too little phase margin.
+   3. The noise bench's hold of the bootstrapped flip gates was found too weak at 125 C (see
+      Benches below), so the flip switches read 13 kOhm and added about half of the low-frequency
+      output noise. With that mended, the committed design reads 498 uV at ss_hot.
+
+   The row stays pending with its best figure. The next steps are a larger first-stage current
+   with Cc and the load scaled up together, since the noise goes as kT/Cc at a fixed speed and
+   power is at 1.8 mW against 4 mW, and lower gm/ID in the PMOS loads.
+
+Sizing prediction
+   The first prediction of the as-built OTA's 0.1 V step was 18.8 ns against 12.9 ns from the
+   transistors, 31% off. The three-node model left out the switch resistances, the output
+   conductances, the cascode's body effect and the CMFB capacitors, so its complex pair rang longer
+   than the circuit's. With a six-node hold network the prediction is 14.2 ns.
+
 Benches
 -------
 
@@ -43,7 +107,27 @@ Operating point of the hold phase
    of the hold phase (sampling capacitors, both CMFB sense networks) now has a noiseless 10 GOhm
    divider that closes it at DC and reproduces the transient's levels. Its corners lie below 20 Hz.
 
-Latched operating point of the open-loop bench
-   With unity DC feedback from each output to the opposite input, the open-loop gain bench found a
-   second operating point with both outputs at vss and the input pair off. A divider from each
-   output to vcm now keeps the input common mode near vcm, with node sets at 0.9 V.
+Open-loop gain from a closed loop driven at the output
+   Driving the closed hold loop with a current at the outputs and dividing the output by the OTA's
+   input gave 1.2 dB, which is 1/beta and not the OTA's gain. The gain bench now drives the loop
+   with the differential probe source at the OTA's outputs, inside the loop, and divides the OTA's
+   own output by its input.
+
+Weak hold of the bootstrapped gates at 125 C
+   The AC and noise decks held each closed switch's bootstrapped gate through 1 GOhm. At 125 C
+   junction leakage pulled a flip switch's gate from 2.33 V to 1.58 V in the operating point, so
+   the switch read 13 kOhm instead of about 80 Ohm. The holds are now 10 MOhm after the lead-in.
+
+Latched operating point of the hold phase
+   At ss_hot the operating point of the noise deck found a second state with both outputs near
+   vss, the summing nodes low and the input pair off. Through the summing-node dividers the
+   bottom plates' common mode fed back positively at DC, as it does through Cs. Each summing-node
+   hold now subtracts 6.7 times the bottom plates' common mode, so the dividers feed back only the
+   differential output.
+
+Leakage at 125 C in the operating point
+   With 10 GOhm dividers, junction and switch leakage at 125 C moved the summing nodes by hundreds
+   of mV in the operating point and the output common mode by 20 mV. The dividers are now 10 MOhm
+   and 67 MOhm at the summing nodes (the ratio of Cs to Cp) and 10 MOhm and 5 MOhm at the CMFB
+   control nodes. They stay open during the lead-in, where they would upset the CMFB levels, and
+   take their values before the operating point.

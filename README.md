@@ -23,6 +23,44 @@ gain. Full scale is 1 Vpp differential around a 0.9 V common mode.
    outp-outn and first-stage outputs shorted from phi1 to phi2 (latch in clock_driver)
 ```
 
+## Operation
+
+The bench supplies three non-overlapping clocks at 10 MHz. During phi1 (track) the bootstrapped
+switches connect the bottom plates to the inputs, and the top plates are joined to each other and to
+vcm on phi1e. phi1e falls at 47 ns and freezes the charge on the top plates, then phi1 opens the input
+switches at 48 ns. During phi2 (hold, from 50 ns) the flip switches join each bottom plate to its OTA
+output, and the next stage samples the output when phi2 falls at 98 ns. A latch in `clock_driver`,
+set by phi1 and cleared by phi2, shorts the OTA outputs and the first-stage outputs from the start of
+track to the start of hold, so each hold starts balanced.
+
+### Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | in | 1 Vpp differential around 0.9 V, from 100 Ohm per side |
+| outp, outn | out | held output into the next stage's bootstrapped switch and 0.5 pF |
+| vcm | in | 0.9 V reference, through 1 kOhm with 10 pF to vss |
+| iref | in | 10 uA reference current flowing into the pin |
+| phi1, phi1e, phi2 | in | clocks, 0 to vdd |
+| track_en, zero_en | in | mode levels from the controller |
+
+### Modes
+
+The levels of track_en and zero_en select what the internal clocks do. The controller that drives
+them is not built yet, so the benches drive the levels through 1 kOhm.
+
+| track_en | zero_en | mode | top plates to vcm | input switches | zero-input switches | flip switches | output shorts |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | normal | on phi1e | on phi1 | off | on phi2 | phi1 rise to phi2 rise |
+| 1 | 1 | zero-input | on phi1e | off | on phi1 | on phi2 | phi1 rise to phi2 rise |
+| 0 | x | hold without track | off | off | off | always on | off |
+
+In a long hold the controller keeps track_en at 0 for 63 of 64 periods. The flip switches then stay
+closed, the output is one steady held value that droops slowly, and the CMFB networks keep refreshing
+on the ungated clocks. track_en and zero_en change only at phi2 rising, while the flip switches are
+already closed.
+
 ## Results
 
 RESULTS_TABLE
