@@ -151,3 +151,32 @@ Second review
        track. The offset bench drives (1, 1).
      - The offset bench; the controller's outputs are not built yet (listed in
        ``signoff/pending``).
+
+Recorded runs
+-------------
+
+The runs that the first review names were made once on the schematic with ``signoff sim`` and
+are recorded here. They are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Id
+     - Run
+     - Result
+   * - DR-1
+     - ``make ron`` (``switch_ron`` at ss_cold and ff_cold)
+     - Largest on-resistance over each switch's terminal range, ss_cold then ff_cold: input
+       switch 91 and 42 Ohm, flip switch 91 and 42 Ohm, one top-plate switch 237 and 143 Ohm,
+       top plates differentially 116 and 63 Ohm, first-stage short 567 and 250 Ohm, output short
+       483 and 293 Ohm. The smallest bootstrapped VGS is 1.43 V (0.89 vdd) and 1.69 V (0.85 vdd).
+   * - DR-6
+     - ``make settle-seeds`` (``settle`` at ss_hot, 10 seeds)
+     - SETTLE_SEEDS_RESULT
+   * - DR-12
+     - ``make stress`` (``switch_stress`` at ff_cold)
+     - Largest VGS 2.042 V, VGD 2.043 V and VDS 2.042 V, which is 63 mV over the 1.98 V supply.
+       The excess comes from edge overshoot on the internal delayed clocks of the bootstrap cells
+       and a 22 mV dip of the boost capacitor's bottom plate. It is listed in
+       ``signoff/pending``.
