@@ -173,7 +173,8 @@ are recorded here. They are not part of CI.
        483 and 293 Ohm. The smallest bootstrapped VGS is 1.43 V (0.89 vdd) and 1.69 V (0.85 vdd).
    * - DR-6
      - ``make settle-seeds`` (``settle`` at ss_hot, 10 seeds)
-     - SETTLE_SEEDS_RESULT
+     - Settling of the 1 V step from 17.7 to 19.4 ns over the 10 seeds, with the seed-free run at
+       18.3 ns. Every seed passed the lead-in check, so the first stage started each hold balanced.
    * - DR-12
      - ``make stress`` (``switch_stress`` at ff_cold)
      - Largest VGS 2.042 V, VGD 2.043 V and VDS 2.042 V, which is 63 mV over the 1.98 V supply.
