@@ -92,8 +92,48 @@ Sizing prediction
    conductances, the cascode's body effect and the CMFB capacitors, so its complex pair rang longer
    than the circuit's. With a six-node hold network the prediction is 14.2 ns.
 
+Sizing code
+-----------
+
+Weak cascode
+   The model gives an adequate damping of the complex pair only when the cascode's gm is two to
+   three times beta gm1. In the same branch current that needs the cascode at a gm/ID near 20.
+
+Solving back from chosen poles
+   Solving the pole equations for the circuit from a chosen alpha, zeta and omega_n diverged,
+   because slewing sets the least currents and forced gm/ID values outside the tables. The search
+   now runs forward over currents, gm/ID and lengths and places each result on the settling map.
+
+Range of the settling map
+   Every feasible design has a slow real pole, with alpha near 0.2 to 0.3, so the map runs down to
+   an alpha of 0.02, with a horizon scaled to each point.
+
+Screening without the zeros
+   Candidates screened on the poles alone passed with an overshoot up to 170 times the band once
+   the zeros were included. Screening now uses the whole model.
+
+Gain margin
+   The first choice had 82 degrees of phase margin but 6.4 dB of gain margin. The search now also
+   asks for 6 dB of gain margin and 60 degrees of phase margin.
+
+Bump in the pfet tables
+   Short pfet devices show a bump of gm/ID in weak inversion, so the table reader uses the part of
+   the sweep above the last rise.
+
+Overflow of the fifth-order step
+   The companion form of the fifth-order hold network, in seconds, overflowed the matrix
+   exponential. Its states are now scaled by the mean pole magnitude. A numerator built as the
+   difference of two determinants was off by up to 0.12 of the band and is now built from partial
+   fractions.
+
 Benches
 -------
+
+CI time
+   A whole ``signoff run`` takes 24 minutes of wall time on 8 cores, 4 minutes over the plan. The
+   100 seeded runs of the ripple and offset benches take about half of it. The lead-in of 20
+   periods, which the CMFB convergence needs, costs 0.8 us of simulated time in every transient
+   bench over the plan's 1 us lead-in count.
 
 Time step
    The first settle run had a 10 ps print step, which ngspice also takes as its largest time step,

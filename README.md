@@ -11,16 +11,18 @@ bottom-plate sampling. In hold the same capacitors are flipped around a two-stag
 gain. Full scale is 1 Vpp differential around a 0.9 V common mode.
 
 ```
-            phi1 (bootstrapped)                 phi2 (bootstrapped flip)
-   inp ──100Ω──[S_in]──┬── botp ──||── topp ──┐      ┌──────────────────────────┐
-                       │        Cs 1 pF        ├──(−) │  ota_core                │── outp ──[S_next]── 0.5 pF
-                       └────────[S_flip]───────┼──────┤  telescopic + CS stage   │
-                                               │      │  Cc to cascode node      │
-   inn ──100Ω──[S_in]──┬── botn ──||── topn ───┴──(+) │  (Ahuja)                 │── outn ──[S_next]── 0.5 pF
-                       └────────[S_flip]──────────────┤                          │
-                                                      └──────────────────────────┘
-   topp, topn: to vcm and joined on phi1e (gate_booster)     cmfb x2 (Castello), bias from iref
-   outp-outn and first-stage outputs shorted from phi1 to phi2 (latch in clock_driver)
+            phi1                Cs 1 pF
+  inp ─100Ω─[S_in]─┬── botp ──┤├── topp ──(−)─┐
+                   └─[S_flip]── outp          │
+                                              ├── ota_core ──┬── outp ──[S_next]── 0.5 pF
+                   ┌─[S_flip]── outn          │   (Ahuja Cc) └── outn ──[S_next]── 0.5 pF
+  inn ─100Ω─[S_in]─┴── botn ──┤├── topn ──(+)─┘
+            phi1                Cs 1 pF
+
+  S_in, S_flip, S_next: bootstrapped NMOS switches (S_flip and S_next on phi2)
+  topp, topn: joined and tied to vcm on phi1e by boosted NMOS (gate_booster)
+  outputs and first-stage outputs shorted from phi1 to phi2 (latch in clock_driver)
+  cmfb twice (Castello, output and first stage), bias from iref
 ```
 
 ## Operation
@@ -63,12 +65,39 @@ already closed.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is extracted yet) in one run of
+`signoff run signoff/lapwing.toml` on commit 2755fd5, read from its `spec/values.csv` and bench
+logs. Rows with seeded mismatch give the range over 10 seeds. The noise figure is an estimate from
+.noise of the hold phase plus the sampled kT/C term, at 125 C at each corner.
+
+| figure | specification limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| held error of a 1 Vpp sine (mV) | at most 3 | 0.12 | 0.091 | 0.30 | 0.12 | 0.20 | met |
+| settling of a 1 V step to 0.05% (ns) | at most 40 | 14.6 | 15.0 | 18.4 | 11.3 | 14.3 | met |
+| OTA DC gain (dB) | at least 66 | 87.7 | 86.1 | 80.6 | 88.4 | 84.6 | met |
+| hold-loop phase margin, differential (deg) | at least 55 | 79.8 | 80.6 | 78.7 | 79.3 | 77.9 | met |
+| hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 87.5 | 82.2 | 83.8 | 86.8 | 88.8 | met |
+| THD, 64-sample coherent record (dBc) | at most -64, stretch -70 | -102.8 | -101.1 | -99.5 | -98.9 | -105.3 | met |
+| held ripple for 20 mVpp at 1 MHz on vdd (mVpp) | at most 0.2 | 0.005 to 0.013 | 0.037 to 0.172 | 0.007 to 0.022 | 0.014 to 0.038 | 0.002 to 0.008 | open: 7 of 50 seeds stop at the lead-in check |
+| input-referred noise at 125 C (uVrms) | at most 200 | 562 | 498 | 498 | 585 | 585 | open |
+| power at 10 MS/s (mW) | at most 4 | 2.13 | | | | | met |
+| zero-input offset, magnitude (mV) | stretch, within 5 | 0.48 to 2.48 | 0.46 to 3.43 | 0.49 to 3.43 | 0.49 to 2.52 | 0.48 to 2.49 | 7 of 50 seeds stop at the lead-in check |
+| start-up from vdd at 1.62 V (us) | at most 5 | 0.40 | 0.60 | 0.30 | 0.38 | 0.48 | met |
+| sizing prediction error of the OTA step (%) | at most 20 | 8.1 | | | | | met |
+
+The seeds that stop at the lead-in check end with the output common mode 12.8 to 20.5 mV from vcm,
+against the 10 mV that the check allows, at tt, ff_cold and ff_hot. The noise is dominated by the
+OTA's wide-band noise above 100 MHz. Both are open in `signoff/pending`, with what was tried in
+`doc/design_notes.rst`. The real-number model, the controller and its flow, and the OTA core's
+layout are not built yet, so their rows are open too.
+
+A whole `signoff run` took 24 minutes of wall time on 8 cores, over the 20 minutes planned.
 
 ## Running it
 
-On a fresh machine, from the project root, the main job runs the sine bench at the typical corner
-and prints the held samples' error, THD and power:
+On a fresh machine, first install the Python packages with
+`python3 -m pip install -r requirements.txt`. Then, from the project root, the main job runs the
+sine bench at the typical corner and prints the held samples' error, THD and power:
 
 ```
 make sim BENCH=sine CORNER=tt
