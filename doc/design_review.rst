@@ -46,7 +46,8 @@ First review
      - The CMFB control nodes and the hold summing nodes have no DC path, so a plain .op leaves the
        OTA railed and AC figures come from a dead circuit.
      - Each AC and noise deck converges in a transient first, holds every floating node through a
-       noiseless 1 GOhm resistor, and stops unless the operating point matches within 5 mV with
+       noiseless divider that closes each capacitive loop at DC (the plan asked for 1 GOhm, which
+       leakage at 125 C defeats), and stops unless the operating point matches within 5 mV with
        every OTA device saturated.
      - The operating-point check inside ``ota_ac``, ``loop`` and ``noise`` at every corner.
    * - DR-5
@@ -71,7 +72,7 @@ First review
    * - DR-8
      - medium
      - A Castello loop takes 18 to 41 periods to settle, longer than the lead-in of the records.
-     - Refresh capacitance at least half the sense capacitance, and a lead-in of 12 periods that
+     - Refresh capacitance at least half the sense capacitance, and a lead-in of 20 periods that
        fails the bench unless both loops have converged.
      - The lead-in check of every transient bench; startup at every corner.
    * - DR-9
