@@ -55,14 +55,18 @@ Output common mode of the first cut
    The replicas of the second-stage load and of the second stage now carry 60 uA with six times the
    area, and so does the PMOS master, which leaves 1 of 10 seeds at 13.2 mV. The replica width was
    trimmed twice for a nominal common mode within 1 mV of vcm. The bias network now draws about
-   230 uA, over the plan's 80 uA, for a total of about 1.8 mW.
+   230 uA, over the plan's 80 uA, and the sine bench at tt reads 2.13 mW in all (schematic, from
+   the whole signoff run of the README's results).
 
 CMFB convergence in the lead-in
    The first-stage control node carries about 0.5 pF of load gates against 50 fF refresh
-   capacitors, so the CMFB settles over many periods from an arbitrary start. Each transient bench
-   now starts the control nodes at their nominal bias levels through 10 GOhm and runs a lead-in of
-   20 periods, two ripple periods, so that the drift check compares two converged points one ripple
-   period apart.
+   capacitors, so the CMFB settles over many periods from an arbitrary start. The first operating
+   point of a transient also left the first stage's outputs at a rail, and at ff_hot the output
+   control node still moved 0.17 mV a period after the lead-in. Each transient bench now starts
+   each control node, through 10 GOhm, at the level its network holds in steady state (the sensed
+   common mode plus the difference of its two references), and each summing node at vcm. The
+   lead-in is 20 periods, two ripple periods, so that the drift check compares two converged points
+   one ripple period apart.
 
 Noise in hold
    The input-referred noise row is missed after three recorded attempts, all at 125 C from the
@@ -84,7 +88,7 @@ Noise in hold
 
    The row stays pending with its best figure. The next steps are a larger first-stage current
    with Cc and the load scaled up together, since the noise goes as kT/Cc at a fixed speed and
-   power is at 1.8 mW against 4 mW, and lower gm/ID in the PMOS loads.
+   power is at 2.13 mW against 4 mW, and lower gm/ID in the PMOS loads.
 
 Sizing prediction
    The first prediction of the as-built OTA's 0.1 V step was 18.8 ns against 12.9 ns from the
