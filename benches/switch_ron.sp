@@ -1,7 +1,7 @@
 * switch on-resistance sweep
-.include /work/main/spice/bootstrap_switch.spice
-.include /work/main/spice/gate_booster.spice
-.include /work/main/spice/sampling_network.spice
+.include ../spice/bootstrap_switch.spice
+.include ../spice/gate_booster.spice
+.include ../spice/sampling_network.spice
 
 * Supplies
 vsupply vdd 0 {vdd}

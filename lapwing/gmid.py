@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 
 from lapwing.measure import read_wrdata
 
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY_PATH = "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNER = "tt"
 DEVICES = {
     "nfet_01v8_lvt": (0.35, 0.5, 1.0),
@@ -45,6 +46,14 @@ def _vector(model, length, parameter):
 
 # Deck
 
+def library():
+    """Return the kit's combined model library under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
+    return str(Path(root) / LIBRARY_PATH)
+
+
 def write_deck(temp, scratch):
     """Return an ngspice deck that sweeps every device at one temperature."""
     junction_area = 0.29 * WIDTH
@@ -53,7 +62,7 @@ def write_deck(temp, scratch):
                 f"pd={junction_perimeter:.4f} ps={junction_perimeter:.4f}")
     lines = [
         f"gm/ID sweep at {temp} C",
-        f".lib {LIBRARY} {CORNER}",
+        f".lib {library()} {CORNER}",
         f".temp {temp}",
         "",
         "* NMOS: source and body at ground, drain at VDS",

@@ -13,11 +13,18 @@ CASES = Path(__file__).parent / "cases"
 
 # Deck
 
+def test_library_needs_the_kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError):
+        gmid.library()
+
+
 def test_deck_sweeps_every_device_on_one_thread():
     deck = gmid.write_deck(125, "/tmp/scratch")
     assert deck.splitlines()[0].startswith("gm/ID sweep")
     assert ".temp 125" in deck
-    assert f".lib {gmid.LIBRARY} tt" in deck
+    assert f".lib {gmid.library()} tt" in deck
+    assert gmid.library().endswith("sky130A/libs.tech/combined/sky130.lib.spice")
     assert "set num_threads=1" in deck
     assert "dc vgate 0 1.8 0.01" in deck
     instances = [line for line in deck.splitlines() if line.startswith("xnfet") or
