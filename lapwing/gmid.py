@@ -19,7 +19,8 @@ DEVICES = {
     "pfet_01v8_lvt": (0.35, 0.5, 1.0),
     "pfet_01v8": (0.15, 0.5, 1.0),
 }
-TEMPERATURES = (27, 125)
+TEMPERATURES = (-40, 27, 125)
+PARALLEL_RUNS = 2
 WIDTH = 5.0
 VDS = 0.6
 VGS_STEP = 0.01
@@ -230,17 +231,20 @@ def run_sweeps(scratch, folder=TABLE_FOLDER):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Start both temperatures, one thread each
-    processes = []
-    for temp in TEMPERATURES:
-        deck = scratch / f"gmid_t{temp}.sp"
-        deck.write_text(write_deck(temp, scratch))
-        log = open(scratch / f"gmid_t{temp}.log", "w")
-        print(f"gmid: ngspice sweep at {temp} C", flush=True)
-        # Run inside the scratch folder, where ngspice also drops its model-check file
-        processes.append((temp, subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log,
-                                                 stderr=subprocess.STDOUT, cwd=scratch), log))
-    for temp, process, log in processes:
+    # Sweep the temperatures, at most two ngspice runs at a time and one thread each
+    pending = list(TEMPERATURES)
+    running = []
+    while pending or running:
+        while pending and len(running) < PARALLEL_RUNS:
+            temp = pending.pop(0)
+            deck = scratch / f"gmid_t{temp}.sp"
+            deck.write_text(write_deck(temp, scratch))
+            log = open(scratch / f"gmid_t{temp}.log", "w")
+            print(f"gmid: ngspice sweep at {temp} C", flush=True)
+            # Run inside the scratch folder, where ngspice also drops its model-check file
+            running.append((temp, subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log,
+                                                   stderr=subprocess.STDOUT, cwd=scratch), log))
+        temp, process, log = running.pop(0)
         code = process.wait()
         log.close()
         if code != 0:
