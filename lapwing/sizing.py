@@ -24,11 +24,45 @@ OVERSHOOT_SHARE = 0.7
 SPREAD = 0.10
 CAP_SPREAD = 0.10
 HOT_SETTLE_LIMIT = 37e-9
-MIN_PHASE_MARGIN = 60.0
 
-# The zero pair of the Ahuja loop keeps its gain margin under about 8 dB over the whole
-# search space, so 6 dB is asked for rather than the usual 10
-MIN_GAIN_MARGIN = 6.0
+# Margins of the differential hold loop, from the network's return ratio at the OTA's output
+# pin, where the loop bench probes it
+MIN_PHASE_MARGIN = 60.0
+MIN_GAIN_MARGIN = 10.0
+MARGIN_BAND = (1e3, 1e10)
+
+# Hold noise at the output pins at 125 C, integrated over the noise bench's band at its 20 points
+# a decade; the plan leaves 10% of the specification's 200 uVrms for the corners and for the
+# flicker noise, which the estimate leaves out
+NOISE_TEMP = 125
+NOISE_PLAN = 180e-6
+NOISE_BAND = (1e4, 1e10)
+POINTS_PER_DECADE = 20
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+# Channel noise factor gamma of the drain noise current 4kT gamma gm at 125 C, at gm/ID 4, 6, 8,
+# 10, 12, 14, 16 and 20. It comes from .noise of single W 5 um devices at |VDS| 0.6 V at tt,
+# the larger of the values at 100 MHz and 1 GHz. The kit's NMOS read well above 2/3, and
+# nfet_01v8 adds flicker noise up to about 100 MHz, so it is kept off the cascode node.
+NOISE_GM_IDS = (4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 20.0)
+NOISE_FACTORS = {
+    ("nfet_01v8_lvt", 0.35): (1.69, 1.80, 1.89, 1.93, 1.91, 1.82, 1.64, 1.30),
+    ("nfet_01v8_lvt", 0.5): (1.72, 1.85, 1.94, 1.97, 1.94, 1.85, 1.67, 1.28),
+    ("nfet_01v8_lvt", 1.0): (2.49, 2.17, 2.07, 2.00, 1.92, 1.82, 1.66, 1.24),
+    ("nfet_01v8", 0.5): (2.62, 2.54, 2.49, 2.40, 2.26, 2.07, 1.79, 1.65),
+    ("nfet_01v8", 1.0): (2.43, 2.39, 2.37, 2.33, 2.23, 2.07, 1.81, 1.53),
+    ("pfet_01v8", 0.5): (1.09, 1.06, 1.03, 0.98, 0.88, 0.71, 0.62, 0.80),
+    ("pfet_01v8", 1.0): (1.46, 1.22, 1.11, 1.01, 0.90, 0.74, 0.64, 0.90),
+    ("pfet_01v8_lvt", 0.35): (0.91, 0.91, 0.88, 0.81, 0.72, 0.63, 0.60, 0.60),
+    ("pfet_01v8_lvt", 0.5): (0.88, 0.89, 0.89, 0.84, 0.76, 0.66, 0.59, 0.59),
+    ("pfet_01v8_lvt", 1.0): (0.89, 0.89, 0.89, 0.86, 0.80, 0.71, 0.59, 0.59),
+}
+
+# Power at tt from the nominal supply. Everything besides the OTA drew 0.36 mA in the sine bench
+# at tt on the first cut (2.13 mW in all, 0.82 mA of it in the OTA, schematic).
+MAX_POWER = 4e-3
+OTHER_CURRENT = 0.36e-3
 
 # Hold network per side
 SAMPLING_CAP = 1e-12
@@ -41,6 +75,7 @@ PREDICTED_STEP = 0.1
 # Allowances for switch junctions and wire on OTA nodes
 CASCODE_NODE_EXTRA = 10e-15
 FIRST_OUTPUT_EXTRA = 10e-15
+PMOS_SOURCE_EXTRA = 5e-15
 OUTPUT_EXTRA = 15e-15
 
 # In hold each CMFB refresh capacitor sits beside its sense capacitor, 50 fF + 50 fF from each
@@ -55,8 +90,10 @@ BOTTOM_PLATE_CAP = 60e-15
 SWITCH_RESISTANCE = {27: 83.0, 125: 105.0}
 
 # The NMOS cascode's source sits about 0.35 V above its body, so gmbs adds about 15% to the
-# conductance looking into it (device operating point at tt); the tables are swept at VSB 0
+# conductance looking into it (device operating point at tt); the tables are swept at VSB 0.
+# The PMOS cascode's source sits about 0.35 V below vdd, where gmbs adds about 20%.
 CASCODE_BODY_FACTOR = 0.15
+PMOS_CASCODE_BODY_FACTOR = 0.20
 
 # Supply, swing and gain
 VDD_NOMINAL = 1.8
@@ -68,34 +105,58 @@ HEADROOM = 0.05
 MIN_GAIN_DB = 75.0
 MIN_GAIN_HOT_DB = 66.0
 
-# Slewing of OUTPUT_SWING per side must fit in SLEW_TIME on top of the linear settling
+# Headroom is checked at the low supply at each table temperature, design temperature first, and
+# the loop at 27 C and 125 C
+HEADROOM_TEMPS = (27, 125, -40)
+LOOP_TEMPS = (27, 125)
+
+# Slewing OUTPUT_SWING per side and the linear settling share one budget, TARGET_SETTLE +
+# SLEW_TIME, and the linear settling alone must still meet TARGET_SETTLE. A load capacitor and a
+# large Cc would need more current than the power allows to slew in SLEW_TIME alone, while they
+# leave the linear settling fast enough to slew for longer.
 SLEW_TIME = 3e-9
+SETTLE_BUDGET = TARGET_SETTLE + SLEW_TIME
 
 # Layout grid
 WIDTH_GRID = 0.05
 MIN_WIDTH = 0.42
+CURRENT_GRID = 5e-6
 
-# Device kinds: model, lengths searched, gm/ID choices (None where the pole placement sets it)
+# Device kinds: model, lengths searched, gm/ID choices (None where the search grid sets it).
+# The cascode sink pulls extra current from each cascode node to vss, so the NMOS cascode carries
+# the pair's current and the sink's.
 KINDS = {
     "input_pair": ("nfet_01v8_lvt", (0.35, 0.5), None),
-    "tail": ("nfet_01v8", (1.0,), (10.0, 14.0, 18.0)),
+    "tail": ("nfet_01v8", (1.0,), (14.0, 18.0)),
     "nmos_cascode": ("nfet_01v8_lvt", (0.35,), None),
+    "cascode_sink": ("nfet_01v8_lvt", (1.0,), (4.0,)),
     "pmos_cascode": ("pfet_01v8", (0.5,), (14.0,)),
-    "pmos_load": ("pfet_01v8", (1.0,), (12.0,)),
+    "pmos_load": ("pfet_01v8", (0.5, 1.0), (4.0, 5.0, 6.0)),
     "second_stage": ("pfet_01v8_lvt", (0.35, 0.5, 1.0), None),
-    "second_stage_load": ("nfet_01v8", (0.5, 1.0), (10.0,)),
+    "second_stage_load": ("nfet_01v8", (1.0,), (3.0, 4.0)),
 }
-COUNTS = {"input_pair": 2, "tail": 1, "nmos_cascode": 2, "pmos_cascode": 2, "pmos_load": 2,
-          "second_stage": 2, "second_stage_load": 2}
+COUNTS = {"input_pair": 2, "tail": 1, "nmos_cascode": 2, "cascode_sink": 2, "pmos_cascode": 2,
+          "pmos_load": 2, "second_stage": 2, "second_stage_load": 2}
+OPTIONAL_KINDS = ("cascode_sink",)
+FIRST_KINDS = ("input_pair", "tail", "nmos_cascode", "cascode_sink", "pmos_cascode", "pmos_load")
+SECOND_KINDS = ("second_stage", "second_stage_load")
 
 # Search grid
-FIRST_CURRENTS = np.arange(50e-6, 160.1e-6, 10e-6)
-SECOND_CURRENTS = np.arange(150e-6, 400.1e-6, 25e-6)
-PAIR_GM_IDS = np.arange(8.0, 16.1, 1.0)
-CASCODE_GM_IDS = np.arange(8.0, 24.1, 2.0)
-SECOND_GM_IDS = np.arange(3.0, 12.1, 1.0)
-SCREEN_CHUNK = 256
-SCREEN_LIMIT = 20000
+# The levers against the shelf and the noise are a lower gm/ID for the pair at a higher current,
+# a cascode sink that makes the cascode carry more current than the pair, a larger Cc with the
+# first-stage current (through the unity-gain frequency gm1/Cc), PMOS loads and second-stage
+# sinks at low gm/ID and long L (KINDS), and a load capacitor at each OTA output.
+COMPENSATION_CAPS = np.arange(2.0, 8.01, 1.0) * 1e-12
+UNITY_FREQUENCIES = np.arange(30e6, 70.1e6, 10e6)
+PAIR_GM_IDS = np.array([6.0, 8.0, 10.0, 12.0])
+CASCODE_GM_IDS = np.array([16.0, 20.0, 24.0])
+SINK_SHARES = np.array([0.0, 0.25, 0.5, 1.0])
+SECOND_CURRENTS = np.arange(150e-6, 900.1e-6, 50e-6)
+SECOND_GM_IDS = np.array([4.0, 5.0, 6.0, 7.0, 8.0, 10.0])
+OUTPUT_LOAD_CAPS = np.arange(0.0, 5.01, 1.0) * 1e-12
+CROSS_CHUNK = 200
+SCREEN_CHUNK = 1024
+SCREEN_LIMIT = 200000
 ALPHAS = np.round(np.geomspace(0.02, 8.0, 61), 5)
 ZETAS = np.round(np.arange(0.20, 1.3001, 0.01), 3)
 
@@ -357,15 +418,25 @@ class HoldNetwork:
         X:    -gm1 vS + gx vX + gmc vX - gcas vcas + s cx vX + s Cc (vX - vout)
               + s cin_gd (vX + vS) = 0
         Y:    -gmc vX + gcas vcas + gy vY + s cy vY + s cmiller (vY - vout) = 0
-        out:  gm2 vY + gout vout + (vout - vB)/rflip + (vout - vL)/rload + s cout vout
+        out:  gm2 vY + gout vout + (vout - vB)/rflip + (vout - vL)/rload + s (cout + cpin) vout
               + s Cc (vout - vX) + s cmiller (vout - vY) = 0
         B:    (vB - vout)/rflip + s cbottom vB + s Cs (vB - vS) = 0
         L:    (vL - vout)/rload + s cload vL = 0
 
+    With gmp set, the PMOS cascode (gmp with its body effect, gpc) joins Y to its source W,
+    where the PMOS load's conductance gw and cw sit, and gy holds whatever else loads Y:
+
+        W:    gmp vW + gpc (vW - vY) + gw vW + s cw vW = 0
+        Y:    ... - gmp vW + gpc (vY - vW) ...
+
+    cout is the OTA's own output capacitance and cpin the part on the far side of its output
+    pin (wire, CMFB capacitors, switch junctions), which the loop-gain probe separates.
+
     The hold starts, as in the bench, with the outputs shorted, the summing nodes at vcm and
     the bottom plates at the sampled input, so the step is the initial state vB = 1. S has
     no conductance, which puts one pole at zero; vout(s) is then 1/s times
-    numerator()/denominator(), so their step response is the hold transient.
+    numerator()/denominator(), so their step response is the hold transient. Every field may
+    be an array, for many networks at once, except in the step response.
     """
 
     gm1: float
@@ -387,6 +458,11 @@ class HoldNetwork:
     cload: float
     rflip: float
     rload: float
+    gmp: float = 0.0
+    gpc: float = 0.0
+    gw: float = 0.0
+    cw: float = 0.0
+    cpin: float = 0.0
 
     NODES = ("summing", "cascode", "first_output", "output", "bottom", "load")
 
@@ -394,41 +470,68 @@ class HoldNetwork:
     def beta(self):
         return self.cs / (self.cs + self.csum + self.cin_gd)
 
-    def matrices(self):
-        """Conductance and capacitance matrices (G, C), with G v + s C v = 0 at each node."""
-        summing, x, y, out, bottom, load = range(len(self.NODES))
-        conductance = np.zeros((6, 6))
-        capacitance = np.zeros((6, 6))
+    def nodes(self, split=False):
+        """Node names in matrix order: NODES, then the PMOS cascode's source and the pin."""
+        names = list(self.NODES)
+        if np.any(np.asarray(self.gmp) != 0):
+            names.append("pmos_source")
+        if split:
+            names.append("pin")
+        return names
+
+    def matrices(self, split=False):
+        """Conductance and capacitance matrices (G, C), with G v + s C v = 0 at each node.
+
+        With split the output pin is a node of its own, joined to the output by nothing, for
+        the loop-gain probe to connect.
+        """
+        names = self.nodes(split)
+        index = {name: position for position, name in enumerate(names)}
+        summing, x, y, out = (index[name] for name in self.NODES[:4])
+        bottom, load = index["bottom"], index["load"]
+        pin = index["pin"] if split else out
+        shape = np.broadcast(*(np.asarray(value) for value in vars(self).values())).shape
+        conductance = np.zeros(shape + (len(names), len(names)))
+        capacitance = np.zeros(shape + (len(names), len(names)))
 
         def bridge(matrix, first, second, value):
-            matrix[first, first] += value
-            matrix[second, second] += value
-            matrix[first, second] -= value
-            matrix[second, first] -= value
+            matrix[..., first, first] += value
+            matrix[..., second, second] += value
+            matrix[..., first, second] -= value
+            matrix[..., second, first] -= value
 
         # Transconductances and device conductances
-        conductance[x, summing] -= self.gm1
-        conductance[x, x] += self.gx + self.gmc
-        conductance[y, x] -= self.gmc
+        conductance[..., x, summing] -= self.gm1
+        conductance[..., x, x] += self.gx + self.gmc
+        conductance[..., y, x] -= self.gmc
         bridge(conductance, x, y, self.gcas)
-        conductance[y, y] += self.gy
-        conductance[out, y] += self.gm2
-        conductance[out, out] += self.gout
+        conductance[..., y, y] += self.gy
+        conductance[..., out, y] += self.gm2
+        conductance[..., out, out] += self.gout
+
+        # PMOS cascode and load
+        if "pmos_source" in index:
+            source = index["pmos_source"]
+            conductance[..., source, source] += self.gmp + self.gw
+            conductance[..., y, source] -= self.gmp
+            bridge(conductance, source, y, self.gpc)
+            capacitance[..., source, source] += self.cw
 
         # Switches in series with Cs and with the next stage's capacitor
-        bridge(conductance, out, bottom, 1.0 / self.rflip)
-        bridge(conductance, out, load, 1.0 / self.rload)
+        bridge(conductance, pin, bottom, 1.0 / self.rflip)
+        bridge(conductance, pin, load, 1.0 / self.rload)
 
         # Grounded capacitances
         for node, value in ((summing, self.csum), (x, self.cx), (y, self.cy), (out, self.cout),
-                            (bottom, self.cbottom), (load, self.cload)):
-            capacitance[node, node] += value
+                            (pin, self.cpin), (bottom, self.cbottom), (load, self.cload)):
+            capacitance[..., node, node] += value
 
         # Bridging capacitances; the pair's gate is at -vS, so its signs are crossed
         bridge(capacitance, summing, bottom, self.cs)
         bridge(capacitance, x, out, self.cc)
         bridge(capacitance, y, out, self.cmiller)
-        capacitance[[summing, x, summing, x], [summing, x, x, summing]] += self.cin_gd
+        for first, second in ((summing, summing), (x, x), (summing, x), (x, summing)):
+            capacitance[..., first, second] += self.cin_gd
         return conductance, capacitance
 
     def _state_space(self):
@@ -476,53 +579,6 @@ class HoldNetwork:
         return overshoot(self.numerator(), self.denominator())
 
 
-def loop_margins(loop, points=2000):
-    """Phase margin (degrees) and gain margin (dB) of the hold loop's loop gain.
-
-    The loop gain is beta N/(D - beta N) with N and D the closed loop's polynomials. Works on
-    a single loop or on a loop whose fields are arrays; a loop that never crosses unity
-    gets a nan phase margin, and one whose phase never reaches -180 degrees an infinite
-    gain margin.
-    """
-    numerator = np.atleast_2d((loop.beta * loop.numerator()).T)
-    denominator = np.atleast_2d(loop.denominator().T)
-    open_loop = denominator - np.concatenate([np.zeros((len(numerator), 1)), numerator], axis=1)
-    crossover = np.atleast_1d(loop.gm1 * loop.beta / loop.cc)
-    s = 1j * crossover[:, None] * np.logspace(-1.5, 2.0, points)[None, :]
-    response = ((numerator[:, :1] * s + numerator[:, 1:2]) * s + numerator[:, 2:]) / (
-        ((open_loop[:, :1] * s + open_loop[:, 1:2]) * s + open_loop[:, 2:3]) * s
-        + open_loop[:, 3:])
-    magnitude = np.abs(response)
-    phase = np.unwrap(np.angle(response), axis=1)
-    rows = np.arange(len(magnitude))
-
-    # Take the first unity crossing and the first crossing of -180 degrees
-    unity = (magnitude[:, :-1] >= 1) & (magnitude[:, 1:] < 1)
-    found = unity.any(axis=1)
-    phase_margin = np.where(found, 180.0 + np.degrees(phase[rows, np.argmax(unity, axis=1)]),
-                            np.nan)
-    half_turn = (phase[:, :-1] > -np.pi) & (phase[:, 1:] <= -np.pi)
-    turned = half_turn.any(axis=1)
-    gain_margin = np.where(turned, -20 * np.log10(magnitude[rows, np.argmax(half_turn, axis=1)]),
-                           np.inf)
-    if np.ndim(loop.gm1) == 0:
-        return float(phase_margin[0]), float(gain_margin[0])
-    return phase_margin, gain_margin
-
-
-def crossover_frequency(loop, points=4000):
-    """Unity-gain frequency of the loop gain in Hz."""
-    numerator = loop.beta * loop.numerator()
-    open_loop = loop.denominator() - np.concatenate([[0.0], numerator])
-    omega = loop.gm1 * loop.beta / loop.cc * np.logspace(-1.5, 2.0, points)
-    magnitude = np.abs(np.polyval(numerator, 1j * omega) / np.polyval(open_loop, 1j * omega))
-    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if not crossing.size:
-        raise ValueError("loop gain does not cross unity in the search range")
-    low, high = crossing[0], crossing[0] + 1
-    fraction = math.log(magnitude[low]) / math.log(magnitude[low] / magnitude[high])
-    return float(omega[low] * (omega[high] / omega[low]) ** fraction / (2 * math.pi))
-
 
 def standard_form(denominator):
     """Map a third-order denominator to (alpha, zeta, omega_n).
@@ -555,18 +611,198 @@ def place_poles(alpha, zeta, omega_n, cc, c1, c2, cl, beta):
     return gm1, gmc, gm2_gmc / gmc
 
 
+
+# Loop gain and noise of the hold network
+
+def frequency_grid(band, points_per_decade=POINTS_PER_DECADE):
+    """Logarithmic frequencies over band, both ends included."""
+    low, high = band
+    count = int(round(math.log10(high / low) * points_per_decade)) + 1
+    return np.logspace(math.log10(low), math.log10(high), count)
+
+
+def loop_gain(network, frequencies):
+    """Return ratio of the hold loop at the OTA's output pin, from Tian's two injections.
+
+    As in the loop bench, a voltage source joins the output (A) to the pin (P) and a current
+    source drives the pin. The voltage gives Tv = -vA/vP, and a unit current gives
+    Ti = j/(1 - j), where j flows through the voltage source into the output; then
+    T = (Tv Ti - 1)/(Tv + Ti + 2), which is taken here with Ti's denominator cleared, since j
+    reaches 1 when the output is stiff. Frequency is the last axis of the result.
+    """
+    conductance, capacitance = network.matrices(split=True)
+    names = network.nodes(split=True)
+    size = len(names)
+    output, pin = names.index("output"), names.index("pin")
+    s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+
+    # Add the probe's current as an unknown beside the node voltages
+    system = np.zeros(conductance.shape[:-2] + (len(s), size + 1, size + 1), dtype=complex)
+    system[..., :size, :size] = (conductance[..., None, :, :]
+                                 + s[:, None, None] * capacitance[..., None, :, :])
+    system[..., output, size] = -1.0
+    system[..., pin, size] = 1.0
+    system[..., size, pin] = 1.0
+    system[..., size, output] = -1.0
+    drives = np.zeros((size + 1, 2))
+    drives[size, 0] = 1.0
+    drives[pin, 1] = 1.0
+    solution = np.linalg.solve(system, np.broadcast_to(drives, system.shape[:-2] + drives.shape))
+
+    # Combine the voltage and current returns
+    voltage_return = -solution[..., output, 0] / solution[..., pin, 0]
+    current = solution[..., size, 1]
+    return ((voltage_return * current - (1.0 - current))
+            / ((voltage_return + 2.0) * (1.0 - current) + current))
+
+
+def margins(frequencies, gain):
+    """Phase margin (degrees), gain margin (dB) and crossover (Hz) of sampled return ratios.
+
+    The phase margin is the least over every unity crossing and the gain margin the least over
+    every crossing of -180 or -540 degrees, each interpolated in log frequency, so a loop that
+    crosses unity again on a shelf is judged there too. A loop that never crosses unity gets a
+    nan phase margin and crossover, and one whose phase never reaches -180 degrees an infinite
+    gain margin. Frequency is the last axis of gain.
+    """
+    gain = np.asarray(gain)
+    log_frequency = np.log(np.asarray(frequencies, dtype=float))
+    log_magnitude = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain), axis=-1))
+
+    def crossings(values, level):
+        before, after = values[..., :-1] - level, values[..., 1:] - level
+        crossed = (before > 0) != (after > 0)
+        fraction = np.clip(before / np.where(crossed, before - after, 1.0), 0.0, 1.0)
+        return crossed, fraction
+
+    def between(values, fraction):
+        return values[..., :-1] + fraction * np.diff(values, axis=-1)
+
+    # Phase margin and crossover at the unity crossings
+    unity, fraction = crossings(log_magnitude, 0.0)
+    phase_margin = np.where(unity, 180.0 + between(phase, fraction), np.inf).min(axis=-1)
+    found = unity.any(axis=-1)
+    phase_margin = np.where(found, phase_margin, np.nan)
+    first = np.argmax(unity, axis=-1)[..., None]
+    crossover = np.exp(np.take_along_axis(between(log_frequency, fraction), first, axis=-1))[..., 0]
+    crossover = np.where(found, crossover, np.nan)
+
+    # Gain margin at the half turns
+    gain_margin = np.full(phase_margin.shape, np.inf)
+    for level in (-180.0, -540.0):
+        turned, fraction = crossings(phase, level)
+        magnitude_db = 20.0 * between(log_magnitude, fraction) / math.log(10.0)
+        gain_margin = np.minimum(gain_margin, np.where(turned, -magnitude_db, np.inf).min(axis=-1))
+    if np.ndim(gain) == 1:
+        return float(phase_margin), float(gain_margin), float(crossover)
+    return phase_margin, gain_margin, crossover
+
+
+def network_margins(network, band=MARGIN_BAND):
+    """Phase margin, gain margin and crossover of the network's differential hold loop."""
+    frequencies = frequency_grid(band)
+    return margins(frequencies, loop_gain(network, frequencies))
+
+
+def thermal_density(temp):
+    """4kT in W/Hz at a temperature in C."""
+    return 4.0 * BOLTZMANN * (temp + ZERO_CELSIUS)
+
+
+def noise_factor(model, length, gm_id):
+    """Channel noise factor gamma of a model and length at a gm/ID."""
+    key = (model, round(float(length), 2))
+    if key not in NOISE_FACTORS:
+        raise ValueError(f"no channel noise factor for {model} at L {length} um")
+    return np.interp(gm_id, NOISE_GM_IDS, NOISE_FACTORS[key])
+
+
+def noise_sources(network, values, temp):
+    """Noise current density (A^2/Hz) of each device and switch of the half circuit, with the
+    two nodes that it joins (None for ground)."""
+    density = thermal_density(temp)
+
+    def channel(kind):
+        device = values[kind]
+        return density * device["gamma"] * device["gm"]
+
+    # Take the PMOS load into Y where the network lumps the PMOS side
+    lumped = "pmos_source" not in network.nodes()
+    pmos_source = "first_output" if lumped else "pmos_source"
+    sources = {
+        "input_pair": ("cascode", None, channel("input_pair")),
+        "nmos_cascode": ("first_output", "cascode", channel("nmos_cascode")),
+        "pmos_load": (pmos_source, None, channel("pmos_load")),
+        "second_stage": ("output", None, channel("second_stage")),
+        "second_stage_load": ("output", None, channel("second_stage_load")),
+        "flip_switch": ("output", "bottom", density / network.rflip),
+        "load_switch": ("output", "load", density / network.rload),
+    }
+    if not lumped:
+        sources["pmos_cascode"] = ("pmos_source", "first_output", channel("pmos_cascode"))
+    if "cascode_sink" in values:
+        sources["cascode_sink"] = ("cascode", None, channel("cascode_sink"))
+    return sources
+
+
+def hold_noise(network, sources, band=NOISE_BAND):
+    """Noise power (V^2) of each source at the differential output, integrated over band.
+
+    Each source's density reaches the output through its own transfer impedance, read from the
+    output's row of the inverse admittance matrix. The two halves' sources are independent, so
+    the differential output carries twice the power that the half circuit's output does.
+    """
+    frequencies = frequency_grid(band)
+    conductance, capacitance = network.matrices()
+    names = network.nodes()
+    s = 2j * math.pi * frequencies
+    admittance = conductance[..., None, :, :] + s[:, None, None] * capacitance[..., None, :, :]
+
+    # Solve the transposed system once for the output's row of the inverse
+    unit = np.zeros((len(names), 1))
+    unit[names.index("output"), 0] = 1.0
+    row = np.linalg.solve(np.swapaxes(admittance, -1, -2),
+                          np.broadcast_to(unit, admittance.shape[:-1] + (1,)))[..., 0]
+    powers = {}
+    for name, (first, second, density) in sources.items():
+        transfer = row[..., names.index(first)]
+        if second is not None:
+            transfer = transfer - row[..., names.index(second)]
+        powers[name] = 2.0 * np.asarray(density) * np.trapezoid(np.abs(transfer) ** 2,
+                                                                frequencies, axis=-1)
+    return powers
+
+
+def sampled_noise(cs, cp, temp):
+    """Differential kT/C noise power (V^2) sampled on Cs with Cp at the summing node."""
+    return 2.0 * BOLTZMANN * (temp + ZERO_CELSIUS) * (cs + cp) / cs ** 2
+
+
+def noise_estimate(network, values, temp=NOISE_TEMP):
+    """Hold noise at the output pins: each device's integrated power, the OTA's total, the
+    sampled term and the total in Vrms."""
+    powers = hold_noise(network, noise_sources(network, values, temp))
+    amplifier = sum(powers.values())
+    sampled = sampled_noise(network.cs, network.csum + network.cin_gd, temp)
+    return {"powers": powers, "ota": amplifier, "sampled": sampled,
+            "total": np.sqrt(amplifier + sampled)}
+
+
 # Candidates and the choice among them
 
 @dataclass(frozen=True)
 class Candidate:
     """One sized loop: its supply current, nominal loop, capacitor-corner loops, a preference
-    among equal currents (the estimated settling time) and its device sizes."""
+    among equal currents (the estimated settling time), its device sizes, and its Cc and
+    output load capacitor."""
 
     current: float
     loop: Loop
     corner_loops: tuple = ()
     preference: float = 0.0
     details: tuple = ()
+    capacitors: tuple = ()
 
     def key(self):
         """Order by current, then by preference (lower first), then by the loop itself."""
@@ -646,6 +882,7 @@ def choose(candidates, target=TARGET_SETTLE, band=BAND, report=None):
     raise ValueError("no candidate settles in time with a robust overshoot")
 
 
+
 # Device electrical values
 
 @dataclass(frozen=True)
@@ -679,7 +916,7 @@ def _electrical(columns, current):
     return {"gm": gm, "gds": gm / columns["gm_gds"], "w": width,
             "cgg": columns["cgg_per_um"] * width, "cgd": columns["cgd_per_um"] * width,
             "cdb": columns["cdb_per_um"] * width, "vgs": columns["vgs"],
-            "vdsat": columns["vdsat"], "gm_id": columns["gm_id"]}
+            "vdsat": columns["vdsat"], "gm_id": columns["gm_id"], "current": current}
 
 
 def device_values(device, temp, folder=TABLE_FOLDER):
@@ -687,7 +924,15 @@ def device_values(device, temp, folder=TABLE_FOLDER):
     table = Table(device.model, device.l, temp, folder)
     density = device.drain_current / device.w
     columns = {name: table.at_current_density(name, density) for name in LOOKUP_COLUMNS}
-    return _electrical(columns, device.drain_current)
+    values = _electrical(columns, device.drain_current)
+    values["gamma"] = float(noise_factor(device.model, device.l, values["gm_id"]))
+    return values
+
+
+def _sink_part(values, name):
+    """A column of the cascode sink, or zero where there is none."""
+    sink = values.get("cascode_sink")
+    return 0.0 if sink is None else sink[name]
 
 
 def node_capacitances(values):
@@ -700,7 +945,8 @@ def node_capacitances(values):
     input_cap = pair["cgg"] + pair["cgd"]
 
     # Take the cascode source junction equal to its drain junction
-    cascode_node = pair["cdb"] + pair["cgd"] + cascode["cgg"] - cascode["cgd"] + cascode["cdb"]
+    cascode_node = (pair["cdb"] + pair["cgd"] + cascode["cgg"] - cascode["cgd"] + cascode["cdb"]
+                    + _sink_part(values, "cdb") + _sink_part(values, "cgd"))
     first_output = (cascode["cdb"] + cascode["cgd"] + pmos_cascode["cdb"] + pmos_cascode["cgd"]
                     + second["cgg"])
     output = second["cdb"] + second["cgd"] + second_load["cdb"] + second_load["cgd"]
@@ -712,7 +958,7 @@ def gain_db(values):
     pair, cascode = values["input_pair"], values["nmos_cascode"]
     pmos_cascode, load = values["pmos_cascode"], values["pmos_load"]
     second, second_load = values["second_stage"], values["second_stage_load"]
-    down = pair["gds"] * cascode["gds"] / cascode["gm"]
+    down = (pair["gds"] + _sink_part(values, "gds")) * cascode["gds"] / cascode["gm"]
     up = load["gds"] * pmos_cascode["gds"] / pmos_cascode["gm"]
     gain = pair["gm"] / (down + up) * second["gm"] / (second["gds"] + second_load["gds"])
     return 20 * np.log10(gain)
@@ -722,11 +968,12 @@ def headroom(values, vdd=VDD_LOW):
     """Spare voltage of each stack at the low supply, beyond every vdsat plus HEADROOM.
 
     The first-stage output sits at vdd - VSG of the second stage and the input pair's
-    source at the input common mode less its VGS (body effect not included).
+    source at the input common mode less its VGS (body effect not included). A cascode sink
+    needs its vdsat below the cascode's source.
     """
     first_output = vdd - values["second_stage"]["vgs"]
     pair_source = INPUT_COMMON_MODE - values["input_pair"]["vgs"]
-    return {
+    margins = {
         "pmos_stack": values["second_stage"]["vgs"] - values["pmos_load"]["vdsat"]
         - values["pmos_cascode"]["vdsat"] - 2 * HEADROOM,
         "nmos_stack": first_output - pair_source - values["input_pair"]["vdsat"]
@@ -737,6 +984,14 @@ def headroom(values, vdd=VDD_LOW):
         "output_low": OUTPUT_COMMON_MODE - OUTPUT_SWING
         - values["second_stage_load"]["vdsat"] - HEADROOM,
     }
+    if "cascode_sink" in values:
+        sink = values["cascode_sink"]
+        margin = (first_output - values["nmos_cascode"]["vdsat"] - sink["vdsat"]
+                  - 2 * HEADROOM)
+        margins["cascode_sink"] = np.where(np.asarray(sink["current"]) > 0, margin, np.inf)
+        if np.ndim(margin) == 0:
+            margins["cascode_sink"] = float(margins["cascode_sink"])
+    return margins
 
 
 def small_signal(devices, temp, folder=TABLE_FOLDER):
@@ -749,19 +1004,19 @@ def small_signal(devices, temp, folder=TABLE_FOLDER):
     return ota, values
 
 
-def hold_loop(ota, cc=COMPENSATION_CAP, cap_scale=1.0):
+def hold_loop(ota, cc=COMPENSATION_CAP, cap_scale=1.0, load_cap=0.0):
     """Close the OTA in its hold network; cap_scale moves every passive capacitor."""
     sampling = SAMPLING_CAP * cap_scale
     parasitic = SUMMING_EXTRA * cap_scale + ota.input_cap
     beta = sampling / (sampling + parasitic)
-    load = ((LOAD_CAP + LOAD_WIRE + OUTPUT_EXTRA + CMFB_CAP + BOTTOM_PLATE_CAP) * cap_scale
-            + (1 - beta) * sampling + ota.output_cap)
+    load = ((LOAD_CAP + LOAD_WIRE + OUTPUT_EXTRA + CMFB_CAP + BOTTOM_PLATE_CAP + load_cap)
+            * cap_scale + (1 - beta) * sampling + ota.output_cap)
     return Loop(ota.gm1, ota.gmc, ota.gm2, cc * cap_scale,
                 CASCODE_NODE_EXTRA * cap_scale + ota.cascode_node_cap,
                 (FIRST_OUTPUT_EXTRA + CMFB_CAP) * cap_scale + ota.first_output_cap, load, beta)
 
 
-def hold_network(values, temp, cc=COMPENSATION_CAP, cap_scale=1.0):
+def hold_network(values, temp, cc=COMPENSATION_CAP, cap_scale=1.0, load_cap=0.0):
     """Half circuit in hold with every element that the three-node loop lumps or leaves out."""
     pair, cascode = values["input_pair"], values["nmos_cascode"]
     pmos_cascode, load = values["pmos_cascode"], values["pmos_load"]
@@ -770,21 +1025,25 @@ def hold_network(values, temp, cc=COMPENSATION_CAP, cap_scale=1.0):
     # Split the bridging gate-drain capacitances off the grounded node totals
     summing = SUMMING_EXTRA * cap_scale + pair["cgg"] - pair["cgd"]
     cascode_node = (CASCODE_NODE_EXTRA * cap_scale + pair["cdb"] + cascode["cgg"]
-                    - cascode["cgd"] + cascode["cdb"])
+                    - cascode["cgd"] + cascode["cdb"] + _sink_part(values, "cdb")
+                    + _sink_part(values, "cgd"))
     first_output = ((FIRST_OUTPUT_EXTRA + CMFB_CAP) * cap_scale + cascode["cdb"] + cascode["cgd"]
                     + pmos_cascode["cdb"] + pmos_cascode["cgd"] + second["cgg"] - second["cgd"])
-    output = ((LOAD_WIRE + OUTPUT_EXTRA + CMFB_CAP) * cap_scale + second["cdb"]
-              + second_load["cdb"] + second_load["cgd"])
+    pmos_source = (PMOS_SOURCE_EXTRA * cap_scale + load["cdb"] + load["cgd"]
+                   + pmos_cascode["cgg"] - pmos_cascode["cgd"] + pmos_cascode["cdb"])
+    output = second["cdb"] + second_load["cdb"] + second_load["cgd"] + load_cap * cap_scale
+    pin = (LOAD_WIRE + OUTPUT_EXTRA + CMFB_CAP) * cap_scale
 
-    # Model the cascoded PMOS load at the first-stage output by its output conductance
+    # Keep the PMOS cascode's source as a node, with the PMOS load's conductance on it
     return HoldNetwork(
         gm1=pair["gm"], gmc=cascode["gm"] * (1 + CASCODE_BODY_FACTOR), gm2=second["gm"],
-        gx=pair["gds"], gcas=cascode["gds"], gy=load["gds"] * pmos_cascode["gds"]
-        / pmos_cascode["gm"], gout=second["gds"] + second_load["gds"], cc=cc * cap_scale,
-        cx=cascode_node, cy=first_output, cout=output, cin_gd=pair["cgd"],
-        cmiller=second["cgd"], csum=summing, cs=SAMPLING_CAP * cap_scale,
-        cbottom=BOTTOM_PLATE_CAP * cap_scale, cload=LOAD_CAP * cap_scale,
-        rflip=SWITCH_RESISTANCE[temp], rload=SWITCH_RESISTANCE[temp])
+        gx=pair["gds"] + _sink_part(values, "gds"), gcas=cascode["gds"], gy=0.0,
+        gout=second["gds"] + second_load["gds"], cc=cc * cap_scale, cx=cascode_node,
+        cy=first_output, cout=output, cin_gd=pair["cgd"], cmiller=second["cgd"], csum=summing,
+        cs=SAMPLING_CAP * cap_scale, cbottom=BOTTOM_PLATE_CAP * cap_scale,
+        cload=LOAD_CAP * cap_scale, rflip=SWITCH_RESISTANCE[temp],
+        rload=SWITCH_RESISTANCE[temp], gmp=pmos_cascode["gm"] * (1 + PMOS_CASCODE_BODY_FACTOR),
+        gpc=pmos_cascode["gds"], gw=load["gds"], cw=pmos_source, cpin=pin)
 
 
 def slew_times(devices, loop):
@@ -794,23 +1053,55 @@ def slew_times(devices, loop):
     return first, second
 
 
-def evaluate(devices, cc=COMPENSATION_CAP, folder=TABLE_FOLDER):
-    """Loop, settling, gain and headroom of a sized OTA at 27 C and 125 C."""
-    result = {}
-    for temp in (27, 125):
-        ota, values = small_signal(devices, temp, folder)
-        loop = hold_loop(ota, cc)
-        phase_margin, gain_margin = loop_margins(loop)
+def supply_current(devices):
+    """Current that the OTA draws from the supply: tail, cascode sinks and second stage."""
+    sink = devices.get("cascode_sink")
+    return (devices["tail"].drain_current + devices["second_stage_load"].drain_current * 2
+            + (sink.drain_current * 2 if sink else 0.0))
 
-        # Predict the step from the full hold network, the margins from the three-node loop
-        network = hold_network(values, temp, cc)
+
+def evaluate(devices, cc=COMPENSATION_CAP, folder=TABLE_FOLDER, load_cap=0.0):
+    """Loop, settling, margins and gain at 27 C and 125 C, headroom at every table
+    temperature, and the hold noise at NOISE_TEMP."""
+    result = {}
+    for temp in HEADROOM_TEMPS:
+        ota, values = small_signal(devices, temp, folder)
+        result[temp] = {"ota": ota, "values": values, "headroom": headroom(values)}
+        if temp not in LOOP_TEMPS:
+            continue
+
+        # Predict the step and the margins from the full hold network
+        loop = hold_loop(ota, cc, load_cap=load_cap)
+        network = hold_network(values, temp, cc, load_cap=load_cap)
+        phase_margin, gain_margin, crossover = network_margins(network)
         alpha, zeta, omega_n = network.standard_form()
-        result[temp] = {"ota": ota, "values": values, "loop": loop, "network": network,
-                        "alpha": alpha, "zeta": zeta, "omega_n": omega_n,
-                        "phase_margin": phase_margin, "gain_margin": gain_margin,
-                        "settle": network.settling_time(), "overshoot": network.overshoot(),
-                        "loop_settle": loop.settling_time(), "headroom": headroom(values)}
+        result[temp].update({"loop": loop, "network": network, "alpha": alpha, "zeta": zeta,
+                             "omega_n": omega_n, "phase_margin": phase_margin,
+                             "gain_margin": gain_margin, "crossover": crossover,
+                             "settle": network.settling_time(), "overshoot": network.overshoot(),
+                             "loop_settle": loop.settling_time()})
+        if temp == NOISE_TEMP:
+            result["noise"] = noise_estimate(network, values, temp)
     return result
+
+
+def ota_power(devices):
+    """Power at tt from the nominal supply, with everything besides the OTA."""
+    return VDD_NOMINAL * (supply_current(devices) + OTHER_CURRENT)
+
+
+def meets_targets(devices, result):
+    """Whether an evaluated OTA meets every target that the search asks for."""
+    warm, hot = result[27], result[125]
+    loops = [result[temp] for temp in LOOP_TEMPS]
+    slew = max(slew_times(devices, warm["loop"]))
+    return (warm["ota"].gain_db >= MIN_GAIN_DB and hot["ota"].gain_db >= MIN_GAIN_HOT_DB
+            and all(min(result[temp]["headroom"].values()) >= 0 for temp in HEADROOM_TEMPS)
+            and warm["settle"] + slew <= SETTLE_BUDGET
+            and hot["settle"] + slew <= HOT_SETTLE_LIMIT
+            and all(loop["phase_margin"] >= MIN_PHASE_MARGIN for loop in loops)
+            and all(loop["gain_margin"] >= MIN_GAIN_MARGIN for loop in loops)
+            and result["noise"]["total"] <= NOISE_PLAN and ota_power(devices) <= MAX_POWER)
 
 
 # Search
@@ -822,6 +1113,16 @@ def _lookup(table, name, gm_id):
     gm_id = np.asarray(gm_id, dtype=float)
     result = np.interp(gm_id, gm_ids, values)
     return np.where((gm_id >= gm_ids[0]) & (gm_id <= gm_ids[-1]), result, np.nan)
+
+
+def _lookup_density(table, name, density):
+    """Vectorised lookup at a drain current per micron on the strong-inversion branch; nan
+    outside the table."""
+    densities = table.branch["id_per_um"]
+    density = np.asarray(density, dtype=float)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        result = np.interp(np.log(density), np.log(densities), table.branch[name])
+    return np.where((density >= densities[0]) & (density <= densities[-1]), result, np.nan)
 
 
 def _standard_forms(denominators):
@@ -899,62 +1200,247 @@ class SettlingMap:
         return np.where(inside, omega_ts, np.inf), robust
 
 
-def _size_family(choice, tables, settling, target=TARGET_SETTLE):
-    """Evaluate the current and gm/ID grid for one set of lengths and fixed gm/IDs at 27 C."""
-    table = {kind: tables[(KINDS[kind][0], choice[kind][0], 27)] for kind in KINDS}
-    grids = np.meshgrid(FIRST_CURRENTS, SECOND_CURRENTS, PAIR_GM_IDS, CASCODE_GM_IDS,
-                        SECOND_GM_IDS, indexing="ij")
-    first, second, pair_gm_id, cascode_gm_id, second_gm_id = (grid.ravel() for grid in grids)
-    currents = {"input_pair": first, "tail": 2 * first, "nmos_cascode": first,
-                "pmos_cascode": first, "pmos_load": first, "second_stage": second,
-                "second_stage_load": second}
-    gm_ids = {"input_pair": pair_gm_id, "nmos_cascode": cascode_gm_id,
-              "second_stage": second_gm_id}
 
-    # Device values from the tables
+
+class _Picked:
+    """Columns of one device kind, read at the given rows when asked for."""
+
+    def __init__(self, columns, rows):
+        self.columns = columns
+        self.rows = rows
+
+    def __getitem__(self, name):
+        return self.columns[name][self.rows]
+
+
+def _picked_rows(values, index):
+    """Picked values of every kind cut down to some of their rows."""
+    return {kind: _Picked(picked.columns, picked.rows[index]) for kind, picked in values.items()}
+
+
+def _picked(stages, rows):
+    """Values of every kind of a stage at the given rows, by temperature."""
+    return {temp: {kind: _Picked(columns, rows) for kind, columns in kinds.items()}
+            for temp, kinds in stages["values"].items()}
+
+
+def _kind_values(kind, length, gm_id, current, tables):
+    """Values of one device kind at every headroom temperature, sized to gm_id at 27 C."""
+    model = KINDS[kind][0]
+    gm_id = np.broadcast_to(np.asarray(gm_id, dtype=float), np.shape(current))
+    density = _lookup(tables[(model, length, 27)], "id_per_um", gm_id)
     values = {}
-    for kind in KINDS:
-        fixed_gm_id = choice[kind][1]
-        gm_id = gm_ids[kind] if fixed_gm_id is None else np.full(first.shape, fixed_gm_id)
-        columns = {name: _lookup(table[kind], name, gm_id) for name in LOOKUP_COLUMNS}
-        values[kind] = _electrical(columns, currents[kind])
+    for temp in HEADROOM_TEMPS:
+        table = tables[(model, length, temp)]
+        columns = {name: _lookup_density(table, name, density) for name in LOOKUP_COLUMNS}
+        values[temp] = _electrical(columns, current)
+        values[temp]["gamma"] = noise_factor(model, length, values[temp]["gm_id"])
+        values[temp]["length"] = np.full(np.shape(current), float(length))
+    return values
 
-    # Drop points that miss gain or headroom before the loop analysis
-    margins = headroom(values)
-    keep = ((gain_db(values) >= MIN_GAIN_DB)
-            & np.all([margin >= 0 for margin in margins.values()], axis=0))
+
+def _options(kinds):
+    """Every combination of lengths and fixed gm/IDs of the given kinds."""
+    choices = [[(length, gm_id) for length in KINDS[kind][1]
+                for gm_id in (KINDS[kind][2] or (None,))] for kind in kinds]
+    return [dict(zip(kinds, combination)) for combination in product(*choices)]
+
+
+def _join(parts):
+    """One stage record from several, row after row."""
+    joined = {"grid": {name: np.concatenate([part["grid"][name] for part in parts])
+                       for name in parts[0]["grid"]},
+              "values": {}}
+    for temp in HEADROOM_TEMPS:
+        joined["values"][temp] = {
+            kind: {name: np.concatenate([part["values"][temp][kind][name] for part in parts])
+                   for name in parts[0]["values"][temp][kind]}
+            for kind in parts[0]["values"][temp]}
+    return joined
+
+
+def _select(record, keep):
+    """A stage record cut down to the rows where keep is true."""
+    return {"grid": {name: value[keep] for name, value in record["grid"].items()},
+            "values": {temp: {kind: {name: value[keep] for name, value in columns.items()}
+                              for kind, columns in kinds.items()}
+                       for temp, kinds in record["values"].items()}}
+
+
+def noise_floor(values, cc, temp=NOISE_TEMP):
+    """In-band hold noise power of a one-pole loop: the pair, the cascode sinks and the PMOS
+    loads, 2kT (gamma gm summed)/(gm1 beta Cc), plus the sampled term."""
+    pair = values["input_pair"]
+    sampling, parasitic = SAMPLING_CAP, SUMMING_EXTRA + pair["cgg"]
+    beta = sampling / (sampling + parasitic)
+    channels = sum(values[kind]["gamma"] * values[kind]["gm"]
+                   for kind in ("input_pair", "cascode_sink", "pmos_load") if kind in values)
+    amplifier = thermal_density(temp) / 2.0 * channels / (pair["gm"] * beta * cc)
+    return amplifier + sampled_noise(sampling, parasitic, temp)
+
+
+def _first_stages(tables):
+    """First stages of the grid that keep the tail's headroom, the first stage's slewing, the
+    power with the least second stage, and the noise floor."""
+    grids = np.meshgrid(COMPENSATION_CAPS, UNITY_FREQUENCIES, PAIR_GM_IDS, CASCODE_GM_IDS,
+                        SINK_SHARES, indexing="ij")
+    cc, unity, pair_gm_id, cascode_gm_id, share = (grid.ravel() for grid in grids)
+
+    # Set the pair's current from gm1 = 2 pi f Cc and the sink's as a share of it
+    pair_current = np.maximum(
+        1.0, np.round(2 * math.pi * unity * cc / pair_gm_id / CURRENT_GRID)) * CURRENT_GRID
+    sink_current = np.round(share * pair_current / CURRENT_GRID) * CURRENT_GRID
+    branch = pair_current + sink_current
+    currents = {"input_pair": pair_current, "nmos_cascode": branch, "cascode_sink": sink_current,
+                "pmos_cascode": branch, "pmos_load": branch}
+    gm_ids = {"input_pair": pair_gm_id, "nmos_cascode": cascode_gm_id}
+    kinds = [kind for kind in FIRST_KINDS if kind != "tail"]
+
+    parts = []
+    for choice in _options(kinds):
+        values = {temp: {} for temp in HEADROOM_TEMPS}
+        for kind, (length, fixed) in choice.items():
+            kind_values = _kind_values(kind, length, gm_ids.get(kind, fixed), currents[kind],
+                                       tables)
+            for temp in HEADROOM_TEMPS:
+                values[temp][kind] = kind_values[temp]
+
+        # Take the first tail option that keeps the tail's headroom at every temperature
+        placed = np.zeros(len(cc), dtype=bool)
+        for option in _options(["tail"]):
+            tail = _kind_values("tail", *option["tail"], 2 * pair_current, tables)
+            fits = ~placed & np.all(
+                [INPUT_COMMON_MODE - values[temp]["input_pair"]["vgs"] - tail[temp]["vdsat"]
+                 - HEADROOM >= 0 for temp in HEADROOM_TEMPS], axis=0)
+            for temp in HEADROOM_TEMPS:
+                earlier = values[temp].get("tail", tail[temp])
+                values[temp]["tail"] = {name: np.where(fits, tail[temp][name], earlier[name])
+                                        for name in tail[temp]}
+            placed |= fits
+
+        # Keep the first stages that can still meet slewing, power and noise
+        keep = placed.copy()
+        keep &= 2 * pair_current >= cc * OUTPUT_SWING / SETTLE_BUDGET
+        least = 2 * (branch + SECOND_CURRENTS.min()) + OTHER_CURRENT
+        keep &= VDD_NOMINAL * least <= MAX_POWER
+        with np.errstate(invalid="ignore"):
+            keep &= noise_floor(values[NOISE_TEMP], cc) <= NOISE_PLAN ** 2
+        for temp in HEADROOM_TEMPS:
+            for columns in values[temp].values():
+                keep &= np.isfinite(columns["gm"] + columns["vdsat"] + columns["cgg"])
+        parts.append(_select({"grid": {"cc": cc}, "values": values}, keep))
+    return _join(parts)
+
+
+def _second_stages(tables):
+    """Second stages of the grid, with their load capacitors, that keep the output swing."""
+    grids = np.meshgrid(SECOND_CURRENTS, SECOND_GM_IDS, OUTPUT_LOAD_CAPS, indexing="ij")
+    current, gm_id, load_cap = (grid.ravel() for grid in grids)
+    parts = []
+    for choice in _options(SECOND_KINDS):
+        values = {temp: {} for temp in HEADROOM_TEMPS}
+        for kind, (length, fixed) in choice.items():
+            kind_values = _kind_values(kind, length, gm_id if fixed is None else fixed, current,
+                                       tables)
+            for temp in HEADROOM_TEMPS:
+                values[temp][kind] = kind_values[temp]
+
+        # Keep the output swing at every temperature
+        keep = np.ones(len(current), dtype=bool)
+        for temp in HEADROOM_TEMPS:
+            driver, sink = values[temp]["second_stage"], values[temp]["second_stage_load"]
+            with np.errstate(invalid="ignore"):
+                keep &= (VDD_LOW - OUTPUT_COMMON_MODE - OUTPUT_SWING - driver["vdsat"]
+                         - HEADROOM >= 0)
+                keep &= OUTPUT_COMMON_MODE - OUTPUT_SWING - sink["vdsat"] - HEADROOM >= 0
+            for columns in values[temp].values():
+                keep &= np.isfinite(columns["gm"] + columns["vgs"] + columns["cgg"])
+        parts.append(_select({"grid": {"load_cap": load_cap}, "values": values}, keep))
+    return _join(parts)
+
+
+def _combined(first, second, first_rows, second_rows):
+    """Values of whole OTAs, each joining a first and a second stage, by temperature."""
+    first_values, second_values = _picked(first, first_rows), _picked(second, second_rows)
+    return {temp: {**first_values[temp], **second_values[temp]} for temp in HEADROOM_TEMPS}
+
+
+def _ota(values):
+    """Vectorised small-signal OTA half circuit from combined values."""
     input_cap, cascode_node, first_output, output = node_capacitances(values)
-    ota = OtaSmallSignal(values["input_pair"]["gm"], values["nmos_cascode"]["gm"],
-                         values["second_stage"]["gm"], input_cap, cascode_node, first_output,
-                         output, None)
-    loop = hold_loop(ota)
-    keep &= first * 2 >= loop.cc * OUTPUT_SWING / SLEW_TIME
-    keep &= second >= (loop.cl + loop.cc) * OUTPUT_SWING / SLEW_TIME
-    keep &= np.isfinite(loop.c1 + loop.c2 + loop.cl)
-    index = np.nonzero(keep)[0]
-    if not index.size:
-        return None
+    return OtaSmallSignal(values["input_pair"]["gm"], values["nmos_cascode"]["gm"],
+                          values["second_stage"]["gm"], input_cap, cascode_node, first_output,
+                          output, gain_db(values))
 
-    # Place the loop on the settling map
-    picked = _subset(loop, index)
-    denominators = np.stack(np.broadcast_arrays(*picked.denominator()), axis=1)
-    alpha, zeta, omega_n = _standard_forms(denominators)
-    omega_ts, robust = settling.lookup(alpha, zeta)
-    settle = omega_ts / omega_n
-    good = np.nonzero(robust & (settle <= target))[0]
 
-    # Keep the loop margins, a few thousand points at a time
-    for start in range(0, len(good), 4096):
-        part = good[start:start + 4096]
-        phase_margin, gain_margin = loop_margins(_subset(picked, part), points=400)
-        part_good = (phase_margin >= MIN_PHASE_MARGIN) & (gain_margin >= MIN_GAIN_MARGIN)
-        good[start:start + 4096] = np.where(part_good, part, -1)
-    good = good[good >= 0]
-    index, settle = index[good], settle[good]
-    return {"current": first[index] + second[index], "settle": settle,
-            "ota": _subset(ota, index),
-            "widths": np.stack([values[kind]["w"][index] for kind in KINDS], axis=1),
-            "currents": np.stack([currents[kind][index] for kind in KINDS], axis=1)}
+def _pairs(first, second, settling, target, log):
+    """Every pairing of a first and a second stage that meets power, headroom, gain and
+    slewing, and whose three-node loop settles in time on a robust point of the map."""
+    count = len(second["grid"]["load_cap"])
+    first_current = first["values"][27]["input_pair"]["current"]
+    first_branch = first_current + first["values"][27]["cascode_sink"]["current"]
+    second_current = second["values"][27]["second_stage"]["current"]
+    found = {"first": [], "second": [], "current": [], "settle": []}
+    for start in range(0, len(first_branch), CROSS_CHUNK):
+        chunk = np.arange(start, min(start + CROSS_CHUNK, len(first_branch)))
+        first_rows = np.repeat(chunk, count)
+        second_rows = np.tile(np.arange(count), len(chunk))
+
+        # Drop pairs over the power budget
+        current = first_branch[first_rows] + second_current[second_rows]
+        keep = VDD_NOMINAL * (2 * current + OTHER_CURRENT) <= MAX_POWER
+        first_rows, second_rows, current = first_rows[keep], second_rows[keep], current[keep]
+
+        # Drop pairs that miss headroom at any temperature or gain
+        values = _combined(first, second, first_rows, second_rows)
+        keep = np.ones(len(current), dtype=bool)
+        for temp in HEADROOM_TEMPS:
+            for margin in headroom(values[temp]).values():
+                keep &= margin >= 0
+        keep &= gain_db(values[27]) >= MIN_GAIN_DB
+        keep &= gain_db(values[125]) >= MIN_GAIN_HOT_DB
+        first_rows, second_rows, current = first_rows[keep], second_rows[keep], current[keep]
+
+        # Place the three-node loop on the settling map, with the slewing in the same budget
+        values = _combined(first, second, first_rows, second_rows)[27]
+        cc, load_cap = first["grid"]["cc"][first_rows], second["grid"]["load_cap"][second_rows]
+        loop = hold_loop(_ota(values), cc, load_cap=load_cap)
+        slew = np.maximum(loop.cc * OUTPUT_SWING / (2 * first_current[first_rows]),
+                          (loop.cl + loop.cc) * OUTPUT_SWING / second_current[second_rows])
+        keep = np.isfinite(loop.c1 + loop.c2 + loop.cl) & (slew < SETTLE_BUDGET)
+        index = np.nonzero(keep)[0]
+        if not index.size:
+            continue
+        denominators = np.stack(np.broadcast_arrays(*_subset(loop, index).denominator()), axis=1)
+        alpha, zeta, omega_n = _standard_forms(denominators)
+        omega_ts, robust = settling.lookup(alpha, zeta)
+        settle = omega_ts / omega_n
+        good = robust & (settle <= target) & (settle + slew[index] <= target + SLEW_TIME)
+        found["first"].append(first_rows[index][good])
+        found["second"].append(second_rows[index][good])
+        found["current"].append(current[index][good])
+        found["settle"].append(settle[good])
+    found = {name: np.concatenate(parts) if parts else np.zeros(0, dtype=int if name in
+                                                                  ("first", "second") else float)
+             for name, parts in found.items()}
+    log(f"sizing: {len(first_branch)} first stages and {count} second stages, "
+        f"{len(found['current'])} pairs meet power, headroom, gain and slewing and settle on "
+        f"the map at 27 C")
+    return found
+
+
+def _devices_at(values, row):
+    """Device sizes of one sized point, widths rounded to the layout grid; kinds that carry
+    no current are left out."""
+    devices = {}
+    for kind, (model, _, _) in KINDS.items():
+        current = float(values[kind]["current"][row])
+        if current <= 0:
+            continue
+        width = max(MIN_WIDTH, round(float(values[kind]["w"][row]) / WIDTH_GRID) * WIDTH_GRID)
+        devices[kind] = Device(model, round(width, 2), float(values[kind]["length"][row]),
+                               current)
+    return devices
 
 
 def _subset(record, index):
@@ -963,101 +1449,98 @@ def _subset(record, index):
                               for name, value in vars(record).items() if np.ndim(value)})
 
 
-def _concatenate(records):
-    first = records[0]
-    return replace(first, **{name: np.concatenate([getattr(record, name) for record in records])
-                             for name, value in vars(first).items() if np.ndim(value)})
-
-
-def _devices_at(widths, currents, choice):
-    """Device sizes of one sized point, widths rounded to the layout grid."""
-    devices = {}
-    for position, (kind, (model, _, _)) in enumerate(KINDS.items()):
-        width = max(MIN_WIDTH, round(float(widths[position]) / WIDTH_GRID) * WIDTH_GRID)
-        devices[kind] = Device(model, round(width, 2), choice[kind][0],
-                               float(currents[position]))
-    return devices
-
-
-def candidate_from_devices(devices, cc=COMPENSATION_CAP, folder=TABLE_FOLDER, preference=0.0):
+def candidate_from_devices(devices, cc=COMPENSATION_CAP, folder=TABLE_FOLDER, preference=0.0,
+                           load_cap=0.0):
     """Candidate with its nominal loop and both capacitor-corner loops at 27 C."""
     ota, _ = small_signal(devices, 27, folder)
-    loop = hold_loop(ota, cc)
-    corners = tuple(hold_loop(ota, cc, scale) for scale in (1 - CAP_SPREAD, 1 + CAP_SPREAD))
-    current = devices["input_pair"].drain_current + devices["second_stage"].drain_current
-    return Candidate(current, loop, corners, preference, tuple(sorted(devices.items())))
+    loop = hold_loop(ota, cc, load_cap=load_cap)
+    corners = tuple(hold_loop(ota, cc, scale, load_cap)
+                    for scale in (1 - CAP_SPREAD, 1 + CAP_SPREAD))
+    return Candidate(supply_current(devices), loop, corners, preference,
+                     tuple(sorted(devices.items())), (cc, load_cap))
+
+
+def _screen_networks(first, second, pairs, order):
+    """Noise and margins of the full hold network for the given pairs, in one batch; the
+    margins are worked out only where the noise meets the plan, since that is the rarer pass."""
+    first_rows, second_rows = pairs["first"][order], pairs["second"][order]
+    values = _combined(first, second, first_rows, second_rows)
+    cc, load_cap = first["grid"]["cc"][first_rows], second["grid"]["load_cap"][second_rows]
+    network = hold_network(values[NOISE_TEMP], NOISE_TEMP, cc, load_cap=load_cap)
+    keep = noise_estimate(network, values[NOISE_TEMP], NOISE_TEMP)["total"] <= NOISE_PLAN
+    for temp in LOOP_TEMPS:
+        index = np.nonzero(keep)[0]
+        if not index.size:
+            break
+        network = hold_network(_picked_rows(values[temp], index), temp, cc[index],
+                               load_cap=load_cap[index])
+        phase_margin, gain_margin, _ = network_margins(network)
+        keep[index] = (phase_margin >= MIN_PHASE_MARGIN) & (gain_margin >= MIN_GAIN_MARGIN)
+    return keep, values[27], cc, load_cap
 
 
 def design(target=TARGET_SETTLE, log=None, shortlist=10):
-    """Search the candidate set and return the chosen devices and their evaluation."""
+    """Search the candidate set and return the chosen devices, Cc, load capacitor, their
+    evaluation and their worst overshoot."""
     log = log or _progress
     settling = SettlingMap(log)
     models = {(model, length, temp) for model, lengths, _ in KINDS.values()
-              for length in lengths for temp in (27, 125)}
+              for length in lengths for temp in HEADROOM_TEMPS}
     tables = {key: Table(*key) for key in sorted(models)}
 
-    # Evaluate every set of lengths and fixed gm/IDs over the current and gm/ID grid
-    options = [[(kind, length, gm_id) for length in KINDS[kind][1]
-                for gm_id in (KINDS[kind][2] or (None,))] for kind in KINDS]
-    choices, parts = [], []
+    # Pair the first and second stages that pass the quick checks
     with np.errstate(all="ignore"):
-        for combination in product(*options):
-            family = _size_family({kind: (length, gm_id) for kind, length, gm_id in combination},
-                                  tables, settling, target)
-            choices.append({kind: (length, gm_id) for kind, length, gm_id in combination})
-            if family is not None:
-                family["choice"] = np.full(len(family["current"]), len(choices) - 1)
-                parts.append(family)
-    current = np.concatenate([part["current"] for part in parts])
-    settle = np.concatenate([part["settle"] for part in parts])
-    choice_index = np.concatenate([part["choice"] for part in parts])
-    widths = np.concatenate([part["widths"] for part in parts])
-    currents = np.concatenate([part["currents"] for part in parts])
-    otas = _concatenate([part["ota"] for part in parts])
-    order = np.lexsort((np.arange(len(current)), settle, current))
-    log(f"sizing: {len(choices)} device families, {len(order)} points pass gain, headroom, "
-        f"slewing and the settling map at 27 C")
+        first, second = _first_stages(tables), _second_stages(tables)
+        pairs = _pairs(first, second, settling, target, log)
+    order = np.lexsort((np.arange(len(pairs["current"])), pairs["settle"], pairs["current"]))
 
-    # Screen the cheapest points with the full loop, then check the passing ones at 125 C
+    # Screen the cheapest pairs with the full network, then check the passing ones one by one
     candidates = []
-    screened = 0
-    for start in range(0, len(order), SCREEN_CHUNK):
+    screened = passed = 0
+    for start in range(0, min(len(order), SCREEN_LIMIT), SCREEN_CHUNK):
         chunk = order[start:start + SCREEN_CHUNK]
-        chunk_otas = _subset(otas, chunk)
-        loops = hold_loop(chunk_otas)
-        corners = [hold_loop(chunk_otas, cap_scale=scale)
-                   for scale in (1 - CAP_SPREAD, 1 + CAP_SPREAD)]
-        worst = _screen(loops, corners)
+        with np.errstate(all="ignore"):
+            keep, values, cc, load_cap = _screen_networks(first, second, pairs, chunk)
         screened += len(chunk)
-        for point in chunk[worst <= OVERSHOOT_SHARE * BAND]:
-            devices = _devices_at(widths[point], currents[point], choices[choice_index[point]])
-            try:
-                result = evaluate(devices)
-            except ValueError:
-                continue
-            hot, warm = result[125], result[27]
-            if (warm["ota"].gain_db < MIN_GAIN_DB or hot["ota"].gain_db < MIN_GAIN_HOT_DB
-                    or min(warm["headroom"].values()) < 0
-                    or min(hot["headroom"].values()) < 0 or hot["settle"] > HOT_SETTLE_LIMIT
-                    or min(warm["phase_margin"], hot["phase_margin"]) < MIN_PHASE_MARGIN
-                    or min(warm["gain_margin"], hot["gain_margin"]) < MIN_GAIN_MARGIN):
-                continue
-            candidates.append(candidate_from_devices(devices, preference=float(settle[point])))
-        if len(candidates) >= shortlist or screened >= SCREEN_LIMIT:
+        index = np.nonzero(keep)[0]
+        passed += len(index)
+        if index.size:
+            loop = hold_loop(_ota(_picked_rows(values, index)), cc[index],
+                             load_cap=load_cap[index])
+            corners = [hold_loop(_ota(_picked_rows(values, index)), cc[index], scale,
+                                 load_cap[index]) for scale in (1 - CAP_SPREAD, 1 + CAP_SPREAD)]
+            worst = _screen(loop, corners)
+            for position in index[worst <= OVERSHOOT_SHARE * BAND]:
+                devices = _devices_at(values, position)
+                try:
+                    result = evaluate(devices, float(cc[position]),
+                                      load_cap=float(load_cap[position]))
+                except ValueError:
+                    continue
+                if meets_targets(devices, result):
+                    candidates.append(candidate_from_devices(
+                        devices, float(cc[position]), preference=float(
+                            pairs["settle"][chunk[position]]),
+                        load_cap=float(load_cap[position])))
+        if len(candidates) >= shortlist:
             break
-    log(f"sizing: {screened} cheapest points screened with the full loop, "
-        f"{len(candidates)} candidates shortlisted")
+        if start % (16 * SCREEN_CHUNK) == 0:
+            log(f"sizing: {screened} pairs screened up to {1e6 * 2 * pairs['current'][chunk[-1]]:.0f}"
+                f" uA, {len(candidates)} candidates so far")
+    log(f"sizing: {screened} cheapest pairs screened with the full network, {passed} meet the "
+        f"margins and the noise plan, {len(candidates)} candidates shortlisted")
 
     def report(candidate, accepted, settle, peak):
         alpha_value, zeta_value, omega_value = candidate.loop.standard_form()
-        log(f"sizing: {1e6 * candidate.current:.1f} uA per side, alpha {alpha_value:.2f}, "
+        log(f"sizing: {1e6 * candidate.current:.1f} uA, alpha {alpha_value:.2f}, "
             f"zeta {zeta_value:.3f}, omega_n {omega_value:.3e}, settle {1e9 * settle:.2f} ns, "
             f"worst overshoot {peak / BAND:.2f} of the band: "
             f"{'chosen' if accepted else 'rejected'}")
 
     chosen = choose(candidates, target, report=report)
     devices = dict(chosen.details)
-    return devices, evaluate(devices), worst_overshoot(chosen)
+    cc, load_cap = chosen.capacitors
+    return devices, cc, load_cap, evaluate(devices, cc, load_cap=load_cap), worst_overshoot(chosen)
 
 
 # Output
@@ -1066,15 +1549,15 @@ def _progress(message):
     print(message, flush=True)
 
 
-def summary(devices, result, cc=COMPENSATION_CAP, worst_peak=None):
+def summary(devices, result, cc=COMPENSATION_CAP, worst_peak=None, load_cap=0.0):
     warm, hot = result[27], result[125]
     loop = warm["loop"]
-    first = devices["input_pair"].drain_current
-    second = devices["second_stage"].drain_current
+    noise = result["noise"]
+    supply = supply_current(devices)
     data = {
         "generated_by": GENERATED_BY,
         "units": ("W and L in um, currents in A, gm in S, capacitances in F, resistances in "
-                  "Ohm, omega_n in rad/s"),
+                  "Ohm, omega_n in rad/s, noise in uVrms at the differential output"),
         "devices": {
             kind: {"model": f"sky130_fd_pr__{device.model}", "w": device.w, "l": device.l,
                    "drain_current": device.drain_current, "count": COUNTS[kind],
@@ -1082,7 +1565,7 @@ def summary(devices, result, cc=COMPENSATION_CAP, worst_peak=None):
                    "vdsat": round(float(warm["values"][kind]["vdsat"]), 3)}
             for kind, device in devices.items()
         },
-        "gm1": loop.gm1, "gmc": loop.gmc, "gm2": loop.gm2, "cc": cc,
+        "gm1": loop.gm1, "gmc": loop.gmc, "gm2": loop.gm2, "cc": cc, "load_cap": load_cap,
         "c1": loop.c1, "c2": loop.c2, "cl": loop.cl, "beta": loop.beta,
         "c_bottom": warm["network"].cbottom, "c_load_switched": warm["network"].cload,
         "switch_resistance": warm["network"].rflip,
@@ -1096,20 +1579,35 @@ def summary(devices, result, cc=COMPENSATION_CAP, worst_peak=None):
         "gain_db": warm["ota"].gain_db,
         "gain_db_125c": hot["ota"].gain_db,
         "predicted_settle_ns_125c": 1e9 * hot["settle"],
-        "crossover_hz": crossover_frequency(loop),
-        "crossover_hz_125c": crossover_frequency(hot["loop"]),
+        "margins_from": ("return ratio of the hold network at the OTA's output pin, as the loop "
+                         "bench probes it"),
+        "crossover_hz": warm["crossover"],
+        "crossover_hz_125c": hot["crossover"],
         "phase_margin_deg": warm["phase_margin"],
         "gain_margin_db": warm["gain_margin"],
         "phase_margin_deg_125c": hot["phase_margin"],
         "gain_margin_db_125c": hot["gain_margin"],
+        "gain_margin_goal_db": MIN_GAIN_MARGIN,
         "alpha_zeta_omega_n_125c": [hot["alpha"], hot["zeta"], hot["omega_n"]],
+        "noise_uvrms_125c": 1e6 * float(noise["total"]),
+        "noise_plan_uvrms": 1e6 * NOISE_PLAN,
+        "noise_ota_uvrms_125c": 1e6 * math.sqrt(noise["ota"]),
+        "noise_sampled_uvrms_125c": 1e6 * math.sqrt(noise["sampled"]),
+        "noise_contributors_125c": {
+            name: {"uvrms": round(1e6 * math.sqrt(power), 2),
+                   "share_of_ota_pct": round(100 * power / noise["ota"], 1)}
+            for name, power in sorted(noise["powers"].items(), key=lambda item: -item[1])
+        },
+        "headroom_v_1v62_m40c": {name: round(float(value), 3)
+                                 for name, value in result[-40]["headroom"].items()},
         "headroom_v_1v62": {name: round(float(value), 3)
                             for name, value in warm["headroom"].items()},
         "headroom_v_1v62_125c": {name: round(float(value), 3)
                                  for name, value in hot["headroom"].items()},
         "slew_ns": 1e9 * max(slew_times(devices, loop)),
-        "ota_current": 2 * (first + second),
-        "ota_power_w_1v8": VDD_NOMINAL * 2 * (first + second),
+        "ota_current": supply,
+        "ota_power_w_1v8": VDD_NOMINAL * supply,
+        "power_w_1v8_with_the_rest": ota_power(devices),
     }
     if worst_peak is not None:
         data["worst_overshoot_of_band"] = worst_peak / BAND
@@ -1117,7 +1615,8 @@ def summary(devices, result, cc=COMPENSATION_CAP, worst_peak=None):
 
 
 def read_devices(path):
-    """Device sizes and Cc from a JSON file laid out like ota_sizing.json."""
+    """Device sizes, Cc and the output load capacitor from a JSON file laid out like
+    ota_sizing.json; a cascode sink and a load capacitor may be left out."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such sizes file")
@@ -1125,21 +1624,25 @@ def read_devices(path):
         data = json.loads(path.read_text())
         devices = {}
         for kind in KINDS:
+            if kind in OPTIONAL_KINDS and kind not in data["devices"]:
+                continue
             entry = data["devices"][kind]
             devices[kind] = Device(entry["model"].removeprefix("sky130_fd_pr__"),
                                    float(entry["w"]), float(entry["l"]),
                                    float(entry["drain_current"]))
         cc = float(data.get("cc", COMPENSATION_CAP))
+        load_cap = float(data.get("load_cap", 0.0))
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: not a valid sizes file ({error})") from None
-    return devices, cc
+    return devices, cc, load_cap
 
 
 def predict_as_built(path):
-    """Renew the settling prediction for as-built W, L, currents and Cc."""
-    devices, cc = read_devices(path)
-    result = evaluate(devices, cc)
-    return summary(devices, result, cc)
+    """Renew the settling, margin and noise prediction for as-built W, L, currents and
+    capacitors."""
+    devices, cc, load_cap = read_devices(path)
+    result = evaluate(devices, cc, load_cap=load_cap)
+    return summary(devices, result, cc, load_cap=load_cap)
 
 
 def main(argv=None):
@@ -1155,16 +1658,18 @@ def main(argv=None):
         if arguments.output:
             Path(arguments.output).write_text(json.dumps(data, indent=2) + "\n")
         for name in ("predicted_settle_ns", "alpha", "zeta", "omega_n", "gain_db",
-                     "gain_db_125c", "predicted_settle_ns_125c"):
+                     "gain_db_125c", "predicted_settle_ns_125c", "gain_margin_db",
+                     "gain_margin_db_125c", "noise_uvrms_125c"):
             print(f"{name} = {data[name]:.6g}")
         return 0
 
-    devices, result, peak = design()
-    data = summary(devices, result, worst_peak=peak)
+    devices, cc, load_cap, result, peak = design()
+    data = summary(devices, result, cc, worst_peak=peak, load_cap=load_cap)
     output = Path(arguments.output) if arguments.output else OUTPUT_PATH
     output.write_text(json.dumps(data, indent=2) + "\n")
     print(f"sizing: wrote {output}, predicted settling {data['predicted_settle_ns']:.2f} ns, "
-          f"OTA current {1e6 * data['ota_current']:.0f} uA")
+          f"gain margin {data['gain_margin_db']:.1f} dB, noise {data['noise_uvrms_125c']:.0f} "
+          f"uVrms at 125 C, OTA current {1e6 * data['ota_current']:.0f} uA")
     return 0
 
 

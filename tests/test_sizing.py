@@ -102,14 +102,6 @@ def test_placed_poles_map_back_to_the_standard_form():
     assert loop.standard_form() == pytest.approx((alpha, zeta, omega_n), rel=1e-6)
 
 
-def test_loop_margins_of_a_single_pole_loop():
-    # With gmc and gm2 very large the loop gain is beta gm1/(s Cc)
-    loop = sizing.Loop(0.6e-3, 1.0, 1.0, 1.4e-12, 1e-15, 1e-15, 0.8e-12, 0.9)
-    phase_margin, gain_margin = sizing.loop_margins(loop)
-    assert phase_margin == pytest.approx(90.0, abs=1.0)
-    assert gain_margin == math.inf
-
-
 # Hold network
 
 NETWORK = sizing.HoldNetwork(
@@ -120,6 +112,12 @@ NETWORK = sizing.HoldNetwork(
 # Short switches and no conductance, bridge or body effect: the three-node loop
 SHORTED = replace(NETWORK, gx=0.0, gcas=0.0, gy=0.0, gout=0.0, cin_gd=0.0, cmiller=0.0,
                   rflip=1e-3, rload=1e-3)
+
+# A pair into a very strong cascode and second stage: a one-pole loop at beta gm1/Cc
+ONE_POLE = sizing.HoldNetwork(
+    gm1=1e-3, gmc=1.0, gm2=1.0, gx=0.0, gcas=0.0, gy=0.0, gout=0.0, cc=2e-12, cx=1e-15,
+    cy=1e-15, cout=1e-12, cin_gd=0.0, cmiller=0.0, csum=0.1e-12, cs=1e-12, cbottom=0.0,
+    cload=0.5e-12, rflip=1.0, rload=1.0)
 
 
 def _pair(network):
@@ -174,14 +172,17 @@ def test_switch_resistance_and_output_conductance_damp_the_pair():
     assert _pair(NETWORK)[0] > _pair(replace(NETWORK, gout=0.0))[0]
 
 
-def test_body_effect_speeds_the_pair(monkeypatch):
-    devices, cc = sizing.read_devices(sizing.OUTPUT_PATH)
+def test_body_effect_lowers_the_shelf(monkeypatch):
+    devices, cc, load_cap = sizing.read_devices(sizing.OUTPUT_PATH)
     _, values = sizing.small_signal(devices, 27)
-    with_body = sizing.hold_network(values, 27, cc)
+    with_body = sizing.hold_network(values, 27, cc, load_cap=load_cap)
     monkeypatch.setattr(sizing, "CASCODE_BODY_FACTOR", 0.0)
-    without = sizing.hold_network(values, 27, cc)
+    without = sizing.hold_network(values, 27, cc, load_cap=load_cap)
     assert with_body.gmc == pytest.approx(without.gmc * 1.15)
-    assert _pair(with_body)[1] > _pair(without)[1]
+
+    # gmbs adds to the conductance that the pair's current meets at the cascode node
+    assert (sizing.network_margins(with_body)[1]
+            > sizing.network_margins(without)[1] + 20 * math.log10(1.15) / 2)
 
 
 def test_miller_bridge_splits_the_second_stage_poles():
@@ -208,13 +209,171 @@ def test_input_pair_bridge_is_crossed_and_the_miller_bridge_is_not():
 
 
 def test_cmfb_capacitors_load_both_outputs(monkeypatch):
-    devices, cc = sizing.read_devices(sizing.OUTPUT_PATH)
+    devices, cc, load_cap = sizing.read_devices(sizing.OUTPUT_PATH)
     _, values = sizing.small_signal(devices, 27)
-    loaded = sizing.hold_network(values, 27, cc)
+    loaded = sizing.hold_network(values, 27, cc, load_cap=load_cap)
     monkeypatch.setattr(sizing, "CMFB_CAP", 0.0)
-    bare = sizing.hold_network(values, 27, cc)
+    bare = sizing.hold_network(values, 27, cc, load_cap=load_cap)
     assert loaded.cy - bare.cy == pytest.approx(100e-15)
-    assert loaded.cout - bare.cout == pytest.approx(100e-15)
+    assert loaded.cpin - bare.cpin == pytest.approx(100e-15)
+    assert loaded.cout == bare.cout
+
+
+def test_load_capacitor_sits_on_the_amplifier_side_of_the_pin():
+    devices, cc, load_cap = sizing.read_devices(sizing.OUTPUT_PATH)
+    _, values = sizing.small_signal(devices, 27)
+    loaded = sizing.hold_network(values, 27, cc, load_cap=1e-12)
+    bare = sizing.hold_network(values, 27, cc, load_cap=0.0)
+    assert loaded.cout - bare.cout == pytest.approx(1e-12)
+    assert loaded.cpin == bare.cpin
+
+
+def test_pmos_source_node_matches_the_lumped_load_when_fast():
+    # A very strong PMOS cascode with no capacitance at its source passes the load's
+    # conductance to Y divided by its gain, as the lumped gy does
+    gw, gpc, gmp = 30e-6, 20e-6, 1.0
+    lumped = replace(NETWORK, gy=gw * gpc / (gmp + gw + gpc))
+    kept = replace(NETWORK, gy=0.0, gmp=gmp, gpc=gpc, gw=gw, cw=1e-18)
+    for frequency in (1e4, 1e7, 1e9):
+        s = 2j * math.pi * frequency
+        conductance, capacitance = kept.matrices()
+        reduced = conductance + s * capacitance
+        source = kept.nodes().index("pmos_source")
+        keep = [i for i in range(len(reduced)) if i != source]
+        schur = (reduced[np.ix_(keep, keep)] - np.outer(reduced[keep, source],
+                                                        reduced[source, keep])
+                 / reduced[source, source])
+        conductance, capacitance = lumped.matrices()
+        assert schur == pytest.approx(conductance + s * capacitance, rel=1e-6, abs=1e-12)
+
+
+# Loop gain and margins
+
+def test_margins_of_a_two_pole_one_zero_loop():
+    # K (1 - s/p)/(1 + s/p)^2 turns -180 degrees at sqrt(3) p, where its magnitude is K/2, and
+    # crosses unity where 1 + x^2 = K^2
+    frequencies = sizing.frequency_grid((1e4, 1e10))
+    for gain in (1.5, 3.0):
+        s = 1j * frequencies / 1e7
+        phase_margin, gain_margin, crossover = sizing.margins(
+            frequencies, gain * (1 - s) / (1 + s) ** 2)
+        assert gain_margin == pytest.approx(20 * math.log10(2 / gain), abs=0.02)
+        x = math.sqrt(gain ** 2 - 1)
+        assert phase_margin == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.1)
+        assert crossover == pytest.approx(1e7 * x, rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.2), (0.2, 0.5)])
+def test_gain_margin_is_the_worst_half_turn(first, second):
+    # The phase passes -180 degrees at one magnitude, comes back, and passes it again at another
+    phase = np.concatenate([np.linspace(-90, -170, 40), np.linspace(-170, -190, 20),
+                            np.linspace(-190, -170, 20), np.linspace(-170, -190, 20),
+                            np.linspace(-190, -260, 40)])
+    magnitude = np.concatenate([np.geomspace(10, first, 40), np.full(20, first),
+                                np.geomspace(first, second, 20), np.full(20, second),
+                                np.geomspace(second, 0.01, 40)])
+    frequencies = np.geomspace(1e6, 1e10, len(phase))
+    _, gain_margin, _ = sizing.margins(frequencies, magnitude * np.exp(1j * np.radians(phase)))
+    assert gain_margin == pytest.approx(-20 * math.log10(max(first, second)), abs=1e-6)
+
+
+def test_one_pole_network_has_ninety_degrees_and_no_half_turn():
+    # With gmc and gm2 very large the loop gain is beta gm1/(s Cc)
+    network = ONE_POLE
+    phase_margin, gain_margin, crossover = sizing.network_margins(network)
+    assert phase_margin == pytest.approx(90.0, abs=0.5)
+    assert gain_margin == math.inf
+    assert crossover == pytest.approx(network.beta * network.gm1 / (2 * math.pi * network.cc),
+                                      rel=1e-3)
+
+
+def test_return_ratio_of_a_single_loop_is_the_return_difference_less_one():
+    # Without Cc and the gate-drain bridges the pair's gm closes the only loop, so the probe's
+    # return ratio must equal det(Y)/det(Y with gm1 = 0) - 1 at every frequency
+    network = replace(NETWORK, cc=0.0, cin_gd=0.0, cmiller=0.0, gy=0.0, gmp=1.5e-3,
+                      gpc=20e-6, gw=30e-6, cw=0.1e-12, cpin=0.15e-12)
+    frequencies = np.logspace(4, 10, 7)
+    gain = sizing.loop_gain(network, frequencies)
+    loaded, loaded_caps = network.matrices()
+    open_loop, open_caps = replace(network, gm1=0.0).matrices()
+    for frequency, value in zip(frequencies, gain):
+        s = 2j * math.pi * frequency
+        difference = (np.linalg.det(loaded + s * loaded_caps)
+                      / np.linalg.det(open_loop + s * open_caps))
+        assert value + 1 == pytest.approx(difference, rel=1e-9)
+
+
+def test_shelf_height_sets_the_gain_margin():
+    # With a light output load the loop gain flattens above the Ahuja zero at
+    # beta gm1/(gmc + gmbs), and its phase turns -180 degrees on that shelf
+    network = replace(ONE_POLE, gmc=2e-3, gm2=0.5e-3, cy=1e-12, cx=10e-15, cout=5e-15,
+                      cload=1e-15, csum=0.05e-12)
+    shelf = network.beta * network.gm1 / network.gmc
+    _, gain_margin, _ = sizing.network_margins(network)
+    assert gain_margin == pytest.approx(-20 * math.log10(shelf), abs=0.3)
+    frequencies = np.logspace(8.8, 9.0, 3)
+    assert np.abs(sizing.loop_gain(network, frequencies)) == pytest.approx(shelf, rel=0.03)
+
+
+# Noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def test_noise_of_a_one_pole_network_is_kt_over_c():
+    # Leave a conductance and a capacitance at the output alone, where each half gives kT/C
+    network = replace(ONE_POLE, gm1=0.0, gmc=0.0, gm2=0.0, gout=1e-4, cc=0.0, cout=1e-12,
+                      csum=1e-15, cs=1e-15, cload=1e-15, rflip=1e12, rload=1e12)
+    density = sizing.thermal_density(27) * network.gout
+    power = sizing.hold_noise(network, {"output": ("output", None, density)})["output"]
+    assert power == pytest.approx(2 * BOLTZMANN * 300.15 / network.cout, rel=5e-3)
+
+
+def test_pair_noise_of_a_one_pole_loop_is_gamma_kt_over_beta_cc():
+    network = ONE_POLE
+    gamma = 1.9
+    density = sizing.thermal_density(125) * gamma * network.gm1
+    power = sizing.hold_noise(network, {"pair": ("cascode", None, density)})["pair"]
+    expected = 2 * gamma * BOLTZMANN * 398.15 / (network.beta * network.cc)
+    assert power == pytest.approx(expected, rel=0.01)
+
+
+def test_cascode_noise_is_cancelled_at_low_frequency():
+    # The cascode's noise current flows back through itself while its source is stiff, so it
+    # adds far less than the pair's at the same density
+    network = replace(NETWORK, gmp=1.5e-3, gpc=20e-6, gw=30e-6, cw=0.1e-12, gy=0.0)
+    density = 1e-22
+    powers = sizing.hold_noise(network, {"pair": ("cascode", None, density),
+                                         "cascode": ("first_output", "cascode", density)},
+                               band=(1e4, 1e6))
+    assert powers["cascode"] < 1e-3 * powers["pair"]
+
+
+def test_sampled_noise_doubles_at_half_beta():
+    cs = 1e-12
+    assert (sizing.sampled_noise(cs, cs, 125) / sizing.sampled_noise(cs, 0.0, 125)
+            == pytest.approx(2.0))
+    assert sizing.sampled_noise(cs, 0.0, 125) == pytest.approx(2 * BOLTZMANN * 398.15 / cs)
+
+
+def test_noise_factor_reads_its_table_and_fails_for_an_unknown_device():
+    assert sizing.noise_factor("pfet_01v8", 1.0, 4.0) == pytest.approx(1.46)
+    assert sizing.noise_factor("nfet_01v8_lvt", 0.5, 9.0) == pytest.approx((1.94 + 1.97) / 2)
+    with pytest.raises(ValueError, match="nfet_01v8 at L 0.15"):
+        sizing.noise_factor("nfet_01v8", 0.15, 10.0)
+
+
+def test_committed_noise_adds_up_from_its_contributors():
+    record = json.loads(sizing.OUTPUT_PATH.read_text())
+    contributors = record["noise_contributors_125c"]
+    assert set(contributors) >= {"input_pair", "nmos_cascode", "pmos_cascode", "pmos_load",
+                                 "second_stage", "second_stage_load"}
+    amplifier = math.sqrt(sum(entry["uvrms"] ** 2 for entry in contributors.values()))
+    assert amplifier == pytest.approx(record["noise_ota_uvrms_125c"], rel=1e-3)
+    total = math.hypot(amplifier, record["noise_sampled_uvrms_125c"])
+    assert total == pytest.approx(record["noise_uvrms_125c"], rel=1e-3)
+    assert sum(entry["share_of_ota_pct"] for entry in contributors.values()) == pytest.approx(
+        100, abs=0.5)
 
 
 # Choice among candidates
@@ -283,13 +442,58 @@ def test_committed_sizing_is_generated_and_meets_its_targets():
     record = json.loads(sizing.OUTPUT_PATH.read_text())
     assert "lapwing.sizing" in record["generated_by"]
     assert 0 < record["predicted_settle_ns"] <= sizing.TARGET_SETTLE * 1e9
+    assert (record["predicted_settle_ns"] + record["slew_ns"]
+            <= sizing.SETTLE_BUDGET * 1e9)
     assert record["gain_db"] >= sizing.MIN_GAIN_DB
     assert record["gain_db_125c"] >= sizing.MIN_GAIN_HOT_DB
     assert record["worst_overshoot_of_band"] <= sizing.OVERSHOOT_SHARE
     assert record["phase_margin_deg"] >= sizing.MIN_PHASE_MARGIN
-    assert min(record["headroom_v_1v62"].values()) >= 0
-    assert min(record["headroom_v_1v62_125c"].values()) >= 0
-    assert set(record["devices"]) == set(sizing.KINDS)
+    assert record["phase_margin_deg_125c"] >= sizing.MIN_PHASE_MARGIN
+    assert record["gain_margin_db"] >= sizing.MIN_GAIN_MARGIN == 10
+    assert record["gain_margin_db_125c"] >= sizing.MIN_GAIN_MARGIN
+    assert record["noise_uvrms_125c"] <= sizing.NOISE_PLAN * 1e6 == pytest.approx(180)
+    assert record["power_w_1v8_with_the_rest"] <= sizing.MAX_POWER
+    for name in ("headroom_v_1v62_m40c", "headroom_v_1v62", "headroom_v_1v62_125c"):
+        assert min(record[name].values()) >= 0
+    assert set(record["devices"]) <= set(sizing.KINDS)
+    assert set(sizing.KINDS) - set(record["devices"]) <= set(sizing.OPTIONAL_KINDS)
+
+
+def test_set_over_the_noise_plan_or_under_the_gain_margin_is_rejected(monkeypatch):
+    devices, cc, load_cap = sizing.read_devices(sizing.OUTPUT_PATH)
+    result = sizing.evaluate(devices, cc, load_cap=load_cap)
+    assert sizing.meets_targets(devices, result)
+    with monkeypatch.context() as patch:
+        patch.setattr(sizing, "NOISE_PLAN", 0.99 * float(result["noise"]["total"]))
+        assert not sizing.meets_targets(devices, result)
+    gain_margin = min(result[temp]["gain_margin"] for temp in sizing.LOOP_TEMPS)
+    monkeypatch.setattr(sizing, "MIN_GAIN_MARGIN", gain_margin + 0.1)
+    assert not sizing.meets_targets(devices, result)
+
+
+def test_committed_cascode_carries_the_pair_and_the_sink():
+    devices = json.loads(sizing.OUTPUT_PATH.read_text())["devices"]
+    sink = devices.get("cascode_sink", {"drain_current": 0.0})["drain_current"]
+    for kind in ("nmos_cascode", "pmos_cascode", "pmos_load"):
+        assert devices[kind]["drain_current"] == pytest.approx(
+            devices["input_pair"]["drain_current"] + sink)
+    assert devices["tail"]["drain_current"] == pytest.approx(
+        2 * devices["input_pair"]["drain_current"])
+
+
+def test_sizes_file_may_leave_out_the_sink_and_the_load_capacitor(tmp_path):
+    record = json.loads(sizing.OUTPUT_PATH.read_text())
+    record["devices"].pop("cascode_sink", None)
+    record.pop("load_cap")
+    path = tmp_path / "plain.json"
+    path.write_text(json.dumps(record))
+    devices, _, load_cap = sizing.read_devices(path)
+    assert "cascode_sink" not in devices
+    assert load_cap == 0.0
+    record["devices"].pop("input_pair")
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError, match="plain.json"):
+        sizing.read_devices(path)
 
 
 def test_as_built_prediction_reproduces_the_committed_one(tmp_path):
@@ -318,9 +522,9 @@ def test_garbled_table_fails_with_its_name(tmp_path):
     shutil.copytree(gmid.TABLE_FOLDER, folder)
     name = gmid.table_path("nfet_01v8_lvt", 0.35, 27).name
     shutil.copy(CASES / "gmid_text.csv", folder / name)
-    devices, cc = sizing.read_devices(_sizes_file(tmp_path, input_pair={"l": 0.35}))
+    devices, cc, load_cap = sizing.read_devices(_sizes_file(tmp_path, input_pair={"l": 0.35}))
     with pytest.raises(ValueError, match=name):
-        sizing.evaluate(devices, cc, folder)
+        sizing.evaluate(devices, cc, folder, load_cap)
 
 
 def test_missing_or_garbled_sizes_file_fails(tmp_path):
