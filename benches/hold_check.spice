@@ -89,8 +89,8 @@ set devices = ( xtail.msky130_fd_pr__nfet_01v8
 + xcasnn.msky130_fd_pr__nfet_01v8_lvt
 + xcaspp.msky130_fd_pr__pfet_01v8
 + xcaspn.msky130_fd_pr__pfet_01v8
-+ xloadp.msky130_fd_pr__pfet_01v8
-+ xloadn.msky130_fd_pr__pfet_01v8
++ xloadp.msky130_fd_pr__pfet_01v8_lvt
++ xloadn.msky130_fd_pr__pfet_01v8_lvt
 + xdrivep.msky130_fd_pr__pfet_01v8_lvt
 + xdriven.msky130_fd_pr__pfet_01v8_lvt
 + xsinkp.msky130_fd_pr__nfet_01v8

@@ -12,7 +12,7 @@ xflip_p outp botp c_flip vdd 0 bootstrap_switch
 xflip_n outn botn c_flip vdd 0 bootstrap_switch
 xsampling botp botn topp topn outp outn o1p o1n vcm gtop gshort gzero 0 sampling_network
 xota topn topp ota_outp ota_outn o1p o1n ctl1_ota ctl2_ota vtail vcasn vcasp vdd 0 ota_core
-xcmfb_out outp outn ctl2_cmfb vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb
+xcmfb_out outp outn ctl2_cmfb vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
 xcmfb_first o1p o1n ctl1_cmfb vrep vbp c_cm1 c_cm2 vdd 0 cmfb
 xbias iref vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
 

@@ -44,11 +44,12 @@ alter vmeter acmag = 0
 * Integrate the output noise of the hold configuration
 * The input source only names the transfer for ngspice, which needs an AC value on it.
 alter vinp acmag = 1
-noise v(outp, outn) vinp dec 20 10k 10g
+noise v(outp, outn) vinp dec 20 10k 10g 1
 let ota_noise_uvrms = onoise_total * 1e6
 echo "ota_noise_uvrms = $&ota_noise_uvrms"
 echo "beta = $beta"
 let cs_pf = $cs * 1e12
 echo "cs_pf = $&cs_pf"
+print all
 .endc
 .end

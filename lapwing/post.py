@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -214,6 +215,33 @@ def noise_figures(figures, temp_c):
     }
 
 
+def noise_contributors(path, count=8):
+    """Largest contributors to the output noise power, from the deck's integrated noise print.
+
+    ngspice prints each integrated noise as an rms voltage, so the shares are of the squares.
+    """
+    total = None
+    powers = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        key, equals, value = line.partition(" = ")
+        if not equals or not key.startswith("onoise_total"):
+            continue
+        if key == "onoise_total":
+            total = float(value) ** 2
+            continue
+
+        # Keep whole-device totals, which end in the model's name, and drop their generators
+        path_part, _, last = key[len("onoise_total."):].rpartition(".")
+        if not last.startswith("msky130_fd_pr__"):
+            continue
+        device = path_part[2:] if path_part.startswith("m.") else path_part
+        powers[device] = powers.get(device, 0.0) + float(value) ** 2
+    if total is None or not powers:
+        raise ValueError(f"{path}: no per-device noise summary")
+    ranked = sorted(powers.items(), key=lambda item: item[1], reverse=True)[:count]
+    return [(device, power / total) for device, power in ranked]
+
+
 def phase_margin(frequency, magnitude, phase_deg):
     """Phase margin and crossover of a return ratio, from its first unity-gain crossing."""
     frequency = np.asarray(frequency, dtype=float)
@@ -242,17 +270,81 @@ def phase_margin(frequency, magnitude, phase_deg):
     return 180.0 + wrapped, crossover
 
 
+def unity_crossings(frequency, magnitude, phase_deg):
+    """Every unity-gain crossing of a return ratio, as (frequency, lag past the start) pairs."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    lag = lag_from_start(phase_deg)
+    crossings = []
+    for i in np.flatnonzero((magnitude[:-1] - 1) * (magnitude[1:] - 1) < 0) + 1:
+        fraction = np.log(magnitude[i - 1]) / (np.log(magnitude[i - 1]) - np.log(magnitude[i]))
+        crossing = np.exp(np.log(frequency[i - 1])
+                          + fraction * (np.log(frequency[i]) - np.log(frequency[i - 1])))
+        crossings.append((crossing, lag[i - 1] + fraction * (lag[i] - lag[i - 1])))
+    return crossings
+
+
+def lag_from_start(phase_deg):
+    """Phase lag in degrees in [0, 360), as the phase-margin reading takes it."""
+    phase = np.asarray(phase_deg, dtype=float)
+    return -(phase - 360.0 * np.ceil(phase / 360.0))
+
+
+def gain_margin(frequency, magnitude, phase_deg):
+    """Gain margin in dB: the smallest attenuation where the phase passes -180 degrees plus turns.
+
+    Where the phase never gets there below unity gain in the sweep, the attenuation at the sweep's
+    top is returned, which is a lower bound.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    phase = np.asarray(phase_deg, dtype=float)
+    turns = np.floor((phase + 180.0) / 360.0)
+    margins = []
+    for i in np.flatnonzero(np.diff(turns) != 0) + 1:
+        target = 360.0 * max(turns[i], turns[i - 1]) - 180.0
+        fraction = (target - phase[i - 1]) / (phase[i] - phase[i - 1])
+        level = np.exp(np.log(magnitude[i - 1])
+                       + fraction * (np.log(magnitude[i]) - np.log(magnitude[i - 1])))
+        if level < 1:
+            margins.append(-20 * np.log10(level))
+    if not margins:
+        return -20 * np.log10(magnitude[-1]), False
+    return min(margins), True
+
+
 def loop_figures(data):
     frequency = data["frequency"]
     figures = {}
     for name in ("dm", "cm1", "cm2"):
-        margin, crossover = phase_margin(
-            frequency, data[f"{name}_mag"], data[f"{name}_phase"])
+        magnitude = data[f"{name}_mag"]
+        phase = data[f"{name}_phase"]
+        margin, crossover = phase_margin(frequency, magnitude, phase)
+
+        # Judge every unity crossing, not only the first
+        crossings = unity_crossings(frequency, magnitude, phase)
+        for number, (crossing, lag) in enumerate(crossings, start=1):
+            print(f"loop {name}: unity crossing {number} at {crossing / 1e6:.4g} MHz, "
+                  f"phase margin {180 - lag:.1f} deg")
+        for crossing, lag in crossings[1:]:
+            if lag >= 180:
+                raise ValueError(f"loop {name} crosses unity again at {crossing / 1e6:.4g} MHz "
+                                 f"with {lag:.1f} deg of lag: it is unstable")
+        margin = min([margin] + [180 - lag for _, lag in crossings[1:]])
+
+        # Read the gain margin
+        attenuation, reached = gain_margin(frequency, magnitude, phase)
+        if not reached:
+            print(f"note: loop {name} never lags 180 deg below {frequency[-1] / 1e9:.3g} GHz; "
+                  "its gain margin is the attenuation at the sweep's top, a lower bound")
         figures[f"pm_{name}_only_deg"] = margin
+        figures[f"gm_{name}_db"] = attenuation
+        figures[f"unity_crossings_{name}"] = len(crossings)
         figures[f"crossover_{name}_mhz"] = crossover / 1e6
-        figures[f"dc_loop_gain_{name}_db"] = 20 * np.log10(data[f"{name}_mag"][0])
+        figures[f"dc_loop_gain_{name}_db"] = 20 * np.log10(magnitude[0])
     figures["pm_dm_deg"] = figures["pm_dm_only_deg"]
     figures["pm_cm_deg"] = min(figures["pm_cm1_only_deg"], figures["pm_cm2_only_deg"])
+    figures["gm_cm_db"] = min(figures["gm_cm1_db"], figures["gm_cm2_db"])
     return figures
 
 
@@ -279,6 +371,10 @@ def main(argv):
         figures = noise_figures(
             read_log_figures(folder / "run.log", ("ota_noise_uvrms", "beta", "cs_pf")),
             float(os.environ["SIGNOFF_TEMP"]))
+
+        # List the largest contributors so that each design step shows what moved
+        for device, share in noise_contributors(folder / "run.log"):
+            print(f"contributor {device}: {100 * share:.1f}% of the OTA's output noise power")
         return report(figures)
     print(f"reading {folder / (bench + '.dat')}")
     data = measure.read_wrdata(folder / f"{bench}.dat")

@@ -1,4 +1,4 @@
-* switched-capacitor common-mode feedback
+* switched-capacitor common-mode feedback, first stage
 .subckt cmfb inp inn ctl ref bias clk1 clk2 vdd vss
 
 * clock complements
@@ -8,12 +8,12 @@ xinv2p clk2_b clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xinv2n clk2_b clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sense capacitors, met3 plate on the sensed node
-xsensep ctl inp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 50 fF, light load on the sensed node
-xsensen ctl inn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 50 fF, light load on the sensed node
+xsensep ctl inp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 130 fF, four times the load gate's share keeps the loop gain
+xsensen ctl inn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 130 fF, four times the load gate's share keeps the loop gain
 
 * refresh capacitors
-xrefreshp controlp sensep sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; equal to the sense capacitor, halves the error each period
-xrefreshn controln sensen sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; equal to the sense capacitor, halves the error each period
+xrefreshp controlp sensep sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; equal to the sense capacitor, halves the error each period
+xrefreshn controln sensen sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; equal to the sense capacitor, halves the error each period
 
 * Charge the refresh capacitors to ref - bias on clk1
 xrefpn sensep clk1 ref vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge injection

@@ -6,6 +6,7 @@
 .include clock_driver.spice
 .include ota_core.spice
 .include cmfb.spice
+.include cmfb_out.spice
 .include bias.spice
 
 .subckt lapwing_th inp inn outp outn vcm iref phi1 phi1e phi2 track_en zero_en vdd vss
@@ -34,7 +35,7 @@ xsampling botp botn topp topn outp outn o1p o1n vcm gtop gshort gzero vss sampli
 xota topn topp outp outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd vss ota_core
 
 * common-mode feedback
-xcmfb_out outp outn ctl2 vcm vbn2 c_cm1 c_cm2 vdd vss cmfb
+xcmfb_out outp outn ctl2 vcm vbn2 c_cm1 c_cm2 vdd vss cmfb_out
 xcmfb_first o1p o1n ctl1 vrep vbp c_cm1 c_cm2 vdd vss cmfb
 
 * bias

@@ -2,36 +2,44 @@
 .subckt ota_core inp inn outp outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd vss
 
 * tail
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6 ; 12 times the bias diode, 120 uA
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 ; 48 times the bias diode, 0.48 mA
 
 * input pair
-xinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; gm/ID 13, 0.78 mS at 60 uA sets the 80 MHz crossover
-xinn xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; gm/ID 13, 0.78 mS at 60 uA sets the 80 MHz crossover
+xinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=41.6 l=0.5 ad=12.06 as=12.06 pd=83.78 ps=83.78 ; gm/ID 11, 3.1 mS sets the 65 MHz crossover with 6.7 pF of Cc
+xinn xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=41.6 l=0.5 ad=12.06 as=12.06 pd=83.78 ps=83.78 ; gm/ID 11, 3.1 mS sets the 65 MHz crossover with 6.7 pF of Cc
 
 * NMOS cascodes
-xcasnp o1p vcasn xp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; gm/ID 21, 1.3 mS keeps the Cc node low
-xcasnn o1n vcasn xn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; gm/ID 21, 1.3 mS keeps the Cc node low
+xcasnp o1p vcasn xp vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.35 ad=62.64 as=62.64 pd=432.58 ps=432.58 ; gm/ID 21, 5.6 mS keeps the shelf 11 dB down
+xcasnn o1n vcasn xn vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.35 ad=62.64 as=62.64 pd=432.58 ps=432.58 ; gm/ID 21, 5.6 mS keeps the shelf 11 dB down
 
 * PMOS cascodes
-xcaspp o1p vcasp yp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 1 uA/um keeps VDSsat low for ff_hot headroom
-xcaspn o1n vcasp yn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 1 uA/um keeps VDSsat low for ff_hot headroom
+xcaspp o1p vcasp yp vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 ad=62.64 as=62.64 pd=432.58 ps=432.58 ; gm/ID 12, 3.4 mS carries the second half of Cc
+xcaspn o1n vcasp yn vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 ad=62.64 as=62.64 pd=432.58 ps=432.58 ; gm/ID 12, 3.4 mS carries the second half of Cc
 
 * PMOS loads
-xloadp yp ctl1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 60 uA at the density of the bias diode
-xloadn yn ctl1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 60 uA at the density of the bias diode
+xloadp yp ctl1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=1 ad=22.62 as=22.62 pd=156.58 ps=156.58 ; gm/ID 5.7, half the pair's gm keeps its noise low
+xloadn yn ctl1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=1 ad=22.62 as=22.62 pd=156.58 ps=156.58 ; gm/ID 5.7, half the pair's gm keeps its noise low
 
 * second stage
-xdrivep outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 350 uA at 5.8 uA/um, gm 2.2 mS
-xdriven outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 350 uA at 5.8 uA/um, gm 2.2 mS
+xdrivep outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 4.3, its 0.89 V VSG is the load and cascode headroom
+xdriven outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 4.3, its 0.89 V VSG is the load and cascode headroom
 
 * second-stage current sources
-xsinkp outp ctl2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 350 uA, small gate load on ctl2 for a strong output loop
-xsinkn outn ctl2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 350 uA, small gate load on ctl2 for a strong output loop
+xsinkp outp ctl2 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 5.6, long for low noise
+xsinkn outn ctl2 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 5.6, long for low noise
 
 * Ahuja compensation
-* Each output feeds the cascode source of its own half, so a rising output raises that half's o1.
-xccp xp outp sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 ; 1.4 pF, sets the crossover with gm of the pair
-xccn xn outn sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 ; 1.4 pF, sets the crossover with gm of the pair
+* Cc is split between the NMOS and the PMOS cascode sources. Both cascodes then carry the
+* compensation current, which halves the shelf above the Ahuja zero for the same first-stage current.
+xccp xp outp sky130_fd_pr__cap_mim_m3_1 w=40.7 l=40.7 ; 3.3 pF, half of Cc
+xccn xn outn sky130_fd_pr__cap_mim_m3_1 w=40.7 l=40.7 ; 3.3 pF, half of Cc
+xccyp yp outp sky130_fd_pr__cap_mim_m3_1 w=40.7 l=40.7 ; 3.3 pF, half of Cc
+xccyn yn outn sky130_fd_pr__cap_mim_m3_1 w=40.7 l=40.7 ; 3.3 pF, half of Cc
+
+* output loads
+* A load on each output ends the shelf sooner, which takes its wide-band noise off the held value.
+xloadcapp outp vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF
+xloadcapn outn vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF
 
 * wire loads inside the cell
 cwire_tail tail vss 5f ; wire estimate
