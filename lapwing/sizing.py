@@ -78,9 +78,11 @@ FIRST_OUTPUT_EXTRA = 10e-15
 PMOS_SOURCE_EXTRA = 5e-15
 OUTPUT_EXTRA = 15e-15
 
-# In hold each CMFB refresh capacitor sits beside its sense capacitor, 50 fF + 50 fF from each
-# output (and each first-stage output) to a control node that carries no differential signal
-CMFB_CAP = 100e-15
+# In hold each CMFB refresh capacitor sits beside its sense capacitor, from each output and each
+# first-stage output to a control node that carries no differential signal. The output network
+# uses 200 fF of each and the first-stage network 130 fF of each.
+OUTPUT_CMFB_CAP = 400e-15
+FIRST_CMFB_CAP = 260e-15
 
 # Bottom plate per side: met3 plate, wire, and the input, flip and zero switch junctions
 BOTTOM_PLATE_CAP = 60e-15
@@ -144,9 +146,12 @@ SECOND_KINDS = ("second_stage", "second_stage_load")
 # Search grid
 # The levers against the shelf and the noise are a lower gm/ID for the pair at a higher current,
 # a cascode sink that makes the cascode carry more current than the pair, a larger Cc with the
-# first-stage current (through the unity-gain frequency gm1/Cc), PMOS loads and second-stage
-# sinks at low gm/ID and long L (KINDS), and a load capacitor at each OTA output.
+# first-stage current (through the unity-gain frequency gm1/Cc), a share of Cc on the PMOS
+# cascode's source, PMOS loads and second-stage sinks at low gm/ID and long L (KINDS), and a load
+# capacitor at each OTA output. With Cc split, both cascodes carry compensation current and the
+# shelf falls to beta gm1/(gmc + gmp) for the same first-stage current.
 COMPENSATION_CAPS = np.arange(2.0, 8.01, 1.0) * 1e-12
+COMPENSATION_SPLITS = np.array([0.0, 0.25, 0.5, 0.75])
 UNITY_FREQUENCIES = np.arange(30e6, 70.1e6, 10e6)
 PAIR_GM_IDS = np.array([6.0, 8.0, 10.0, 12.0])
 CASCODE_GM_IDS = np.array([16.0, 20.0, 24.0])
@@ -429,6 +434,11 @@ class HoldNetwork:
         W:    gmp vW + gpc (vW - vY) + gw vW + s cw vW = 0
         Y:    ... - gmp vW + gpc (vY - vW) ...
 
+    With cc_split set, that share of Cc joins the output to W instead of X:
+
+        X:    ... + s (1 - cc_split) Cc (vX - vout) ...
+        W:    ... + s cc_split Cc (vW - vout) = 0
+
     cout is the OTA's own output capacitance and cpin the part on the far side of its output
     pin (wire, CMFB capacitors, switch junctions), which the loop-gain probe separates.
 
@@ -463,6 +473,7 @@ class HoldNetwork:
     gw: float = 0.0
     cw: float = 0.0
     cpin: float = 0.0
+    cc_split: float = 0.0
 
     NODES = ("summing", "cascode", "first_output", "output", "bottom", "load")
 
@@ -509,13 +520,16 @@ class HoldNetwork:
         conductance[..., out, y] += self.gm2
         conductance[..., out, out] += self.gout
 
-        # PMOS cascode and load
+        # PMOS cascode and load, with its share of Cc
         if "pmos_source" in index:
             source = index["pmos_source"]
             conductance[..., source, source] += self.gmp + self.gw
             conductance[..., y, source] -= self.gmp
             bridge(conductance, source, y, self.gpc)
             capacitance[..., source, source] += self.cw
+            bridge(capacitance, source, out, self.cc_split * self.cc)
+        elif np.any(np.asarray(self.cc_split) != 0):
+            raise ValueError("a split Cc needs the PMOS cascode's source as a node (gmp)")
 
         # Switches in series with Cs and with the next stage's capacitor
         bridge(conductance, pin, bottom, 1.0 / self.rflip)
@@ -528,7 +542,7 @@ class HoldNetwork:
 
         # Bridging capacitances; the pair's gate is at -vS, so its signs are crossed
         bridge(capacitance, summing, bottom, self.cs)
-        bridge(capacitance, x, out, self.cc)
+        bridge(capacitance, x, out, (1.0 - self.cc_split) * self.cc)
         bridge(capacitance, y, out, self.cmiller)
         for first, second in ((summing, summing), (x, x), (summing, x), (x, summing)):
             capacitance[..., first, second] += self.cin_gd
@@ -794,15 +808,14 @@ def noise_estimate(network, values, temp=NOISE_TEMP):
 @dataclass(frozen=True)
 class Candidate:
     """One sized loop: its supply current, nominal loop, capacitor-corner loops, a preference
-    among equal currents (the estimated settling time), its device sizes, and its Cc and
-    output load capacitor."""
+    among equal currents (the estimated settling time), its device sizes, and its capacitors."""
 
     current: float
     loop: Loop
     corner_loops: tuple = ()
     preference: float = 0.0
     details: tuple = ()
-    capacitors: tuple = ()
+    capacitors: "Capacitors" = None
 
     def key(self):
         """Order by current, then by preference (lower first), then by the loop itself."""
@@ -903,6 +916,35 @@ class OtaSmallSignal:
     first_output_cap: float
     output_cap: float
     gain_db: float
+    gmp: float = 0.0
+    pmos_source_cap: float = 0.0
+
+
+@dataclass(frozen=True)
+class Capacitors:
+    """Capacitors of one side: Cc in all, the share of it on the PMOS cascode's source (the
+    rest on the NMOS cascode's), the load on the OTA's output, and the CMFB capacitors that
+    hold puts on the output and on the first-stage output. Fields may be arrays."""
+
+    cc: float = COMPENSATION_CAP
+    split: float = 0.0
+    load: float = 0.0
+    output_cmfb: float = OUTPUT_CMFB_CAP
+    first_cmfb: float = FIRST_CMFB_CAP
+
+    @property
+    def nmos_side(self):
+        return (1.0 - self.split) * self.cc
+
+    @property
+    def pmos_side(self):
+        return self.split * self.cc
+
+    @classmethod
+    def from_sides(cls, nmos_side, pmos_side, **others):
+        """Capacitors from Cc on each cascode's source."""
+        total = nmos_side + pmos_side
+        return cls(cc=total, split=pmos_side / total if total else 0.0, **others)
 
 
 LOOKUP_COLUMNS = ("gm_id", "id_per_um", "gm_gds", "cgg_per_um", "cgd_per_um", "cdb_per_um",
@@ -936,10 +978,11 @@ def _sink_part(values, name):
 
 
 def node_capacitances(values):
-    """Input, cascode node (C1), first-stage output (C2) and output capacitances of the OTA."""
+    """Input, cascode node (C1), first-stage output (C2), output and PMOS cascode source
+    capacitances of the OTA."""
     pair, cascode = values["input_pair"], values["nmos_cascode"]
     pmos_cascode, second = values["pmos_cascode"], values["second_stage"]
-    second_load = values["second_stage_load"]
+    second_load, load = values["second_stage_load"], values["pmos_load"]
 
     # Count the input pair's gate-drain capacitance twice for the Miller effect to X
     input_cap = pair["cgg"] + pair["cgd"]
@@ -950,7 +993,9 @@ def node_capacitances(values):
     first_output = (cascode["cdb"] + cascode["cgd"] + pmos_cascode["cdb"] + pmos_cascode["cgd"]
                     + second["cgg"])
     output = second["cdb"] + second["cgd"] + second_load["cdb"] + second_load["cgd"]
-    return input_cap, cascode_node, first_output, output
+    pmos_source = (load["cdb"] + load["cgd"] + pmos_cascode["cgg"] - pmos_cascode["cgd"]
+                   + pmos_cascode["cdb"])
+    return input_cap, cascode_node, first_output, output, pmos_source
 
 
 def gain_db(values):
@@ -997,26 +1042,46 @@ def headroom(values, vdd=VDD_LOW):
 def small_signal(devices, temp, folder=TABLE_FOLDER):
     """Small-signal OTA half circuit from device sizes and currents."""
     values = {kind: device_values(device, temp, folder) for kind, device in devices.items()}
-    input_cap, cascode_node, first_output, output = node_capacitances(values)
-    ota = OtaSmallSignal(values["input_pair"]["gm"], values["nmos_cascode"]["gm"],
-                         values["second_stage"]["gm"], input_cap, cascode_node, first_output,
-                         output, float(gain_db(values)))
-    return ota, values
+    return _ota(values, float(gain_db(values))), values
 
 
-def hold_loop(ota, cc=COMPENSATION_CAP, cap_scale=1.0, load_cap=0.0):
+def ahuja_node(gmc, cx, gmp, cw, split):
+    """Conductance and capacitance of one Ahuja node that stands for a split Cc.
+
+    The two cascodes carry the currents of their shares of Cc to the first-stage output in
+    parallel. Matching that current to the first two orders in s gives a series sum of the
+    cascodes' conductances, each weighted by its share squared, and a capacitance with the
+    share-weighted time constants of the two sources. With no split it is the NMOS cascode's.
+    """
+    nmos_share, pmos_share = 1.0 - split, split
+    with np.errstate(divide="ignore", invalid="ignore"):
+        pmos_resistance = np.where(pmos_share != 0, pmos_share ** 2 / gmp, 0.0)
+        pmos_time = np.where(pmos_share != 0, pmos_share * cw / gmp, 0.0)
+    conductance = 1.0 / (nmos_share ** 2 / gmc + pmos_resistance)
+    capacitance = conductance * (nmos_share * cx / gmc + pmos_time)
+    if np.ndim(conductance) == 0:
+        return float(conductance), float(capacitance)
+    return conductance, capacitance
+
+
+def hold_loop(ota, capacitors=Capacitors(), cap_scale=1.0):
     """Close the OTA in its hold network; cap_scale moves every passive capacitor."""
     sampling = SAMPLING_CAP * cap_scale
     parasitic = SUMMING_EXTRA * cap_scale + ota.input_cap
     beta = sampling / (sampling + parasitic)
-    load = ((LOAD_CAP + LOAD_WIRE + OUTPUT_EXTRA + CMFB_CAP + BOTTOM_PLATE_CAP + load_cap)
-            * cap_scale + (1 - beta) * sampling + ota.output_cap)
-    return Loop(ota.gm1, ota.gmc, ota.gm2, cc * cap_scale,
-                CASCODE_NODE_EXTRA * cap_scale + ota.cascode_node_cap,
-                (FIRST_OUTPUT_EXTRA + CMFB_CAP) * cap_scale + ota.first_output_cap, load, beta)
+    load = ((LOAD_CAP + LOAD_WIRE + OUTPUT_EXTRA + capacitors.output_cmfb + BOTTOM_PLATE_CAP
+             + capacitors.load) * cap_scale + (1 - beta) * sampling + ota.output_cap)
+
+    # Lump a split Cc's two cascode sources into one Ahuja node
+    gmc, cascode_node = ahuja_node(
+        ota.gmc, CASCODE_NODE_EXTRA * cap_scale + ota.cascode_node_cap, ota.gmp,
+        PMOS_SOURCE_EXTRA * cap_scale + ota.pmos_source_cap, capacitors.split)
+    return Loop(ota.gm1, gmc, ota.gm2, capacitors.cc * cap_scale, cascode_node,
+                (FIRST_OUTPUT_EXTRA + capacitors.first_cmfb) * cap_scale + ota.first_output_cap,
+                load, beta)
 
 
-def hold_network(values, temp, cc=COMPENSATION_CAP, cap_scale=1.0, load_cap=0.0):
+def hold_network(values, temp, capacitors=Capacitors(), cap_scale=1.0):
     """Half circuit in hold with every element that the three-node loop lumps or leaves out."""
     pair, cascode = values["input_pair"], values["nmos_cascode"]
     pmos_cascode, load = values["pmos_cascode"], values["pmos_load"]
@@ -1027,23 +1092,26 @@ def hold_network(values, temp, cc=COMPENSATION_CAP, cap_scale=1.0, load_cap=0.0)
     cascode_node = (CASCODE_NODE_EXTRA * cap_scale + pair["cdb"] + cascode["cgg"]
                     - cascode["cgd"] + cascode["cdb"] + _sink_part(values, "cdb")
                     + _sink_part(values, "cgd"))
-    first_output = ((FIRST_OUTPUT_EXTRA + CMFB_CAP) * cap_scale + cascode["cdb"] + cascode["cgd"]
-                    + pmos_cascode["cdb"] + pmos_cascode["cgd"] + second["cgg"] - second["cgd"])
+    first_output = ((FIRST_OUTPUT_EXTRA + capacitors.first_cmfb) * cap_scale + cascode["cdb"]
+                    + cascode["cgd"] + pmos_cascode["cdb"] + pmos_cascode["cgd"] + second["cgg"]
+                    - second["cgd"])
     pmos_source = (PMOS_SOURCE_EXTRA * cap_scale + load["cdb"] + load["cgd"]
                    + pmos_cascode["cgg"] - pmos_cascode["cgd"] + pmos_cascode["cdb"])
-    output = second["cdb"] + second_load["cdb"] + second_load["cgd"] + load_cap * cap_scale
-    pin = (LOAD_WIRE + OUTPUT_EXTRA + CMFB_CAP) * cap_scale
+    output = (second["cdb"] + second_load["cdb"] + second_load["cgd"]
+              + capacitors.load * cap_scale)
+    pin = (LOAD_WIRE + OUTPUT_EXTRA + capacitors.output_cmfb) * cap_scale
 
     # Keep the PMOS cascode's source as a node, with the PMOS load's conductance on it
     return HoldNetwork(
         gm1=pair["gm"], gmc=cascode["gm"] * (1 + CASCODE_BODY_FACTOR), gm2=second["gm"],
         gx=pair["gds"] + _sink_part(values, "gds"), gcas=cascode["gds"], gy=0.0,
-        gout=second["gds"] + second_load["gds"], cc=cc * cap_scale, cx=cascode_node,
+        gout=second["gds"] + second_load["gds"], cc=capacitors.cc * cap_scale, cx=cascode_node,
         cy=first_output, cout=output, cin_gd=pair["cgd"], cmiller=second["cgd"], csum=summing,
         cs=SAMPLING_CAP * cap_scale, cbottom=BOTTOM_PLATE_CAP * cap_scale,
         cload=LOAD_CAP * cap_scale, rflip=SWITCH_RESISTANCE[temp],
         rload=SWITCH_RESISTANCE[temp], gmp=pmos_cascode["gm"] * (1 + PMOS_CASCODE_BODY_FACTOR),
-        gpc=pmos_cascode["gds"], gw=load["gds"], cw=pmos_source, cpin=pin)
+        gpc=pmos_cascode["gds"], gw=load["gds"], cw=pmos_source, cpin=pin,
+        cc_split=capacitors.split)
 
 
 def slew_times(devices, loop):
@@ -1060,7 +1128,7 @@ def supply_current(devices):
             + (sink.drain_current * 2 if sink else 0.0))
 
 
-def evaluate(devices, cc=COMPENSATION_CAP, folder=TABLE_FOLDER, load_cap=0.0):
+def evaluate(devices, capacitors=Capacitors(), folder=TABLE_FOLDER):
     """Loop, settling, margins and gain at 27 C and 125 C, headroom at every table
     temperature, and the hold noise at NOISE_TEMP."""
     result = {}
@@ -1071,8 +1139,8 @@ def evaluate(devices, cc=COMPENSATION_CAP, folder=TABLE_FOLDER, load_cap=0.0):
             continue
 
         # Predict the step and the margins from the full hold network
-        loop = hold_loop(ota, cc, load_cap=load_cap)
-        network = hold_network(values, temp, cc, load_cap=load_cap)
+        loop = hold_loop(ota, capacitors)
+        network = hold_network(values, temp, capacitors)
         phase_margin, gain_margin, crossover = network_margins(network)
         alpha, zeta, omega_n = network.standard_form()
         result[temp].update({"loop": loop, "network": network, "alpha": alpha, "zeta": zeta,
@@ -1282,9 +1350,9 @@ def noise_floor(values, cc, temp=NOISE_TEMP):
 def _first_stages(tables):
     """First stages of the grid that keep the tail's headroom, the first stage's slewing, the
     power with the least second stage, and the noise floor."""
-    grids = np.meshgrid(COMPENSATION_CAPS, UNITY_FREQUENCIES, PAIR_GM_IDS, CASCODE_GM_IDS,
-                        SINK_SHARES, indexing="ij")
-    cc, unity, pair_gm_id, cascode_gm_id, share = (grid.ravel() for grid in grids)
+    grids = np.meshgrid(COMPENSATION_CAPS, COMPENSATION_SPLITS, UNITY_FREQUENCIES, PAIR_GM_IDS,
+                        CASCODE_GM_IDS, SINK_SHARES, indexing="ij")
+    cc, split, unity, pair_gm_id, cascode_gm_id, share = (grid.ravel() for grid in grids)
 
     # Set the pair's current from gm1 = 2 pi f Cc and the sink's as a share of it
     pair_current = np.maximum(
@@ -1328,7 +1396,7 @@ def _first_stages(tables):
         for temp in HEADROOM_TEMPS:
             for columns in values[temp].values():
                 keep &= np.isfinite(columns["gm"] + columns["vdsat"] + columns["cgg"])
-        parts.append(_select({"grid": {"cc": cc}, "values": values}, keep))
+        parts.append(_select({"grid": {"cc": cc, "split": split}, "values": values}, keep))
     return _join(parts)
 
 
@@ -1365,12 +1433,20 @@ def _combined(first, second, first_rows, second_rows):
     return {temp: {**first_values[temp], **second_values[temp]} for temp in HEADROOM_TEMPS}
 
 
-def _ota(values):
+def _capacitors(first, second, first_rows, second_rows):
+    """Capacitors of whole OTAs: Cc and its split from the first stage, the load from the
+    second."""
+    return Capacitors(cc=first["grid"]["cc"][first_rows], split=first["grid"]["split"][first_rows],
+                      load=second["grid"]["load_cap"][second_rows])
+
+
+def _ota(values, gain=None):
     """Vectorised small-signal OTA half circuit from combined values."""
-    input_cap, cascode_node, first_output, output = node_capacitances(values)
+    input_cap, cascode_node, first_output, output, pmos_source = node_capacitances(values)
     return OtaSmallSignal(values["input_pair"]["gm"], values["nmos_cascode"]["gm"],
                           values["second_stage"]["gm"], input_cap, cascode_node, first_output,
-                          output, gain_db(values))
+                          output, gain_db(values) if gain is None else gain,
+                          values["pmos_cascode"]["gm"], pmos_source)
 
 
 def _pairs(first, second, settling, target, log):
@@ -1403,8 +1479,7 @@ def _pairs(first, second, settling, target, log):
 
         # Place the three-node loop on the settling map, with the slewing in the same budget
         values = _combined(first, second, first_rows, second_rows)[27]
-        cc, load_cap = first["grid"]["cc"][first_rows], second["grid"]["load_cap"][second_rows]
-        loop = hold_loop(_ota(values), cc, load_cap=load_cap)
+        loop = hold_loop(_ota(values), _capacitors(first, second, first_rows, second_rows))
         slew = np.maximum(loop.cc * OUTPUT_SWING / (2 * first_current[first_rows]),
                           (loop.cl + loop.cc) * OUTPUT_SWING / second_current[second_rows])
         keep = np.isfinite(loop.c1 + loop.c2 + loop.cl) & (slew < SETTLE_BUDGET)
@@ -1449,15 +1524,15 @@ def _subset(record, index):
                               for name, value in vars(record).items() if np.ndim(value)})
 
 
-def candidate_from_devices(devices, cc=COMPENSATION_CAP, folder=TABLE_FOLDER, preference=0.0,
-                           load_cap=0.0):
+def candidate_from_devices(devices, capacitors=Capacitors(), folder=TABLE_FOLDER,
+                           preference=0.0):
     """Candidate with its nominal loop and both capacitor-corner loops at 27 C."""
     ota, _ = small_signal(devices, 27, folder)
-    loop = hold_loop(ota, cc, load_cap=load_cap)
-    corners = tuple(hold_loop(ota, cc, scale, load_cap)
+    loop = hold_loop(ota, capacitors)
+    corners = tuple(hold_loop(ota, capacitors, scale)
                     for scale in (1 - CAP_SPREAD, 1 + CAP_SPREAD))
     return Candidate(supply_current(devices), loop, corners, preference,
-                     tuple(sorted(devices.items())), (cc, load_cap))
+                     tuple(sorted(devices.items())), capacitors)
 
 
 def _screen_networks(first, second, pairs, order):
@@ -1465,22 +1540,22 @@ def _screen_networks(first, second, pairs, order):
     margins are worked out only where the noise meets the plan, since that is the rarer pass."""
     first_rows, second_rows = pairs["first"][order], pairs["second"][order]
     values = _combined(first, second, first_rows, second_rows)
-    cc, load_cap = first["grid"]["cc"][first_rows], second["grid"]["load_cap"][second_rows]
-    network = hold_network(values[NOISE_TEMP], NOISE_TEMP, cc, load_cap=load_cap)
+    capacitors = _capacitors(first, second, first_rows, second_rows)
+    network = hold_network(values[NOISE_TEMP], NOISE_TEMP, capacitors)
     keep = noise_estimate(network, values[NOISE_TEMP], NOISE_TEMP)["total"] <= NOISE_PLAN
     for temp in LOOP_TEMPS:
         index = np.nonzero(keep)[0]
         if not index.size:
             break
-        network = hold_network(_picked_rows(values[temp], index), temp, cc[index],
-                               load_cap=load_cap[index])
+        network = hold_network(_picked_rows(values[temp], index), temp,
+                               _subset(capacitors, index))
         phase_margin, gain_margin, _ = network_margins(network)
         keep[index] = (phase_margin >= MIN_PHASE_MARGIN) & (gain_margin >= MIN_GAIN_MARGIN)
-    return keep, values[27], cc, load_cap
+    return keep, values[27], capacitors
 
 
 def design(target=TARGET_SETTLE, log=None, shortlist=10):
-    """Search the candidate set and return the chosen devices, Cc, load capacitor, their
+    """Search the candidate set and return the chosen devices, their capacitors, their
     evaluation and their worst overshoot."""
     log = log or _progress
     settling = SettlingMap(log)
@@ -1500,28 +1575,28 @@ def design(target=TARGET_SETTLE, log=None, shortlist=10):
     for start in range(0, min(len(order), SCREEN_LIMIT), SCREEN_CHUNK):
         chunk = order[start:start + SCREEN_CHUNK]
         with np.errstate(all="ignore"):
-            keep, values, cc, load_cap = _screen_networks(first, second, pairs, chunk)
+            keep, values, capacitors = _screen_networks(first, second, pairs, chunk)
         screened += len(chunk)
         index = np.nonzero(keep)[0]
         passed += len(index)
         if index.size:
-            loop = hold_loop(_ota(_picked_rows(values, index)), cc[index],
-                             load_cap=load_cap[index])
-            corners = [hold_loop(_ota(_picked_rows(values, index)), cc[index], scale,
-                                 load_cap[index]) for scale in (1 - CAP_SPREAD, 1 + CAP_SPREAD)]
+            ota, passing = _ota(_picked_rows(values, index)), _subset(capacitors, index)
+            loop = hold_loop(ota, passing)
+            corners = [hold_loop(ota, passing, scale)
+                       for scale in (1 - CAP_SPREAD, 1 + CAP_SPREAD)]
             worst = _screen(loop, corners)
             for position in index[worst <= OVERSHOOT_SHARE * BAND]:
                 devices = _devices_at(values, position)
+                picked = replace(capacitors, **{
+                    name: float(value[position] if np.ndim(value) else value)
+                    for name, value in vars(capacitors).items()})
                 try:
-                    result = evaluate(devices, float(cc[position]),
-                                      load_cap=float(load_cap[position]))
+                    result = evaluate(devices, picked)
                 except ValueError:
                     continue
                 if meets_targets(devices, result):
                     candidates.append(candidate_from_devices(
-                        devices, float(cc[position]), preference=float(
-                            pairs["settle"][chunk[position]]),
-                        load_cap=float(load_cap[position])))
+                        devices, picked, preference=float(pairs["settle"][chunk[position]])))
         if len(candidates) >= shortlist:
             break
         if start % (16 * SCREEN_CHUNK) == 0:
@@ -1539,8 +1614,8 @@ def design(target=TARGET_SETTLE, log=None, shortlist=10):
 
     chosen = choose(candidates, target, report=report)
     devices = dict(chosen.details)
-    cc, load_cap = chosen.capacitors
-    return devices, cc, load_cap, evaluate(devices, cc, load_cap=load_cap), worst_overshoot(chosen)
+    return (devices, chosen.capacitors, evaluate(devices, chosen.capacitors),
+            worst_overshoot(chosen))
 
 
 # Output
@@ -1549,7 +1624,7 @@ def _progress(message):
     print(message, flush=True)
 
 
-def summary(devices, result, cc=COMPENSATION_CAP, worst_peak=None, load_cap=0.0):
+def summary(devices, result, capacitors=Capacitors(), worst_peak=None):
     warm, hot = result[27], result[125]
     loop = warm["loop"]
     noise = result["noise"]
@@ -1565,7 +1640,14 @@ def summary(devices, result, cc=COMPENSATION_CAP, worst_peak=None, load_cap=0.0)
                    "vdsat": round(float(warm["values"][kind]["vdsat"]), 3)}
             for kind, device in devices.items()
         },
-        "gm1": loop.gm1, "gmc": loop.gmc, "gm2": loop.gm2, "cc": cc, "load_cap": load_cap,
+        "cc": float(capacitors.cc), "cc_split": float(capacitors.split),
+        "cc_nmos_source": float(capacitors.nmos_side),
+        "cc_pmos_source": float(capacitors.pmos_side), "load_cap": float(capacitors.load),
+        "cmfb_output_cap": float(capacitors.output_cmfb),
+        "cmfb_first_cap": float(capacitors.first_cmfb),
+        "three_node_loop": ("the split Cc's two cascode sources lumped into one Ahuja node of "
+                            "conductance gmc and capacitance c1"),
+        "gm1": loop.gm1, "gmc": loop.gmc, "gm2": loop.gm2,
         "c1": loop.c1, "c2": loop.c2, "cl": loop.cl, "beta": loop.beta,
         "c_bottom": warm["network"].cbottom, "c_load_switched": warm["network"].cload,
         "switch_resistance": warm["network"].rflip,
@@ -1614,9 +1696,30 @@ def summary(devices, result, cc=COMPENSATION_CAP, worst_peak=None, load_cap=0.0)
     return data
 
 
+def _read_capacitors(data):
+    """Capacitors from a sizes record: Cc on each cascode's source or Cc and its split, the
+    output load, and each CMFB network's capacitors in hold, as sense and refresh or as their
+    sum. A load capacitor, a split and the CMFB capacitors may be left out."""
+    others = {"load": float(data.get("load_cap", 0.0))}
+    for network, default in (("output", OUTPUT_CMFB_CAP), ("first", FIRST_CMFB_CAP)):
+        prefix = f"cmfb_{network}"
+        if f"{prefix}_sense_cap" in data:
+            value = float(data[f"{prefix}_sense_cap"]) + float(data[f"{prefix}_refresh_cap"])
+        else:
+            value = float(data.get(f"{prefix}_cap", default))
+        others[f"{network}_cmfb"] = value
+    if "cc_nmos_source" in data:
+        return Capacitors.from_sides(float(data["cc_nmos_source"]),
+                                     float(data["cc_pmos_source"]), **others)
+    split = float(data.get("cc_split", 0.0))
+    if not 0.0 <= split <= 1.0:
+        raise ValueError(f"cc_split {split} is not a share between 0 and 1")
+    return Capacitors(cc=float(data.get("cc", COMPENSATION_CAP)), split=split, **others)
+
+
 def read_devices(path):
-    """Device sizes, Cc and the output load capacitor from a JSON file laid out like
-    ota_sizing.json; a cascode sink and a load capacitor may be left out."""
+    """Device sizes and capacitors from a JSON file laid out like ota_sizing.json or
+    as_built.json; a cascode sink may be left out."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such sizes file")
@@ -1630,19 +1733,17 @@ def read_devices(path):
             devices[kind] = Device(entry["model"].removeprefix("sky130_fd_pr__"),
                                    float(entry["w"]), float(entry["l"]),
                                    float(entry["drain_current"]))
-        cc = float(data.get("cc", COMPENSATION_CAP))
-        load_cap = float(data.get("load_cap", 0.0))
+        capacitors = _read_capacitors(data)
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: not a valid sizes file ({error})") from None
-    return devices, cc, load_cap
+    return devices, capacitors
 
 
 def predict_as_built(path):
     """Renew the settling, margin and noise prediction for as-built W, L, currents and
     capacitors."""
-    devices, cc, load_cap = read_devices(path)
-    result = evaluate(devices, cc, load_cap=load_cap)
-    return summary(devices, result, cc, load_cap=load_cap)
+    devices, capacitors = read_devices(path)
+    return summary(devices, evaluate(devices, capacitors), capacitors)
 
 
 def main(argv=None):
@@ -1657,14 +1758,15 @@ def main(argv=None):
         data["generated_by"] = GENERATED_BY + " --as-built"
         if arguments.output:
             Path(arguments.output).write_text(json.dumps(data, indent=2) + "\n")
-        for name in ("predicted_settle_ns", "alpha", "zeta", "omega_n", "gain_db",
-                     "gain_db_125c", "predicted_settle_ns_125c", "gain_margin_db",
-                     "gain_margin_db_125c", "noise_uvrms_125c"):
+        for name in ("cc_split", "predicted_settle_ns", "alpha", "zeta", "omega_n", "gain_db",
+                     "gain_db_125c", "predicted_settle_ns_125c", "crossover_hz",
+                     "phase_margin_deg", "gain_margin_db", "gain_margin_db_125c",
+                     "noise_uvrms_125c"):
             print(f"{name} = {data[name]:.6g}")
         return 0
 
-    devices, cc, load_cap, result, peak = design()
-    data = summary(devices, result, cc, worst_peak=peak, load_cap=load_cap)
+    devices, capacitors, result, peak = design()
+    data = summary(devices, result, capacitors, worst_peak=peak)
     output = Path(arguments.output) if arguments.output else OUTPUT_PATH
     output.write_text(json.dumps(data, indent=2) + "\n")
     print(f"sizing: wrote {output}, predicted settling {data['predicted_settle_ns']:.2f} ns, "

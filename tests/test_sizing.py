@@ -173,11 +173,11 @@ def test_switch_resistance_and_output_conductance_damp_the_pair():
 
 
 def test_body_effect_lowers_the_shelf(monkeypatch):
-    devices, cc, load_cap = sizing.read_devices(sizing.OUTPUT_PATH)
+    devices, capacitors = sizing.read_devices(sizing.OUTPUT_PATH)
     _, values = sizing.small_signal(devices, 27)
-    with_body = sizing.hold_network(values, 27, cc, load_cap=load_cap)
+    with_body = sizing.hold_network(values, 27, capacitors)
     monkeypatch.setattr(sizing, "CASCODE_BODY_FACTOR", 0.0)
-    without = sizing.hold_network(values, 27, cc, load_cap=load_cap)
+    without = sizing.hold_network(values, 27, capacitors)
     assert with_body.gmc == pytest.approx(without.gmc * 1.15)
 
     # gmbs adds to the conductance that the pair's current meets at the cascode node
@@ -208,22 +208,22 @@ def test_input_pair_bridge_is_crossed_and_the_miller_bridge_is_not():
     assert capacitance[first_output, output] == -NETWORK.cmiller
 
 
-def test_cmfb_capacitors_load_both_outputs(monkeypatch):
-    devices, cc, load_cap = sizing.read_devices(sizing.OUTPUT_PATH)
+def test_cmfb_capacitors_load_both_outputs():
+    devices, capacitors = sizing.read_devices(sizing.OUTPUT_PATH)
     _, values = sizing.small_signal(devices, 27)
-    loaded = sizing.hold_network(values, 27, cc, load_cap=load_cap)
-    monkeypatch.setattr(sizing, "CMFB_CAP", 0.0)
-    bare = sizing.hold_network(values, 27, cc, load_cap=load_cap)
-    assert loaded.cy - bare.cy == pytest.approx(100e-15)
-    assert loaded.cpin - bare.cpin == pytest.approx(100e-15)
+    loaded = sizing.hold_network(values, 27, replace(capacitors, output_cmfb=400e-15,
+                                                      first_cmfb=260e-15))
+    bare = sizing.hold_network(values, 27, replace(capacitors, output_cmfb=0.0, first_cmfb=0.0))
+    assert loaded.cy - bare.cy == pytest.approx(260e-15)
+    assert loaded.cpin - bare.cpin == pytest.approx(400e-15)
     assert loaded.cout == bare.cout
 
 
 def test_load_capacitor_sits_on_the_amplifier_side_of_the_pin():
-    devices, cc, load_cap = sizing.read_devices(sizing.OUTPUT_PATH)
+    devices, capacitors = sizing.read_devices(sizing.OUTPUT_PATH)
     _, values = sizing.small_signal(devices, 27)
-    loaded = sizing.hold_network(values, 27, cc, load_cap=1e-12)
-    bare = sizing.hold_network(values, 27, cc, load_cap=0.0)
+    loaded = sizing.hold_network(values, 27, replace(capacitors, load=1e-12))
+    bare = sizing.hold_network(values, 27, replace(capacitors, load=0.0))
     assert loaded.cout - bare.cout == pytest.approx(1e-12)
     assert loaded.cpin == bare.cpin
 
@@ -313,6 +313,83 @@ def test_shelf_height_sets_the_gain_margin():
     assert gain_margin == pytest.approx(-20 * math.log10(shelf), abs=0.3)
     frequencies = np.logspace(8.8, 9.0, 3)
     assert np.abs(sizing.loop_gain(network, frequencies)) == pytest.approx(shelf, rel=0.03)
+
+
+# Split compensation
+
+# The shelf network of the test above with a PMOS cascode source as a node
+SPLIT = replace(ONE_POLE, gmc=2e-3, gm2=0.5e-3, cy=1e-12, cx=10e-15, cout=5e-15, cload=1e-15,
+                csum=0.05e-12, gmp=1.5e-3, cw=10e-15)
+
+
+def test_split_moves_part_of_cc_to_the_pmos_cascode_source():
+    _, unsplit = SPLIT.matrices()
+    _, split = replace(SPLIT, cc_split=0.25).matrices()
+    cascode, output = SPLIT.nodes().index("cascode"), SPLIT.nodes().index("output")
+    source = SPLIT.nodes().index("pmos_source")
+    assert split[cascode, output] == pytest.approx(-0.75 * SPLIT.cc)
+    assert split[source, output] == pytest.approx(-0.25 * SPLIT.cc)
+    assert split[output, output] == pytest.approx(unsplit[output, output])
+    assert split[cascode, cascode] == pytest.approx(unsplit[cascode, cascode] - 0.25 * SPLIT.cc)
+    assert split[source, source] == pytest.approx(unsplit[source, source] + 0.25 * SPLIT.cc)
+
+
+def test_split_needs_the_pmos_cascode_source():
+    with pytest.raises(ValueError, match="PMOS cascode"):
+        replace(NETWORK, cc_split=0.5).matrices()
+
+
+def test_split_of_nothing_is_the_unsplit_network():
+    # All of Cc on the NMOS cascode's source leaves W unbridged and the shelf at beta gm1/gmc
+    network = replace(SPLIT, cc_split=0.0)
+    _, capacitance = network.matrices()
+    cascode, output = network.nodes().index("cascode"), network.nodes().index("output")
+    source = network.nodes().index("pmos_source")
+    assert capacitance[source, output] == 0.0
+    assert capacitance[cascode, output] == -network.cc
+    shelf = network.beta * network.gm1 / network.gmc
+    _, gain_margin, _ = sizing.network_margins(network)
+    assert gain_margin == pytest.approx(-20 * math.log10(shelf), abs=0.3)
+
+
+def test_split_shelf_uses_both_cascodes():
+    # Above both Ahuja zeros the output, X and W move together, so the pair's current meets the
+    # sum of both cascodes' conductances: the shelf falls to beta gm1/(gmc + gmp)
+    network = replace(SPLIT, cc_split=0.5)
+    shelf = network.beta * network.gm1 / (network.gmc + network.gmp)
+    _, gain_margin, _ = sizing.network_margins(network)
+    assert gain_margin == pytest.approx(-20 * math.log10(shelf), abs=0.3)
+    frequencies = np.logspace(8.8, 9.0, 3)
+    assert np.abs(sizing.loop_gain(network, frequencies)) == pytest.approx(shelf, rel=0.03)
+    assert gain_margin > sizing.network_margins(replace(SPLIT, cc_split=0.0))[1] + 4.0
+
+
+@pytest.mark.parametrize("split", [0.0, 0.5, 1.0])
+def test_in_band_pair_noise_depends_on_the_whole_cc(split):
+    network = replace(ONE_POLE, gmp=1.0, cw=1e-15, cc_split=split)
+    gamma = 1.9
+    density = sizing.thermal_density(125) * gamma * network.gm1
+    power = sizing.hold_noise(network, {"pair": ("cascode", None, density)})["pair"]
+    expected = 2 * gamma * BOLTZMANN * 398.15 / (network.beta * network.cc)
+    assert power == pytest.approx(expected, rel=0.01)
+
+
+def test_lumped_ahuja_node_of_a_split():
+    gmc, cx, gmp, cw = 6e-3, 0.5e-12, 4e-3, 0.7e-12
+    assert sizing.ahuja_node(gmc, cx, gmp, cw, 0.0) == pytest.approx((gmc, cx))
+    assert sizing.ahuja_node(gmc, cx, gmp, cw, 1.0) == pytest.approx((gmp, cw))
+
+    # Split in proportion to the conductances, the lumped node has their sum
+    conductance, _ = sizing.ahuja_node(gmc, cx, gmp, cw, gmp / (gmc + gmp))
+    assert conductance == pytest.approx(gmc + gmp)
+
+
+def test_capacitors_from_each_side():
+    capacitors = sizing.Capacitors.from_sides(3.3e-12, 1.1e-12, load=4e-12)
+    assert capacitors.cc == pytest.approx(4.4e-12)
+    assert capacitors.split == pytest.approx(0.25)
+    assert (capacitors.nmos_side, capacitors.pmos_side) == pytest.approx((3.3e-12, 1.1e-12))
+    assert capacitors.load == 4e-12
 
 
 # Noise
@@ -429,6 +506,93 @@ def test_choice_fails_when_nothing_qualifies():
 
 # Tables and sizes
 
+AS_BUILT = Path(sizing.__file__).with_name("as_built.json")
+PREDICTION = Path(sizing.__file__).with_name("ota_prediction.json")
+CELLS = Path(__file__).resolve().parents[1] / "spice"
+
+# Capacitance of cap_mim_m3_1 per um2 at the kit's nominal corner
+MIM_DENSITY = 2e-15
+
+
+def _instances(cell):
+    """Nodes, model and parameters of each instance in a cell's netlist, by name."""
+    found = {}
+    for line in (CELLS / f"{cell}.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        nodes = words[1:words.index(model)]
+        parameters = dict(word.split("=") for word in words if "=" in word)
+        found[words[0].lower()] = {"nodes": nodes, "model": model,
+                                   **{key: float(value) for key, value in parameters.items()}}
+    return found
+
+
+def _mim(instance):
+    return MIM_DENSITY * instance["w"] * instance["l"]
+
+
+def test_as_built_file_matches_the_netlists():
+    record = json.loads(AS_BUILT.read_text())
+    core = _instances("ota_core")
+    names = {"tail": "xtail", "input_pair": "xinp", "nmos_cascode": "xcasnp",
+             "pmos_cascode": "xcaspp", "pmos_load": "xloadp", "second_stage": "xdrivep",
+             "second_stage_load": "xsinkp"}
+    assert set(record["devices"]) == set(names)
+    for kind, name in names.items():
+        device = record["devices"][kind]
+        assert device["model"] == core[name]["model"]
+        assert (device["w"], device["l"]) == (core[name]["w"], core[name]["l"])
+
+    # Cc joins the output to the NMOS cascode's source (X) and to the PMOS cascode's (Y)
+    assert core["xccp"]["nodes"] == ["xp", "outp"]
+    assert core["xccyp"]["nodes"] == ["yp", "outp"]
+    assert core["xloadcapp"]["nodes"] == ["outp", "vss"]
+    assert record["cc_nmos_source"] == pytest.approx(_mim(core["xccp"]))
+    assert record["cc_pmos_source"] == pytest.approx(_mim(core["xccyp"]))
+    assert record["load_cap"] == pytest.approx(_mim(core["xloadcapp"]))
+    for network, cell in (("output", "cmfb_out"), ("first", "cmfb")):
+        instances = _instances(cell)
+        assert record[f"cmfb_{network}_sense_cap"] == pytest.approx(_mim(instances["xsensep"]))
+        assert record[f"cmfb_{network}_refresh_cap"] == pytest.approx(_mim(instances["xrefreshp"]))
+
+
+def test_as_built_currents_add_up():
+    devices = json.loads(AS_BUILT.read_text())["devices"]
+    pair = devices["input_pair"]["drain_current"]
+    assert devices["tail"]["drain_current"] == pytest.approx(2 * pair, rel=1e-3)
+    for kind in ("nmos_cascode", "pmos_cascode", "pmos_load"):
+        assert devices[kind]["drain_current"] == pytest.approx(pair)
+    assert (devices["second_stage"]["drain_current"]
+            == devices["second_stage_load"]["drain_current"])
+
+
+def test_as_built_capacitors_are_read_per_side():
+    _, capacitors = sizing.read_devices(AS_BUILT)
+    record = json.loads(AS_BUILT.read_text())
+    assert capacitors.split == pytest.approx(0.5)
+    assert capacitors.cc == pytest.approx(record["cc_nmos_source"] + record["cc_pmos_source"])
+    assert capacitors.output_cmfb == pytest.approx(
+        record["cmfb_output_sense_cap"] + record["cmfb_output_refresh_cap"])
+    assert capacitors.first_cmfb == pytest.approx(
+        record["cmfb_first_sense_cap"] + record["cmfb_first_refresh_cap"])
+
+
+def test_sizing_cmfb_capacitors_are_the_built_ones():
+    _, capacitors = sizing.read_devices(AS_BUILT)
+    assert sizing.OUTPUT_CMFB_CAP == pytest.approx(capacitors.output_cmfb, rel=0.02)
+    assert sizing.FIRST_CMFB_CAP == pytest.approx(capacitors.first_cmfb, rel=0.02)
+
+
+def test_committed_prediction_comes_from_the_as_built_core():
+    record = json.loads(PREDICTION.read_text())
+    assert "--as-built" in record["generated_by"]
+    renewed = sizing.predict_as_built(AS_BUILT)
+    for name in ("predicted_settle_ns", "phase_margin_deg", "gain_margin_db",
+                 "noise_uvrms_125c", "cc_split"):
+        assert renewed[name] == pytest.approx(record[name], rel=1e-6)
+
 def _sizes_file(tmp_path, **changes):
     record = json.loads(sizing.OUTPUT_PATH.read_text())
     for kind, fields in changes.items():
@@ -457,11 +621,13 @@ def test_committed_sizing_is_generated_and_meets_its_targets():
         assert min(record[name].values()) >= 0
     assert set(record["devices"]) <= set(sizing.KINDS)
     assert set(sizing.KINDS) - set(record["devices"]) <= set(sizing.OPTIONAL_KINDS)
+    assert record["cc_split"] in sizing.COMPENSATION_SPLITS
+    assert record["cc_nmos_source"] + record["cc_pmos_source"] == pytest.approx(record["cc"])
 
 
 def test_set_over_the_noise_plan_or_under_the_gain_margin_is_rejected(monkeypatch):
-    devices, cc, load_cap = sizing.read_devices(sizing.OUTPUT_PATH)
-    result = sizing.evaluate(devices, cc, load_cap=load_cap)
+    devices, capacitors = sizing.read_devices(sizing.OUTPUT_PATH)
+    result = sizing.evaluate(devices, capacitors)
     assert sizing.meets_targets(devices, result)
     with monkeypatch.context() as patch:
         patch.setattr(sizing, "NOISE_PLAN", 0.99 * float(result["noise"]["total"]))
@@ -487,9 +653,9 @@ def test_sizes_file_may_leave_out_the_sink_and_the_load_capacitor(tmp_path):
     record.pop("load_cap")
     path = tmp_path / "plain.json"
     path.write_text(json.dumps(record))
-    devices, _, load_cap = sizing.read_devices(path)
+    devices, capacitors = sizing.read_devices(path)
     assert "cascode_sink" not in devices
-    assert load_cap == 0.0
+    assert capacitors.load == 0.0
     record["devices"].pop("input_pair")
     path.write_text(json.dumps(record))
     with pytest.raises(ValueError, match="plain.json"):
@@ -522,9 +688,9 @@ def test_garbled_table_fails_with_its_name(tmp_path):
     shutil.copytree(gmid.TABLE_FOLDER, folder)
     name = gmid.table_path("nfet_01v8_lvt", 0.35, 27).name
     shutil.copy(CASES / "gmid_text.csv", folder / name)
-    devices, cc, load_cap = sizing.read_devices(_sizes_file(tmp_path, input_pair={"l": 0.35}))
+    devices, capacitors = sizing.read_devices(_sizes_file(tmp_path, input_pair={"l": 0.35}))
     with pytest.raises(ValueError, match=name):
-        sizing.evaluate(devices, cc, folder, load_cap)
+        sizing.evaluate(devices, capacitors, folder)
 
 
 def test_missing_or_garbled_sizes_file_fails(tmp_path):
