@@ -28,7 +28,9 @@ xsinkrep vrep iref vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd
 xdioderep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.14 l=0.5 ad=1.49 as=1.49 pd=10.86 ps=10.86 ; second-stage density, sets the o1 level
 
 * second-stage load gate
-xsourcebn2 vbn2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.3 l=1 ad=5.02 as=5.02 pd=35.18 ps=35.18 ; 60 uA, equal to the master
-xdiodebn2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=5.14 l=1 ad=1.49 as=1.49 pd=10.86 ps=10.86 ; second-stage load density
+* A copy of the drivers at the o1 level sets the sinks' gate. The sinks then carry the drivers'
+* current at the nominal o1 level, so the output CMFB has no replica error to pass on.
+xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two fifths of a driver, 0.14 mA at the drivers' density
+xdiodebn2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two fifths of a sink, its VDS near the outputs' level
 
 .ends bias

@@ -2,7 +2,7 @@
 .subckt ota_core inp inn outp outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd vss
 
 * tail
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 ; 48 times the bias diode, 0.48 mA
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 ; 48 times the bias diode, 0.55 mA at tt
 
 * input pair
 xinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=41.6 l=0.5 ad=12.06 as=12.06 pd=83.78 ps=83.78 ; gm/ID 11, 3.1 mS sets the 65 MHz crossover with 6.7 pF of Cc
@@ -30,7 +30,8 @@ xsinkn outn ctl2 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58
 
 * Ahuja compensation
 * Cc is split between the NMOS and the PMOS cascode sources. Both cascodes then carry the
-* compensation current, which halves the shelf above the Ahuja zero for the same first-stage current.
+* compensation current, which lowers the shelf above the Ahuja zero by about 4 dB for the same
+* first-stage current.
 xccp xp outp sky130_fd_pr__cap_mim_m3_1 w=40.7 l=40.7 ; 3.3 pF, half of Cc
 xccn xn outn sky130_fd_pr__cap_mim_m3_1 w=40.7 l=40.7 ; 3.3 pF, half of Cc
 xccyp yp outp sky130_fd_pr__cap_mim_m3_1 w=40.7 l=40.7 ; 3.3 pF, half of Cc

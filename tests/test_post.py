@@ -158,6 +158,73 @@ def test_loop_reports_the_lower_common_mode_margin():
         assert post.loop_figures(data)["pm_cm_deg"] == pytest.approx(weak_margin, abs=0.5)
 
 
+
+def three_pole_loop(gain, poles, frequency):
+    s = 2j * np.pi * frequency
+    loop = gain * np.ones_like(s)
+    for pole in poles:
+        loop = loop / (1 + s / (2 * np.pi * pole))
+    return loop
+
+
+def test_gain_margin_of_three_equal_poles():
+    print("checking the gain margin of a loop with three equal poles")
+    frequency = np.logspace(3, 10, 2001)
+    loop = three_pole_loop(4.0, (1e6, 1e6, 1e6), frequency)
+    margin, reached = post.gain_margin(
+        frequency, np.abs(loop), np.degrees(np.unwrap(np.angle(loop))))
+
+    # Three equal poles lag 180 degrees at sqrt(3) times the pole, where the gain is 4/8
+    assert reached
+    assert margin == pytest.approx(20 * math.log10(2.0), abs=0.05)
+
+
+def test_gain_margin_without_a_phase_crossing_is_a_lower_bound():
+    print("checking that a two-pole loop reports the attenuation at the sweep's top")
+    frequency = np.logspace(3, 9, 601)
+    loop = two_pole_loop(1e3, 10e3, 1e6, frequency)
+    margin, reached = post.gain_margin(
+        frequency, np.abs(loop), np.degrees(np.unwrap(np.angle(loop))))
+    assert not reached
+    assert margin == pytest.approx(-20 * math.log10(np.abs(loop[-1])), rel=1e-9)
+
+
+def test_loop_with_a_second_unstable_crossing_fails():
+    print("checking that a loop crossing unity again past -180 degrees is an error")
+    frequency = np.logspace(3, 10, 1401)
+    # A resonance lifts the loop above unity again where its phase lags past 180 degrees
+    s = 2j * np.pi * frequency
+    resonance = 1 / (1 + 0.02 * s / (2 * np.pi * 300e6) + (s / (2 * np.pi * 300e6)) ** 2)
+    loop = two_pole_loop(1e3, 10e3, 500e6, frequency) * resonance
+    data = {"frequency": frequency}
+    for name in ("dm", "cm1", "cm2"):
+        data[f"{name}_mag"] = np.abs(loop)
+        data[f"{name}_phase"] = np.degrees(np.unwrap(np.angle(loop)))
+    assert len(post.unity_crossings(frequency, data["dm_mag"], data["dm_phase"])) > 1
+    with pytest.raises(ValueError, match="unstable"):
+        post.loop_figures(data)
+
+
+def test_noise_contributors_are_shares_of_power(tmp_path):
+    print("checking the contributor shares from an integrated noise print")
+    log = tmp_path / "run.log"
+    log.write_text(
+        "onoise_total = 5.0e-04\n"
+        "onoise_total.m.xdut.xota.xinp.msky130_fd_pr__nfet_01v8_lvt = 3.0e-04\n"
+        "onoise_total.m.xdut.xota.xinp.msky130_fd_pr__nfet_01v8_lvt.id = 2.9e-04\n"
+        "onoise_total.m.xdut.xota.xsinkp.msky130_fd_pr__nfet_01v8 = 4.0e-04\n")
+    shares = dict(post.noise_contributors(log))
+    assert shares["xdut.xota.xsinkp"] == pytest.approx(0.64)
+    assert shares["xdut.xota.xinp"] == pytest.approx(0.36)
+
+
+def test_noise_contributors_need_the_summary(tmp_path):
+    print("checking that a log without the per-device summary fails")
+    log = tmp_path / "run.log"
+    log.write_text("onoise_total = 5.0e-04\n")
+    with pytest.raises(ValueError, match="summary"):
+        post.noise_contributors(log)
+
 # Noise
 
 def test_noise_adds_the_sampled_term():
