@@ -5,7 +5,7 @@ CONFIG ?= signoff/lapwing.toml
 BENCH ?= sine
 CORNER ?= tt
 
-.PHONY: all test gmid size predict sim signoff ron stress settle-seeds records
+.PHONY: all test gmid size predict sim signoff ron stress settle-seeds records layout layout-png
 
 all: test
 
@@ -24,6 +24,14 @@ size:
 # Predict the settling of the OTA as built
 predict:
 	$(PYTHON) -m lapwing.sizing --as-built lapwing/as_built.json --output lapwing/ota_prediction.json
+
+# Draw the OTA core into build/gds
+layout:
+	$(PYTHON) layout/ota_core.py
+
+# Picture the OTA core's layout in doc
+layout-png: layout
+	klayout -zz -r layout/render_png.py
 
 # Run one bench at one corner
 sim:

@@ -41,11 +41,4 @@ xccyn yn outn sky130_fd_pr__cap_mim_m3_1 w=40.7 l=40.7 ; 3.3 pF, half of Cc
 xloadcapp outp vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF
 xloadcapn outn vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF
 
-* wire loads inside the cell
-cwire_tail tail vss 5f ; wire estimate
-cwire_xp xp vss 10f ; wire estimate
-cwire_xn xn vss 10f ; wire estimate
-cwire_yp yp vss 5f ; wire estimate
-cwire_yn yn vss 5f ; wire estimate
-
 .ends ota_core

@@ -1,0 +1,572 @@
+"""OTA core layout"""
+
+import datetime
+import math
+import pathlib
+import re
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "spice" / "ota_core.spice"
+OUTPUT = ROOT / "build" / "gds" / "ota_core.gds"
+
+# Device sizes, checked against the netlist
+# role: instances, model, total width, length, fingers of each instance
+DEVICES = {
+    "tail": (("xtail",), "nfet_01v8", 288, 1, 32),
+    "pair": (("xinp", "xinn"), "nfet_01v8_lvt", 41.6, 0.5, 4),
+    "ncascode": (("xcasnp", "xcasnn"), "nfet_01v8_lvt", 216, 0.35, 24),
+    "pcascode": (("xcaspp", "xcaspn"), "pfet_01v8", 216, 0.5, 24),
+    "load": (("xloadp", "xloadn"), "pfet_01v8_lvt", 78, 1, 8),
+    "driver": (("xdrivep", "xdriven"), "pfet_01v8_lvt", 30, 0.5, 4),
+    "sink": (("xsinkp", "xsinkn"), "nfet_01v8", 30, 1, 4),
+}
+
+# MIM sizes, checked against the netlist
+# role: instances, side, side
+CAPACITORS = {
+    "compensation": (("xccp", "xccn", "xccyp", "xccyn"), 40.7, 40.7),
+    "output": (("xloadcapp", "xloadcapn"), 44.5, 44.5),
+}
+
+# Net names of each half
+HALVES = {
+    "p": {"in": "inp", "x": "xp", "o1": "o1p", "y": "yp", "out": "outp"},
+    "n": {"in": "inn", "x": "xn", "o1": "o1n", "y": "yn", "out": "outn"},
+}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
+    "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+}
+TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+
+# Cut layer, size, spacing and inset between two metals
+# Each inset carries 10 nm over the rule, since cut arrays are centred and then snapped.
+CUTS = {
+    ("li", "m1"): ("mcon", 0.17, 0.19, 0.07),
+    ("m1", "m2"): ("via1", 0.15, 0.17, 0.095),
+    ("m2", "m3"): ("via2", 0.2, 0.2, 0.095),
+    ("m3", "m4"): ("via3", 0.2, 0.2, 0.1),
+}
+
+# Drawing rules of this layout (um)
+GRID = 0.005
+SD = 0.4  # source and drain width
+EXTEND = 0.15  # poly past diffusion
+BAND = 0.41  # guard ring band
+GATE_SIDE = 1.0  # diffusion to band where the gates are contacted
+PLAIN_SIDE = 0.6  # diffusion to band elsewhere
+SIDE_GAP = 0.8  # widest row to the vertical bands
+MIDDLE = 1.6  # between the two rows of the input pair
+CENTRE = 1.5  # axis to the inner edge of the wide devices
+LADDER_GAP = 1.2  # between guard rings of opposite type
+TRUNK = 1.0  # vertical met3 trunk width
+TRUNK_PITCH = 2.0
+PLATE_GAP = 2.5  # outer trunk to the MIM plates
+PLATE = 0.14  # met3 around capm
+PLATE_SPACE = 2.0  # between bottom plates of different nets
+CAPM_SPACE = 1.0  # between two capm on one plate
+TOP_CUT_PITCH = 2.0  # via3 grid on the top plates
+
+# Gate contact, measured outward from the diffusion edge
+GATE_LICON = (0.30, 0.47)
+GATE_HEAD = 0.55
+GATE_LI = (0.22, 0.55)
+GATE_M1 = (0.24, 0.53)
+GATE_NPC = (0.20, 0.57)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def fail(message):
+    print(f"layout: {message}")
+    sys.exit(1)
+
+
+# Size check against the netlist
+def check_sizes():
+    print(f"checking sizes against {NETLIST.relative_to(ROOT)}")
+    found = {}
+    for line in NETLIST.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+        values = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        if model:
+            found[words[0].lower()] = (model.removeprefix("sky130_fd_pr__"), float(values["w"]), float(values["l"]))
+    drawn = set()
+    for role, (names, model, width, length, fingers) in DEVICES.items():
+        for name in names:
+            if found.get(name) is None:
+                fail(f"{name} ({role}) is not in the netlist")
+            if found[name][0] != model or not math.isclose(found[name][1], width) or not math.isclose(found[name][2], length):
+                fail(f"{name} ({role}) is {found[name]} in the netlist and {(model, width, length)} here")
+            drawn.add(name)
+        finger = width / fingers
+        if abs(finger - snap(finger)) > 1e-9:
+            fail(f"{role}: a finger of {finger} um is off the {GRID} um grid")
+        if length < 0.33:
+            fail(f"{role}: each gate is contacted on its own head, which needs a length of 0.33 um or more")
+    for role, (names, width, length) in CAPACITORS.items():
+        for name in names:
+            if found.get(name) != ("cap_mim_m3_1", width, length):
+                fail(f"{name} ({role}) is {found.get(name)} in the netlist and {(width, length)} here")
+            drawn.add(name)
+    if DEVICES["pair"][4] != 4:
+        fail("the input pair is drawn ABBA over BAAB and needs 4 fingers a device")
+    if set(found) - drawn:
+        fail(f"not drawn: {sorted(set(found) - drawn)}")
+
+
+class Pen:
+    """Draws on one half, mirrored about the vertical axis for the n half."""
+
+    def __init__(self, cell, mirror=False):
+        self.cell = cell
+        self.mirror = mirror
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if self.mirror:
+            x0, x1 = -x0, -x1
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        number, kind = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+
+    def label(self, text, metal, x, y):
+        number, kind = TEXTS[metal]
+        self.cell.add(gdstk.Label(text, (snap(-x if self.mirror else x), snap(y)), layer=number, texttype=kind))
+
+
+# Cut arrays and via stacks
+def cuts(pen, layer, x0, y0, x1, y1, size, space):
+    placed = []
+    for low, high in ((x0, x1), (y0, y1)):
+        count = math.floor((high - low - size + 1e-6) / (size + space)) + 1
+        if count < 1:
+            fail(f"no room for {layer} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+        start = snap(low + (high - low - count * size - (count - 1) * space) / 2)
+        placed.append([start + i * (size + space) for i in range(count)])
+    for x in placed[0]:
+        for y in placed[1]:
+            pen.rect(layer, x, y, x + size, y + size)
+    return placed[0][0], placed[1][0], placed[0][-1] + size, placed[1][-1] + size
+
+
+def stack(pen, x0, y0, x1, y1, low, high):
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        pen.rect(metal, x0, y0, x1, y1)
+    for lower, upper in zip(levels, levels[1:]):
+        layer, size, space, inset = CUTS[lower, upper]
+        cuts(pen, layer, x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
+
+
+def via(pen, lower, upper, x0, y0, x1, y1):
+    layer, size, space, inset = CUTS[lower, upper]
+    cuts(pen, layer, x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
+
+
+def row_width(fingers, length):
+    return fingers * (length + SD) + SD
+
+
+# One row of gate fingers on a shared diffusion
+# gates: (net, side) for each finger, side "top" or "bottom"; the net "dummy" ties a gate to its outer diffusion.
+# nets: the net of each source or drain region; buses: (net, bottom, top) of each met2 bus across the row.
+def transistor(pen, model, x0, y0, finger, length, gates, nets, buses):
+    pitch = length + SD
+    x1, y1 = x0 + row_width(len(gates), length), y0 + finger
+
+    # Draw diffusion, implant and threshold
+    pen.rect("diff", x0, y0, x1, y1)
+    pen.rect("nsdm" if model.startswith("nfet") else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if model.endswith("_lvt"):
+        pen.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    def outward(side, near, far):
+        return (y1 + near, y1 + far) if side == "top" else (y0 - far, y0 - near)
+
+    # Draw each gate with its contact head
+    heads = {"top": [], "bottom": []}
+    for i, (net, side) in enumerate(gates):
+        left = x0 + SD + i * pitch
+        low = y0 - (GATE_HEAD if side == "bottom" else EXTEND)
+        high = y1 + (GATE_HEAD if side == "top" else EXTEND)
+        pen.rect("poly", left, low, left + length, high)
+        centre = left + length / 2
+        low, high = outward(side, *GATE_LICON)
+        pen.rect("licon", centre - 0.085, low, centre + 0.085, high)
+        heads[side].append((i, centre, net))
+
+    # Contact each source and drain region
+    strips = []
+    for j, net in enumerate(nets):
+        centre = x0 + SD / 2 + j * pitch
+        cuts(pen, "licon", centre - 0.085, y0 + 0.1, centre + 0.085, y1 - 0.1, 0.17, 0.17)
+        pen.rect("li", centre - 0.125, y0 + 0.02, centre + 0.125, y1 - 0.02)
+        _, low, _, high = cuts(pen, "mcon", centre - 0.085, y0 + 0.1, centre + 0.085, y1 - 0.1, 0.17, 0.19)
+        pen.rect("m1", centre - 0.13, low - 0.06, centre + 0.13, high + 0.06)
+        strips.append((centre, net, low - 0.06, high + 0.06))
+
+    # Strap the gates of each net on each side
+    bars = {}
+    for side, found in heads.items():
+        if not found:
+            continue
+        xs = [centre for _, centre, _ in found]
+        low, high = outward(side, *GATE_NPC)
+        pen.rect("npc", min(xs) - 0.185, low, max(xs) + 0.185, high)
+        for net in sorted({net for _, _, net in found}):
+            xs = [centre for _, centre, name in found if name == net]
+            if net == "dummy":
+                continue
+            low, high = outward(side, *GATE_LI)
+            pen.rect("li", min(xs) - 0.165, low, max(xs) + 0.165, high)
+            low, high = outward(side, *GATE_LICON)
+            for centre in xs:
+                pen.rect("mcon", centre - 0.085, low, centre + 0.085, high)
+            low, high = outward(side, *GATE_M1)
+            pen.rect("m1", min(xs) - 0.145, low, max(xs) + 0.145, high)
+            bars[side, net] = (min(xs) - 0.145, low, max(xs) + 0.145, high)
+
+    # Tie each dummy gate to its outer region with li1
+    for side, found in heads.items():
+        for i, centre, net in found:
+            if net != "dummy":
+                continue
+            outer = 0 if i == 0 else len(gates)
+            inner = 1 if i == 0 else len(gates) - 1
+            if i not in (0, len(gates) - 1) or nets[outer] != nets[inner]:
+                fail("a dummy must end a row, with the same net on both sides")
+            region = x0 + SD / 2 + outer * pitch
+            low, high = outward(side, *GATE_LI)
+            pen.rect("li", min(region - 0.125, centre - 0.165), low, max(region + 0.125, centre + 0.165), high)
+            low, high = (y0 + 0.5 * finger, high) if side == "top" else (low, y0 + 0.5 * finger)
+            pen.rect("li", region - 0.125, low, region + 0.125, high)
+
+    # Collect each net's regions on its met2 bus
+    rails = {}
+    for net, low, high in buses:
+        xs = [centre for centre, name, _, _ in strips if name == net]
+        rails[net] = (min(xs) - 0.2, y0 + low, max(xs) + 0.2, y0 + high)
+        pen.rect("m2", *rails[net])
+        for centre, name, bottom, top in strips:
+            if name == net:
+                cuts(pen, "via1", centre - 0.075, max(y0 + low, bottom) + 0.095, centre + 0.075,
+                     min(y0 + high, top) - 0.095, 0.15, 0.17)
+    return {"box": (x0, y0, x1, y1), "bars": bars, "buses": rails}
+
+
+# Guard rings of stacked rows that share their bands
+# ys: the bottom edge of each horizontal band; kind "p" for a p-tap ring (vss), "n" for an n-tap ring (vdd).
+def ladder(pen, x0, x1, ys, kind):
+    implant = "psdm" if kind == "p" else "nsdm"
+    top = ys[-1] + BAND
+    bands = [(x0, y, x1, y + BAND) for y in ys] + [(x0, ys[0], x0 + BAND, top), (x1 - BAND, ys[0], x1, top)]
+    for band in bands:
+        pen.rect("tap", *band)
+        pen.rect(implant, band[0] - 0.125, band[1] - 0.125, band[2] + 0.125, band[3] + 0.125)
+        pen.rect("li", band[0] + 0.04, band[1] + 0.04, band[2] - 0.04, band[3] - 0.04)
+        pen.rect("m1", band[0] + 0.04, band[1] + 0.04, band[2] - 0.04, band[3] - 0.04)
+
+    # Contact the horizontal bands along their length
+    for y in ys:
+        cuts(pen, "licon", x0 + 0.12, y + 0.12, x1 - 0.12, y + BAND - 0.12, 0.17, 0.17)
+        cuts(pen, "mcon", x0 + 0.12, y + 0.12, x1 - 0.12, y + BAND - 0.12, 0.17, 0.19)
+
+    # Contact the vertical bands between them
+    for lower, upper in zip(ys, ys[1:]):
+        for left in (x0, x1 - BAND):
+            cuts(pen, "licon", left + 0.12, lower + BAND + 0.17, left + BAND - 0.12, upper - 0.17, 0.17, 0.17)
+            cuts(pen, "mcon", left + 0.12, lower + BAND + 0.19, left + BAND - 0.12, upper - 0.19, 0.17, 0.19)
+    return (x0, ys[0], x1, top)
+
+
+# A MIM: capm with its met3 plate drawn by the caller, met4 top plate and via3 grid
+# Tie a met2 bus to the left vertical band at x0
+def to_band(pen, x0, rect):
+    pen.rect("m2", x0, rect[1], rect[0], rect[3])
+    middle = x0 + BAND / 2
+    cuts(pen, "via1", middle - 0.075, rect[1] + 0.095, middle + 0.075, rect[3] - 0.095, 0.15, 0.17)
+
+
+def top_plate(pen, x0, y0, width, length):
+    pen.rect("capm", x0, y0, x0 + width, y0 + length)
+    pen.rect("m4", x0, y0, x0 + width, y0 + length)
+    cuts(pen, "via3", x0 + 0.6, y0 + 0.6, x0 + width - 0.6, y0 + length - 0.6, 0.2, TOP_CUT_PITCH - 0.2)
+
+
+class Trunks:
+    """Vertical met3 trunks of one half, grown to reach every connection."""
+
+    def __init__(self, pen, xs):
+        self.pen, self.xs, self.spans = pen, xs, {}
+
+    def reach(self, name, low, high):
+        old = self.spans.get(name, (low, high))
+        self.spans[name] = (min(old[0], low), max(old[1], high))
+
+    # Join a met2 bus to a trunk
+    def join(self, name, rect):
+        x = self.xs[name]
+        self.pen.rect("m2", x - TRUNK / 2, rect[1], min(rect[2], rect[0] + 0.5), rect[3])
+        via(self.pen, "m2", "m3", x - TRUNK / 2, rect[1], x + TRUNK / 2, rect[3])
+        self.reach(name, rect[1], rect[3])
+
+    def draw(self):
+        for name, (low, high) in self.spans.items():
+            x = self.xs[name]
+            self.pen.rect("m3", x - TRUNK / 2, low, x + TRUNK / 2, high)
+
+
+def build():
+    check_sizes()
+    library = gdstk.Library("lapwing", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("ota_core")
+    centre = Pen(cell)
+    pens = {"p": Pen(cell), "n": Pen(cell, mirror=True)}
+
+    def size(role):
+        _, model, width, length, fingers = DEVICES[role]
+        return model, width / fingers, length, fingers
+
+    # Column width from the widest row
+    widths = {role: row_width(size(role)[3], size(role)[2]) for role in DEVICES}
+    half = max(widths["tail"] / 2, CENTRE + widths["ncascode"], CENTRE + widths["pcascode"],
+               CENTRE + widths["load"]) + SIDE_GAP
+    x0, x1 = -half - BAND, half + BAND
+    trunk_x = {name: x0 - TRUNK_PITCH * (k + 0.75) for k, name in enumerate(["o1", "x", "y", "out"])}
+    trunks = {side: Trunks(pen, trunk_x) for side, pen in pens.items()}
+    print(f"column {x1 - x0:.2f} um wide")
+
+    def two_nets(source, drain, finger):
+        return [(source, 0.3, finger / 2 - 0.35), (drain, finger / 2 + 0.35, finger - 0.3)]
+
+    def three_nets(low, middle, high, finger):
+        third = finger / 3
+        return [(low, 0.3, third - 0.5), (middle, third + 0.5, 2 * third - 0.5), (high, 2 * third + 0.5, finger - 0.3)]
+
+    def alternate(source, drain, fingers):
+        return [source if j % 2 == 0 else drain for j in range(fingers + 1)]
+
+    # First-stage NMOS: tail, input pair, cascodes
+    print("drawing the first-stage NMOS")
+    y = 0.0
+    bands = [y]
+    model, finger, length, fingers = size("tail")
+    base = y + BAND + GATE_SIDE
+    tail = transistor(centre, model, -widths["tail"] / 2, base, finger, length, [("vtail", "bottom")] * fingers,
+                      alternate("vss", "tail", fingers), two_nets("vss", "tail", finger))
+    y = tail["box"][3] + PLAIN_SIDE
+    bands.append(y)
+
+    # Input pair, ABBA over BAAB, dummies at both ends
+    model, finger, length, fingers = size("pair")
+    width = row_width(6, length)
+    a, b, dummy = ("inp", "top"), ("inn", "bottom"), "dummy"
+    lower_row = transistor(centre, model, -width / 2, y + BAND + GATE_SIDE, finger, length,
+                           [(dummy, "bottom"), a, b, b, a, (dummy, "bottom")],
+                           ["xp", "xp", "tail", "xn", "tail", "xp", "xp"], three_nets("xp", "tail", "xn", finger))
+    upper_row = transistor(centre, model, -width / 2, lower_row["box"][3] + MIDDLE, finger, length,
+                           [(dummy, "top"), b, a, a, b, (dummy, "top")],
+                           ["xn", "xn", "tail", "xp", "tail", "xn", "xn"],
+                           three_nets("xn", "tail", "xp", finger))
+    y = upper_row["box"][3] + GATE_SIDE
+    bands.append(y)
+
+    # Link the pair's gate straps, inp on the left and inn on the right
+    for net, pen, rows in (("inp", pens["p"], ((lower_row, "top"), (upper_row, "top"))),
+                           ("inn", pens["n"], ((lower_row, "bottom"), (upper_row, "bottom")))):
+        link = -width / 2 - 1.2
+        ends = []
+        for row, side in rows:
+            bar = row["bars"][side, net]
+            left, low, right, high = (-bar[2], bar[1], -bar[0], bar[3]) if pen.mirror else bar
+            pen.rect("m1", link, low, left, high)
+            middle = (low + high) / 2
+            stack(pen, link - 0.3, middle - 0.3, link + 0.3, middle + 0.3, "m1", "m3")
+            ends.append(middle)
+        pen.rect("m3", link - 0.3, ends[0] - 0.3, link + 0.3, ends[1] + 0.3)
+        bar = lower_row["bars"][rows[0][1], net]
+        centre.label(net, "m1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+
+    # Tail trunk from the tail device to both rows of the pair
+    joins = [tail["buses"]["tail"], lower_row["buses"]["tail"], upper_row["buses"]["tail"]]
+    centre.rect("m3", -TRUNK / 2, joins[0][1], TRUNK / 2, joins[-1][3])
+    for rect in joins:
+        via(centre, "m2", "m3", -TRUNK / 2, rect[1], TRUNK / 2, rect[3])
+    centre.label("tail", "m3", 0, (joins[0][3] + joins[1][1]) / 2)
+    bar = tail["bars"]["bottom", "vtail"]
+    centre.label("vtail", "m1", 0, (bar[1] + bar[3]) / 2)
+
+    # Tie the tail's sources to both bands
+    rect = tail["buses"]["vss"]
+    for pen in pens.values():
+        to_band(pen, x0, rect)
+
+    # Join the pair's drains to the trunks of their halves
+    for side, pen in pens.items():
+        net = HALVES[side]["x"]
+        for row in (lower_row, upper_row):
+            rect = row["buses"][net]
+            if pen.mirror:
+                rect = (-rect[2], rect[1], -rect[0], rect[3])
+            trunks[side].join("x", rect)
+
+    # NMOS cascodes
+    model, finger, length, fingers = size("ncascode")
+    base = y + BAND + GATE_SIDE
+    for side, pen in pens.items():
+        nets = HALVES[side]
+        row = transistor(pen, model, -CENTRE - widths["ncascode"], base, finger, length,
+                         [("vcasn", "bottom")] * fingers, alternate("x", "o1", fingers), two_nets("x", "o1", finger))
+        trunks[side].join("x", row["buses"]["x"])
+        trunks[side].join("o1", row["buses"]["o1"])
+        bar = row["bars"]["bottom", "vcasn"]
+        pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
+    centre.label("vcasn", "m1", 0, (bar[1] + bar[3]) / 2)
+    y = row["box"][3] + PLAIN_SIDE
+    bands.append(y)
+    first_nmos = ladder(centre, x0, x1, bands, "p")
+    centre.label("vss", "m1", 0, BAND / 2)
+
+    # First-stage PMOS: cascodes and loads, then the second-stage drivers
+    print("drawing the PMOS")
+    y = first_nmos[3] + LADDER_GAP
+    bands = [y]
+    model, finger, length, fingers = size("pcascode")
+    base = y + BAND + GATE_SIDE
+    for side, pen in pens.items():
+        row = transistor(pen, model, -CENTRE - widths["pcascode"], base, finger, length,
+                         [("vcasp", "bottom")] * fingers, alternate("y", "o1", fingers), two_nets("y", "o1", finger))
+        trunks[side].join("y", row["buses"]["y"])
+        trunks[side].join("o1", row["buses"]["o1"])
+        bar = row["bars"]["bottom", "vcasp"]
+        pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
+    centre.label("vcasp", "m1", 0, (bar[1] + bar[3]) / 2)
+    y = row["box"][3] + PLAIN_SIDE
+    bands.append(y)
+
+    model, finger, length, fingers = size("load")
+    base = y + BAND + PLAIN_SIDE
+    for side, pen in pens.items():
+        row = transistor(pen, model, -CENTRE - widths["load"], base, finger, length,
+                         [("ctl1", "top")] * fingers, alternate("vdd", "y", fingers), two_nets("vdd", "y", finger))
+        trunks[side].join("y", row["buses"]["y"])
+        rect = row["buses"]["vdd"]
+        to_band(pen, x0, rect)
+        bar = row["bars"]["top", "ctl1"]
+        pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
+    centre.label("ctl1", "m1", 0, (bar[1] + bar[3]) / 2)
+    y = row["box"][3] + GATE_SIDE
+    bands.append(y)
+
+    model, finger, length, fingers = size("driver")
+    base = y + BAND + GATE_SIDE
+    for side, pen in pens.items():
+        left = -half / 2 - widths["driver"] / 2
+        row = transistor(pen, model, left, base, finger, length, [("o1", "bottom")] * fingers,
+                         alternate("vdd", "out", fingers), two_nets("vdd", "out", finger))
+        trunks[side].join("out", row["buses"]["out"])
+        rect = row["buses"]["vdd"]
+        to_band(pen, x0, rect)
+
+        # Take the gate strap to the first-stage output trunk
+        bar = row["bars"]["bottom", "o1"]
+        middle = (bar[1] + bar[3]) / 2
+        pen.rect("m1", left - 1.0, bar[1], bar[0], bar[3])
+        stack(pen, left - 1.5, middle - 0.25, left - 1.0, middle + 0.25, "m1", "m2")
+        trunks[side].join("o1", (left - 1.5, middle - 0.25, left - 1.0, middle + 0.25))
+    y = row["box"][3] + PLAIN_SIDE
+    bands.append(y)
+    pmos = ladder(centre, x0, x1, bands, "n")
+    centre.rect("nwell", x0 - 0.3, pmos[1] - 0.3, x1 + 0.3, pmos[3] + 0.3)
+    centre.label("vdd", "m1", 0, pmos[1] + BAND / 2)
+
+    # Second-stage sinks in their own ring
+    print("drawing the second-stage NMOS")
+    y = pmos[3] + LADDER_GAP
+    bands = [y]
+    model, finger, length, fingers = size("sink")
+    base = y + BAND + GATE_SIDE
+    for side, pen in pens.items():
+        left = -half / 2 - widths["sink"] / 2
+        row = transistor(pen, model, left, base, finger, length, [("ctl2", "bottom")] * fingers,
+                         alternate("vss", "out", fingers), two_nets("vss", "out", finger))
+        trunks[side].join("out", row["buses"]["out"])
+        rect = row["buses"]["vss"]
+        to_band(pen, x0, rect)
+        bar = row["bars"]["bottom", "ctl2"]
+        pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
+    centre.label("ctl2", "m1", 0, (bar[1] + bar[3]) / 2)
+    y = row["box"][3] + PLAIN_SIDE
+    bands.append(y)
+    sinks = ladder(centre, x0, x1, bands, "p")
+
+    # Tie the sinks' ring to the first-stage ring on the axis
+    for band in (first_nmos[3] - BAND / 2, sinks[1] + BAND / 2):
+        stack(centre, -0.3, band - 0.3, 0.3, band + 0.3, "m1", "m3")
+    centre.rect("m3", -0.3, first_nmos[3] - BAND / 2 - 0.3, 0.3, sinks[1] + BAND / 2 + 0.3)
+
+    # MIMs: output load at the bottom, then both Cc on one plate on the output
+    print("drawing the capacitors")
+    _, side_c, _ = CAPACITORS["compensation"]
+    _, side_l, _ = CAPACITORS["output"]
+    plate_right = trunk_x["out"] - TRUNK / 2 - PLATE_GAP
+    capm_right = plate_right - PLATE
+    load_y = PLATE
+    cc_y = load_y + side_l + PLATE + PLATE_SPACE + PLATE
+    ccy_y = cc_y + side_c + CAPM_SPACE
+    for side, pen in pens.items():
+        nets = HALVES[side]
+        trunk = trunks[side]
+
+        # Output load: vss plate, tied by a tab to the tail's source bus
+        pen.rect("m3", capm_right - side_l - PLATE, load_y - PLATE, plate_right, load_y + side_l + PLATE)
+        top_plate(pen, capm_right - side_l, load_y, side_l, side_l)
+        rect = tail["buses"]["vss"]
+        pen.rect("m3", plate_right - 0.1, rect[1], x0 - 0.2, rect[3])
+        pen.rect("m2", x0 - 1.0, rect[1], x0, rect[3])
+        via(pen, "m2", "m3", x0 - 1.0, rect[1], x0 - 0.2, rect[3])
+
+        # Compensation capacitors on the output plate, bridged to the output trunk
+        pen.rect("m3", capm_right - side_c - PLATE, cc_y - PLATE, plate_right, ccy_y + side_c + PLATE)
+        top_plate(pen, capm_right - side_c, cc_y, side_c, side_c)
+        top_plate(pen, capm_right - side_c, ccy_y, side_c, side_c)
+        bridge = ccy_y + side_c / 2
+        pen.rect("m3", plate_right - 0.1, bridge - 1.0, trunk_x["out"], bridge + 1.0)
+        trunk.reach("out", bridge - 1.0, bridge + 1.0)
+
+        # Straps on met4 to the top plates
+        for name, low in (("out", load_y + side_l - 2.5), ("x", cc_y + 0.8), ("y", ccy_y + 0.8)):
+            x = trunk_x[name]
+            pen.rect("m4", capm_right - 1.0, low, x + TRUNK / 2, low + 1.0)
+            via(pen, "m3", "m4", x - TRUNK / 2, low, x + TRUNK / 2, low + 1.0)
+            trunk.reach(name, low, low + 1.0)
+
+        # Trunks and their labels
+        trunk.draw()
+        for name in ("x", "o1", "y", "out"):
+            low, high = trunk.spans[name]
+            pen.label(nets[name], "m3", trunk_x[name], (low + high) / 2)
+
+    # Write the GDS
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    box = cell.bounding_box()
+    print(f"ota_core: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+    library.write_gds(OUTPUT, timestamp=datetime.datetime(2000, 1, 1))
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    build()
