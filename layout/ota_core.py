@@ -3,7 +3,6 @@
 import datetime
 import math
 import pathlib
-import re
 import sys
 
 import gdstk
@@ -33,8 +32,8 @@ CAPACITORS = {
 
 # Net names of each half
 HALVES = {
-    "p": {"in": "inp", "x": "xp", "o1": "o1p", "y": "yp", "out": "outp"},
-    "n": {"in": "inn", "x": "xn", "o1": "o1n", "y": "yn", "out": "outn"},
+    "p": {"x": "xp", "o1": "o1p", "y": "yp", "out": "outp"},
+    "n": {"x": "xn", "o1": "o1n", "y": "yn", "out": "outn"},
 }
 
 LAYERS = {
@@ -93,7 +92,7 @@ def fail(message):
 
 # Size check against the netlist
 def check_sizes():
-    print(f"checking sizes against {NETLIST.relative_to(ROOT)}")
+    print(f"checking sizes against {NETLIST.name}")
     found = {}
     for line in NETLIST.read_text().splitlines():
         words = line.split(";")[0].split()
@@ -141,6 +140,10 @@ class Pen:
         y0, y1 = sorted((snap(y0), snap(y1)))
         number, kind = LAYERS[layer]
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+
+    # Take a rectangle drawn by the centre pen into this half's coordinates
+    def local(self, rect):
+        return (-rect[2], rect[1], -rect[0], rect[3]) if self.mirror else rect
 
     def label(self, text, metal, x, y):
         number, kind = TEXTS[metal]
@@ -292,7 +295,6 @@ def ladder(pen, x0, x1, ys, kind):
     return (x0, ys[0], x1, top)
 
 
-# A MIM: capm with its met3 plate drawn by the caller, met4 top plate and via3 grid
 # Tie a met2 bus to the left vertical band at x0
 def to_band(pen, x0, rect):
     pen.rect("m2", x0, rect[1], rect[0], rect[3])
@@ -300,6 +302,7 @@ def to_band(pen, x0, rect):
     cuts(pen, "via1", middle - 0.075, rect[1] + 0.095, middle + 0.075, rect[3] - 0.095, 0.15, 0.17)
 
 
+# A MIM's capm, met4 top plate and via3 grid; the caller draws the met3 plate
 def top_plate(pen, x0, y0, width, length):
     pen.rect("capm", x0, y0, x0 + width, y0 + length)
     pen.rect("m4", x0, y0, x0 + width, y0 + length)
@@ -329,244 +332,224 @@ class Trunks:
             self.pen.rect("m3", x - TRUNK / 2, low, x + TRUNK / 2, high)
 
 
-def build():
-    check_sizes()
-    library = gdstk.Library("lapwing", unit=1e-6, precision=1e-9)
-    cell = library.new_cell("ota_core")
-    centre = Pen(cell)
-    pens = {"p": Pen(cell), "n": Pen(cell, mirror=True)}
+def size(role):
+    _, model, width, length, fingers = DEVICES[role]
+    return model, width / fingers, length, fingers
 
-    def size(role):
-        _, model, width, length, fingers = DEVICES[role]
-        return model, width / fingers, length, fingers
 
-    # Column width from the widest row
-    widths = {role: row_width(size(role)[3], size(role)[2]) for role in DEVICES}
-    half = max(widths["tail"] / 2, CENTRE + widths["ncascode"], CENTRE + widths["pcascode"],
-               CENTRE + widths["load"]) + SIDE_GAP
-    x0, x1 = -half - BAND, half + BAND
-    trunk_x = {name: x0 - TRUNK_PITCH * (k + 0.75) for k, name in enumerate(["o1", "x", "y", "out"])}
-    trunks = {side: Trunks(pen, trunk_x) for side, pen in pens.items()}
-    print(f"column {x1 - x0:.2f} um wide")
+def alternate(source, drain, fingers):
+    return [source if j % 2 == 0 else drain for j in range(fingers + 1)]
 
-    def two_nets(source, drain, finger):
-        return [(source, 0.3, finger / 2 - 0.35), (drain, finger / 2 + 0.35, finger - 0.3)]
 
-    def three_nets(low, middle, high, finger):
-        third = finger / 3
-        return [(low, 0.3, third - 0.5), (middle, third + 0.5, 2 * third - 0.5), (high, 2 * third + 0.5, finger - 0.3)]
+# Met2 buses over a row, relative to its diffusion: source below, drain above
+def two_buses(source, drain, finger):
+    return [(source, 0.3, finger / 2 - 0.35), (drain, finger / 2 + 0.35, finger - 0.3)]
 
-    def alternate(source, drain, fingers):
-        return [source if j % 2 == 0 else drain for j in range(fingers + 1)]
 
-    # First-stage NMOS: tail, input pair, cascodes
-    print("drawing the first-stage NMOS")
-    y = 0.0
-    bands = [y]
-    model, finger, length, fingers = size("tail")
-    base = y + BAND + GATE_SIDE
-    tail = transistor(centre, model, -widths["tail"] / 2, base, finger, length, [("vtail", "bottom")] * fingers,
-                      alternate("vss", "tail", fingers), two_nets("vss", "tail", finger))
-    y = tail["box"][3] + PLAIN_SIDE
-    bands.append(y)
+def three_buses(low, middle, high, finger):
+    third = finger / 3
+    return [(low, 0.3, third - 0.5), (middle, third + 0.5, 2 * third - 0.5), (high, 2 * third + 0.5, finger - 0.3)]
 
-    # Input pair, ABBA over BAAB, dummies at both ends
-    model, finger, length, fingers = size("pair")
-    width = row_width(6, length)
-    a, b, dummy = ("inp", "top"), ("inn", "bottom"), "dummy"
-    lower_row = transistor(centre, model, -width / 2, y + BAND + GATE_SIDE, finger, length,
+
+class Core:
+    """The drawing, from the bottom up: first-stage NMOS, PMOS, second-stage sinks, then the MIMs at both sides."""
+
+    def __init__(self):
+        self.library = gdstk.Library("lapwing", unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell("ota_core")
+        self.centre = Pen(self.cell)
+        self.pens = {"p": Pen(self.cell), "n": Pen(self.cell, mirror=True)}
+
+        # Column width from the widest row
+        self.widths = {role: row_width(size(role)[3], size(role)[2]) for role in DEVICES}
+        self.inner = max(self.widths["tail"] / 2, CENTRE + self.widths["ncascode"], CENTRE + self.widths["pcascode"],
+                        CENTRE + self.widths["load"]) + SIDE_GAP
+        self.x0, self.x1 = -self.inner - BAND, self.inner + BAND
+        self.trunk_x = {name: self.x0 - TRUNK_PITCH * (k + 0.75) for k, name in enumerate(["o1", "x", "y", "out"])}
+        self.trunks = {side: Trunks(pen, self.trunk_x) for side, pen in self.pens.items()}
+        print(f"column {self.x1 - self.x0:.2f} um wide")
+
+    # A mirrored pair of rows, one in each half; returns the p half's row
+    def mirrored(self, role, base, gate, side, source, drain, left=None):
+        model, finger, length, fingers = size(role)
+        left = -CENTRE - self.widths[role] if left is None else left
+        for half, pen in self.pens.items():
+            row = transistor(pen, model, left, base, finger, length, [(gate, side)] * fingers,
+                             alternate(source, drain, fingers), two_buses(source, drain, finger))
+            for net in (source, drain):
+                if net in ("vdd", "vss"):
+                    to_band(pen, self.x0, row["buses"][net])
+                elif net in self.trunk_x:
+                    self.trunks[half].join(net, row["buses"][net])
+
+            # Run a shared gate strap across the axis
+            if gate not in self.trunk_x:
+                bar = row["bars"][side, gate]
+                pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
+        if gate not in self.trunk_x:
+            self.centre.label(gate, "m1", 0, (bar[1] + bar[3]) / 2)
+        return row
+
+    def first_nmos(self):
+        print("drawing the first-stage NMOS")
+        centre, bands = self.centre, [0.0]
+
+        # Tail
+        model, finger, length, fingers = size("tail")
+        self.tail = transistor(centre, model, -self.widths["tail"] / 2, bands[-1] + BAND + GATE_SIDE, finger, length,
+                               [("vtail", "bottom")] * fingers, alternate("vss", "tail", fingers),
+                               two_buses("vss", "tail", finger))
+        for pen in self.pens.values():
+            to_band(pen, self.x0, self.tail["buses"]["vss"])
+        bar = self.tail["bars"]["bottom", "vtail"]
+        centre.label("vtail", "m1", 0, (bar[1] + bar[3]) / 2)
+        bands.append(self.tail["box"][3] + PLAIN_SIDE)
+
+        # Input pair, ABBA over BAAB, dummies at both ends
+        model, finger, length, fingers = size("pair")
+        width = row_width(6, length)
+        a, b, dummy = ("inp", "top"), ("inn", "bottom"), "dummy"
+        lower = transistor(centre, model, -width / 2, bands[-1] + BAND + GATE_SIDE, finger, length,
                            [(dummy, "bottom"), a, b, b, a, (dummy, "bottom")],
-                           ["xp", "xp", "tail", "xn", "tail", "xp", "xp"], three_nets("xp", "tail", "xn", finger))
-    upper_row = transistor(centre, model, -width / 2, lower_row["box"][3] + MIDDLE, finger, length,
+                           ["xp", "xp", "tail", "xn", "tail", "xp", "xp"], three_buses("xp", "tail", "xn", finger))
+        upper = transistor(centre, model, -width / 2, lower["box"][3] + MIDDLE, finger, length,
                            [(dummy, "top"), b, a, a, b, (dummy, "top")],
-                           ["xn", "xn", "tail", "xp", "tail", "xn", "xn"],
-                           three_nets("xn", "tail", "xp", finger))
-    y = upper_row["box"][3] + GATE_SIDE
-    bands.append(y)
+                           ["xn", "xn", "tail", "xp", "tail", "xn", "xn"], three_buses("xn", "tail", "xp", finger))
+        bands.append(upper["box"][3] + GATE_SIDE)
 
-    # Link the pair's gate straps, inp on the left and inn on the right
-    for net, pen, rows in (("inp", pens["p"], ((lower_row, "top"), (upper_row, "top"))),
-                           ("inn", pens["n"], ((lower_row, "bottom"), (upper_row, "bottom")))):
-        link = -width / 2 - 1.2
-        ends = []
-        for row, side in rows:
-            bar = row["bars"][side, net]
-            left, low, right, high = (-bar[2], bar[1], -bar[0], bar[3]) if pen.mirror else bar
-            pen.rect("m1", link, low, left, high)
-            middle = (low + high) / 2
-            stack(pen, link - 0.3, middle - 0.3, link + 0.3, middle + 0.3, "m1", "m3")
-            ends.append(middle)
-        pen.rect("m3", link - 0.3, ends[0] - 0.3, link + 0.3, ends[1] + 0.3)
-        bar = lower_row["bars"][rows[0][1], net]
-        centre.label(net, "m1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+        # Link the pair's gate straps, inp on the left and inn on the right
+        for net, pen, side in (("inp", self.pens["p"], "top"), ("inn", self.pens["n"], "bottom")):
+            link = -width / 2 - 1.2
+            ends = []
+            for row in (lower, upper):
+                left, low, _, high = pen.local(row["bars"][side, net])
+                pen.rect("m1", link, low, left, high)
+                middle = (low + high) / 2
+                stack(pen, link - 0.3, middle - 0.3, link + 0.3, middle + 0.3, "m1", "m3")
+                ends.append(middle)
+            pen.rect("m3", link - 0.3, ends[0] - 0.3, link + 0.3, ends[1] + 0.3)
+            bar = lower["bars"][side, net]
+            centre.label(net, "m1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
 
-    # Tail trunk from the tail device to both rows of the pair
-    joins = [tail["buses"]["tail"], lower_row["buses"]["tail"], upper_row["buses"]["tail"]]
-    centre.rect("m3", -TRUNK / 2, joins[0][1], TRUNK / 2, joins[-1][3])
-    for rect in joins:
-        via(centre, "m2", "m3", -TRUNK / 2, rect[1], TRUNK / 2, rect[3])
-    centre.label("tail", "m3", 0, (joins[0][3] + joins[1][1]) / 2)
-    bar = tail["bars"]["bottom", "vtail"]
-    centre.label("vtail", "m1", 0, (bar[1] + bar[3]) / 2)
+        # Tail trunk from the tail device to both rows of the pair
+        joins = [self.tail["buses"]["tail"], lower["buses"]["tail"], upper["buses"]["tail"]]
+        centre.rect("m3", -TRUNK / 2, joins[0][1], TRUNK / 2, joins[-1][3])
+        for rect in joins:
+            via(centre, "m2", "m3", -TRUNK / 2, rect[1], TRUNK / 2, rect[3])
+        centre.label("tail", "m3", 0, (joins[0][3] + joins[1][1]) / 2)
 
-    # Tie the tail's sources to both bands
-    rect = tail["buses"]["vss"]
-    for pen in pens.values():
-        to_band(pen, x0, rect)
+        # Join the pair's drains to the trunks of their halves
+        for half, pen in self.pens.items():
+            for row in (lower, upper):
+                self.trunks[half].join("x", pen.local(row["buses"][HALVES[half]["x"]]))
 
-    # Join the pair's drains to the trunks of their halves
-    for side, pen in pens.items():
-        net = HALVES[side]["x"]
-        for row in (lower_row, upper_row):
-            rect = row["buses"][net]
-            if pen.mirror:
-                rect = (-rect[2], rect[1], -rect[0], rect[3])
-            trunks[side].join("x", rect)
+        # NMOS cascodes
+        row = self.mirrored("ncascode", bands[-1] + BAND + GATE_SIDE, "vcasn", "bottom", "x", "o1")
+        bands.append(row["box"][3] + PLAIN_SIDE)
+        self.nmos_ring = ladder(centre, self.x0, self.x1, bands, "p")
+        centre.label("vss", "m1", 0, BAND / 2)
 
-    # NMOS cascodes
-    model, finger, length, fingers = size("ncascode")
-    base = y + BAND + GATE_SIDE
-    for side, pen in pens.items():
-        nets = HALVES[side]
-        row = transistor(pen, model, -CENTRE - widths["ncascode"], base, finger, length,
-                         [("vcasn", "bottom")] * fingers, alternate("x", "o1", fingers), two_nets("x", "o1", finger))
-        trunks[side].join("x", row["buses"]["x"])
-        trunks[side].join("o1", row["buses"]["o1"])
-        bar = row["bars"]["bottom", "vcasn"]
-        pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
-    centre.label("vcasn", "m1", 0, (bar[1] + bar[3]) / 2)
-    y = row["box"][3] + PLAIN_SIDE
-    bands.append(y)
-    first_nmos = ladder(centre, x0, x1, bands, "p")
-    centre.label("vss", "m1", 0, BAND / 2)
+    def pmos(self):
+        print("drawing the PMOS")
+        centre, bands = self.centre, [self.nmos_ring[3] + LADDER_GAP]
 
-    # First-stage PMOS: cascodes and loads, then the second-stage drivers
-    print("drawing the PMOS")
-    y = first_nmos[3] + LADDER_GAP
-    bands = [y]
-    model, finger, length, fingers = size("pcascode")
-    base = y + BAND + GATE_SIDE
-    for side, pen in pens.items():
-        row = transistor(pen, model, -CENTRE - widths["pcascode"], base, finger, length,
-                         [("vcasp", "bottom")] * fingers, alternate("y", "o1", fingers), two_nets("y", "o1", finger))
-        trunks[side].join("y", row["buses"]["y"])
-        trunks[side].join("o1", row["buses"]["o1"])
-        bar = row["bars"]["bottom", "vcasp"]
-        pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
-    centre.label("vcasp", "m1", 0, (bar[1] + bar[3]) / 2)
-    y = row["box"][3] + PLAIN_SIDE
-    bands.append(y)
+        # First-stage cascodes and loads
+        row = self.mirrored("pcascode", bands[-1] + BAND + GATE_SIDE, "vcasp", "bottom", "y", "o1")
+        bands.append(row["box"][3] + PLAIN_SIDE)
+        row = self.mirrored("load", bands[-1] + BAND + PLAIN_SIDE, "ctl1", "top", "vdd", "y")
+        bands.append(row["box"][3] + GATE_SIDE)
 
-    model, finger, length, fingers = size("load")
-    base = y + BAND + PLAIN_SIDE
-    for side, pen in pens.items():
-        row = transistor(pen, model, -CENTRE - widths["load"], base, finger, length,
-                         [("ctl1", "top")] * fingers, alternate("vdd", "y", fingers), two_nets("vdd", "y", finger))
-        trunks[side].join("y", row["buses"]["y"])
-        rect = row["buses"]["vdd"]
-        to_band(pen, x0, rect)
-        bar = row["bars"]["top", "ctl1"]
-        pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
-    centre.label("ctl1", "m1", 0, (bar[1] + bar[3]) / 2)
-    y = row["box"][3] + GATE_SIDE
-    bands.append(y)
-
-    model, finger, length, fingers = size("driver")
-    base = y + BAND + GATE_SIDE
-    for side, pen in pens.items():
-        left = -half / 2 - widths["driver"] / 2
-        row = transistor(pen, model, left, base, finger, length, [("o1", "bottom")] * fingers,
-                         alternate("vdd", "out", fingers), two_nets("vdd", "out", finger))
-        trunks[side].join("out", row["buses"]["out"])
-        rect = row["buses"]["vdd"]
-        to_band(pen, x0, rect)
-
-        # Take the gate strap to the first-stage output trunk
+        # Second-stage drivers, gates taken to the first-stage output trunks
+        left = -self.inner / 2 - self.widths["driver"] / 2
+        row = self.mirrored("driver", bands[-1] + BAND + GATE_SIDE, "o1", "bottom", "vdd", "out", left)
         bar = row["bars"]["bottom", "o1"]
         middle = (bar[1] + bar[3]) / 2
-        pen.rect("m1", left - 1.0, bar[1], bar[0], bar[3])
-        stack(pen, left - 1.5, middle - 0.25, left - 1.0, middle + 0.25, "m1", "m2")
-        trunks[side].join("o1", (left - 1.5, middle - 0.25, left - 1.0, middle + 0.25))
-    y = row["box"][3] + PLAIN_SIDE
-    bands.append(y)
-    pmos = ladder(centre, x0, x1, bands, "n")
-    centre.rect("nwell", x0 - 0.3, pmos[1] - 0.3, x1 + 0.3, pmos[3] + 0.3)
-    centre.label("vdd", "m1", 0, pmos[1] + BAND / 2)
+        for half, pen in self.pens.items():
+            pen.rect("m1", left - 1.0, bar[1], bar[0], bar[3])
+            stack(pen, left - 1.5, middle - 0.25, left - 1.0, middle + 0.25, "m1", "m2")
+            self.trunks[half].join("o1", (left - 1.5, middle - 0.25, left - 1.0, middle + 0.25))
+        bands.append(row["box"][3] + PLAIN_SIDE)
 
-    # Second-stage sinks in their own ring
-    print("drawing the second-stage NMOS")
-    y = pmos[3] + LADDER_GAP
-    bands = [y]
-    model, finger, length, fingers = size("sink")
-    base = y + BAND + GATE_SIDE
-    for side, pen in pens.items():
-        left = -half / 2 - widths["sink"] / 2
-        row = transistor(pen, model, left, base, finger, length, [("ctl2", "bottom")] * fingers,
-                         alternate("vss", "out", fingers), two_nets("vss", "out", finger))
-        trunks[side].join("out", row["buses"]["out"])
-        rect = row["buses"]["vss"]
-        to_band(pen, x0, rect)
-        bar = row["bars"]["bottom", "ctl2"]
-        pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
-    centre.label("ctl2", "m1", 0, (bar[1] + bar[3]) / 2)
-    y = row["box"][3] + PLAIN_SIDE
-    bands.append(y)
-    sinks = ladder(centre, x0, x1, bands, "p")
+        # One n-well under the rings
+        self.pmos_ring = ladder(centre, self.x0, self.x1, bands, "n")
+        centre.rect("nwell", self.x0 - 0.3, self.pmos_ring[1] - 0.3, self.x1 + 0.3, self.pmos_ring[3] + 0.3)
+        centre.label("vdd", "m1", 0, self.pmos_ring[1] + BAND / 2)
 
-    # Tie the sinks' ring to the first-stage ring on the axis
-    for band in (first_nmos[3] - BAND / 2, sinks[1] + BAND / 2):
-        stack(centre, -0.3, band - 0.3, 0.3, band + 0.3, "m1", "m3")
-    centre.rect("m3", -0.3, first_nmos[3] - BAND / 2 - 0.3, 0.3, sinks[1] + BAND / 2 + 0.3)
+    def sinks(self):
+        print("drawing the second-stage NMOS")
+        centre, bands = self.centre, [self.pmos_ring[3] + LADDER_GAP]
+        left = -self.inner / 2 - self.widths["sink"] / 2
+        row = self.mirrored("sink", bands[-1] + BAND + GATE_SIDE, "ctl2", "bottom", "vss", "out", left)
+        bands.append(row["box"][3] + PLAIN_SIDE)
+        ring = ladder(centre, self.x0, self.x1, bands, "p")
 
-    # MIMs: output load at the bottom, then both Cc on one plate on the output
-    print("drawing the capacitors")
-    _, side_c, _ = CAPACITORS["compensation"]
-    _, side_l, _ = CAPACITORS["output"]
-    plate_right = trunk_x["out"] - TRUNK / 2 - PLATE_GAP
-    capm_right = plate_right - PLATE
-    load_y = PLATE
-    cc_y = load_y + side_l + PLATE + PLATE_SPACE + PLATE
-    ccy_y = cc_y + side_c + CAPM_SPACE
-    for side, pen in pens.items():
-        nets = HALVES[side]
-        trunk = trunks[side]
+        # Tie this ring to the first-stage ring on the axis
+        low, high = self.nmos_ring[3] - BAND / 2, ring[1] + BAND / 2
+        for band in (low, high):
+            stack(centre, -0.3, band - 0.3, 0.3, band + 0.3, "m1", "m3")
+        centre.rect("m3", -0.3, low - 0.3, 0.3, high + 0.3)
 
-        # Output load: vss plate, tied by a tab to the tail's source bus
-        pen.rect("m3", capm_right - side_l - PLATE, load_y - PLATE, plate_right, load_y + side_l + PLATE)
-        top_plate(pen, capm_right - side_l, load_y, side_l, side_l)
-        rect = tail["buses"]["vss"]
-        pen.rect("m3", plate_right - 0.1, rect[1], x0 - 0.2, rect[3])
-        pen.rect("m2", x0 - 1.0, rect[1], x0, rect[3])
-        via(pen, "m2", "m3", x0 - 1.0, rect[1], x0 - 0.2, rect[3])
+    def capacitors(self):
+        print("drawing the capacitors")
+        _, side_c, _ = CAPACITORS["compensation"]
+        _, side_l, _ = CAPACITORS["output"]
+        x0, trunk_x = self.x0, self.trunk_x
+        plate_right = trunk_x["out"] - TRUNK / 2 - PLATE_GAP
+        capm_right = plate_right - PLATE
+        load_y = PLATE
+        cc_y = load_y + side_l + PLATE + PLATE_SPACE + PLATE
+        ccy_y = cc_y + side_c + CAPM_SPACE
+        for half, pen in self.pens.items():
+            trunks = self.trunks[half]
 
-        # Compensation capacitors on the output plate, bridged to the output trunk
-        pen.rect("m3", capm_right - side_c - PLATE, cc_y - PLATE, plate_right, ccy_y + side_c + PLATE)
-        top_plate(pen, capm_right - side_c, cc_y, side_c, side_c)
-        top_plate(pen, capm_right - side_c, ccy_y, side_c, side_c)
-        bridge = ccy_y + side_c / 2
-        pen.rect("m3", plate_right - 0.1, bridge - 1.0, trunk_x["out"], bridge + 1.0)
-        trunk.reach("out", bridge - 1.0, bridge + 1.0)
+            # Output load on a vss plate, tied by a tab to the tail's source bus
+            pen.rect("m3", capm_right - side_l - PLATE, load_y - PLATE, plate_right, load_y + side_l + PLATE)
+            top_plate(pen, capm_right - side_l, load_y, side_l, side_l)
+            rect = self.tail["buses"]["vss"]
+            pen.rect("m3", plate_right - 0.1, rect[1], x0 - 0.2, rect[3])
+            pen.rect("m2", x0 - 1.0, rect[1], x0, rect[3])
+            via(pen, "m2", "m3", x0 - 1.0, rect[1], x0 - 0.2, rect[3])
 
-        # Straps on met4 to the top plates
-        for name, low in (("out", load_y + side_l - 2.5), ("x", cc_y + 0.8), ("y", ccy_y + 0.8)):
-            x = trunk_x[name]
-            pen.rect("m4", capm_right - 1.0, low, x + TRUNK / 2, low + 1.0)
-            via(pen, "m3", "m4", x - TRUNK / 2, low, x + TRUNK / 2, low + 1.0)
-            trunk.reach(name, low, low + 1.0)
+            # Both Cc on one plate on the output, bridged to the output trunk
+            pen.rect("m3", capm_right - side_c - PLATE, cc_y - PLATE, plate_right, ccy_y + side_c + PLATE)
+            top_plate(pen, capm_right - side_c, cc_y, side_c, side_c)
+            top_plate(pen, capm_right - side_c, ccy_y, side_c, side_c)
+            bridge = ccy_y + side_c / 2
+            pen.rect("m3", plate_right - 0.1, bridge - 1.0, trunk_x["out"], bridge + 1.0)
+            trunks.reach("out", bridge - 1.0, bridge + 1.0)
 
-        # Trunks and their labels
-        trunk.draw()
-        for name in ("x", "o1", "y", "out"):
-            low, high = trunk.spans[name]
-            pen.label(nets[name], "m3", trunk_x[name], (low + high) / 2)
+            # Strap the top plates on met4
+            for name, low in (("out", load_y + side_l - 2.5), ("x", cc_y + 0.8), ("y", ccy_y + 0.8)):
+                x = trunk_x[name]
+                pen.rect("m4", capm_right - 1.0, low, x + TRUNK / 2, low + 1.0)
+                via(pen, "m3", "m4", x - TRUNK / 2, low, x + TRUNK / 2, low + 1.0)
+                trunks.reach(name, low, low + 1.0)
 
-    # Write the GDS
+            # Draw and label the trunks
+            trunks.draw()
+            for name, (low, high) in trunks.spans.items():
+                pen.label(HALVES[half][name], "m3", trunk_x[name], (low + high) / 2)
+
+    def draw(self):
+        self.first_nmos()
+        self.pmos()
+        self.sinks()
+        self.capacitors()
+        return self.cell
+
+
+def main():
+    check_sizes()
+    core = Core()
+    cell = core.draw()
+
+    # Write the GDS with a fixed date, so that the same script gives the same file
+    (low_x, low_y), (high_x, high_y) = cell.bounding_box()
+    print(f"ota_core: {high_x - low_x:.2f} x {high_y - low_y:.2f} um, {(high_x - low_x) * (high_y - low_y):.0f} um2")
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    box = cell.bounding_box()
-    print(f"ota_core: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
-    library.write_gds(OUTPUT, timestamp=datetime.datetime(2000, 1, 1))
+    core.library.write_gds(OUTPUT, timestamp=datetime.datetime(2000, 1, 1))
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
-    build()
+    main()
