@@ -45,7 +45,7 @@ xjoin topp 0 topn 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 xshort_out outp 0 outn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshort_first o1p 0 o1n 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wire estimates of the top and the sampling network
+* wire estimates of the top and the sampling network, added
 cwire_botp botp 0 45f
 cwire_botn botn 0 45f
 cwire_topp topp 0 20f
@@ -94,21 +94,21 @@ echo "levels: outp $&v(outp) outn $&v(outn) o1p $&v(o1p) o1n $&v(o1n) tail $&tai
 echo "levels: xp $&xp xn $&xn yp $&yp yn $&yn ctl1 $&v(ctl1) ctl2 $&v(ctl2)"
 
 * Check the common modes and the differential output
-* A Castello loop passes the replica's own error to the output; the schematic shows 14 mV at most.
+* A Castello loop passes the replica's own error to the output. This bench on the schematic shows
+* 14 mV at most over the corners.
 let out_cm_error_mv = abs(out_cm - v(vcm)) * 1000
 let first_cm_error_mv = abs(first_cm - v(vrep)) * 1000
 let out_dm_mv = abs(out_dm) * 1000
 echo "out_cm_error_mv = $&out_cm_error_mv"
 echo "first_cm_error_mv = $&first_cm_error_mv"
-echo "out_dm_mv = $&out_dm_mv"
 if out_cm_error_mv > 25 or first_cm_error_mv > 25 or out_dm_mv > 1
   echo "error: the operating point is off its hold levels"
   quit 1
 end
 
 * Check each device's drain-source voltage against its floor
-* A floor is the device's smallest VDSAT on the schematic over the five corners of the lock
-* (core_ac with --schematic), so a device below it is in triode at any corner.
+* A floor is the device's smallest VDSAT over the five corners of the lock, from this bench on the
+* schematic, rounded to the mV. A device below its floor is in triode at any corner.
 let vds = vector(13)
 let vds[0] = tail
 let vds[1] = xp - tail

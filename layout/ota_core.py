@@ -229,10 +229,8 @@ def transistor(pen, model, x0, y0, finger, length, gates, nets, buses):
         xs = [centre for _, centre, _ in found]
         low, high = outward(side, *GATE_NPC)
         pen.rect("npc", min(xs) - 0.185, low, max(xs) + 0.185, high)
-        for net in sorted({net for _, _, net in found}):
+        for net in sorted({net for _, _, net in found} - {"dummy"}):
             xs = [centre for _, centre, name in found if name == net]
-            if net == "dummy":
-                continue
             low, high = outward(side, *GATE_LI)
             pen.rect("li", min(xs) - 0.165, low, max(xs) + 0.165, high)
             low, high = outward(side, *GATE_LICON)
@@ -369,7 +367,7 @@ class Core:
         self.trunks = {side: Trunks(pen, self.trunk_x) for side, pen in self.pens.items()}
         print(f"column {self.x1 - self.x0:.2f} um wide")
 
-    # A mirrored pair of rows, one in each half; returns the p half's row
+    # A mirrored pair of rows, one in each half; returns the row in half coordinates
     def mirrored(self, role, base, gate, side, source, drain, left=None):
         model, finger, length, fingers = size(role)
         left = -CENTRE - self.widths[role] if left is None else left
