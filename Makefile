@@ -2,10 +2,16 @@
 
 PYTHON ?= python3
 CONFIG ?= signoff/lapwing.toml
+RECORDS ?= benches/records.toml
 BENCH ?= sine
 CORNER ?= tt
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSINGS = ff_hot_low_vdd,ss_hot_fast_passives,ff_cold_slow_passives
+CROSSING_BENCHES = switch_ron switch_stress ota_ac loop settle startup sine
+OUT = build/records
 
 .PHONY: all test gmid size predict sim signoff ron stress settle-seeds records
+.PHONY: stress-probes stress-circuit thd-seeds crossings long-hold settle-ramp
 
 all: test
 
@@ -42,9 +48,33 @@ ron:
 stress:
 	signoff sim $(CONFIG) switch_stress --corner ff_cold
 
-# Record settling with seeded mismatch at the slow hot corner
+# Write the stress probes of the whole circuit from the settle bench
+stress-probes:
+	$(PYTHON) -m lapwing.post stress-probes benches/settle.sp > benches/stress_probes.spice
+
+# Record the stress inside the whole circuit at the highest supply
+stress-circuit:
+	signoff sim $(RECORDS) stress_sine stress_settle --corner ff_cold -j 2 --out $(OUT)/stress-circuit
+
+# Record the sine bench with seeded mismatch
+thd-seeds:
+	signoff sim $(CONFIG) sine --corner tt,ss_hot --samples 10 -j 2 --out $(OUT)/thd-seeds
+
+# Record each block's shortest bench at the crossings of the ranges
+crossings:
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(OUT)/crossings
+
+# Record one long hold of 64 periods at the fast hot corner
+long-hold:
+	signoff sim $(RECORDS) long_hold --corner ff_hot -j 1 --out $(OUT)/long-hold
+
+# Record settling with the input ramping at the sampling edge
+settle-ramp:
+	signoff sim $(RECORDS) settle_ramp --corner $(CORNERS) -j 2 --out $(OUT)/settle-ramp
+
+# Record settling and the hold-start kick with seeded mismatch at every corner
 settle-seeds:
-	signoff sim $(CONFIG) settle --corner ss_hot --samples 10
+	signoff sim $(CONFIG) settle --corner $(CORNERS) --samples 10 -j 2 --out $(OUT)/settle-seeds
 
 # Run the recorded design-review checks
-records: ron stress settle-seeds
+records: ron stress stress-circuit thd-seeds crossings long-hold settle-ramp settle-seeds

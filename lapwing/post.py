@@ -14,6 +14,8 @@ PERIOD = 100e-9
 HOLD_START = 50e-9
 HOLD_READ = 97e-9
 SAMPLE_EDGE = 47e-9
+KICK_SPAN = 5e-9
+LONG_HOLD_PERIODS = 64
 RIPPLE_PERIOD = 1e-6
 LEADIN_PERIODS = 20
 SETTLE_BAND = 5e-4
@@ -118,7 +120,68 @@ def settle_figures(data, step=1e-11):
     final = measure.sample_at(t, output, np.array([grid[-1] + RIPPLE_PERIOD]))[0]
     band = SETTLE_BAND * abs(final)
     settle = measure.settling_time(grid, error, start, 0.0, band)
-    return {"settle_ns": settle * 1e9, "final_v": final}
+    figures = {"settle_ns": settle * 1e9, "final_v": final}
+    figures.update(hold_kick_figures(data))
+    return figures
+
+
+def hold_kick_figures(data, period=LEADIN_PERIODS):
+    """How far the outputs leave balance and the common mode at the start of a hold.
+
+    The differential kick is the largest |outp - outn| from phi1e falling to phi2 rising, while the
+    shorts should hold the outputs together. The common-mode kick is the largest distance of the
+    output common mode from vcm from phi1e falling to 5 ns into the hold.
+    """
+    t = data["time"]
+    begin = period * PERIOD + SAMPLE_EDGE
+    window = (t >= begin) & (t <= period * PERIOD + HOLD_START)
+    after = (t >= begin) & (t <= period * PERIOD + HOLD_START + KICK_SPAN)
+    if np.count_nonzero(window) < 2 or np.count_nonzero(after) < 2:
+        raise ValueError("the record does not cover the start of the measured hold")
+    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
+    return {
+        "hold_kick_dm_mv": float(np.max(np.abs(differential(data)[window]))) * 1e3,
+        "hold_kick_cm_mv": float(np.max(np.abs(common[after]))) * 1e3,
+    }
+
+
+def settle_ramp_figures(data):
+    """Settling after a ramp through the sampling edge, and the held value against that edge."""
+    figures = settle_figures(data)
+    edge = LEADIN_PERIODS * PERIOD + SAMPLE_EDGE
+    source = measure.sample_at(
+        data["time"], differential(data, "v(inp_source)", "v(inn_source)"), [edge])[0]
+    figures["sample_error_mv"] = abs(figures["final_v"] - source) * 1e3
+    return figures
+
+
+def long_hold_figures(data, periods=LONG_HOLD_PERIODS):
+    """Droop and steadiness of one sample held for a long hold after the lead-in."""
+    check_leadin(data)
+    t = data["time"]
+
+    # Check that track_en stayed low through the long hold
+    low = (t > LEADIN_PERIODS * PERIOD + HOLD_READ) & (t < (LEADIN_PERIODS + periods - 1) * PERIOD)
+    if not np.any(low) or np.max(data["v(track_en)"][low]) > 0.1:
+        raise ValueError("track_en is not low through the long hold")
+
+    # Read the held value and common mode at the end of every period of the hold
+    reads = held_times(LEADIN_PERIODS, periods)
+    held = measure.sample_at(t, differential(data), reads)
+    common = (measure.sample_at(t, data["v(outp)"], reads)
+              + measure.sample_at(t, data["v(outn)"], reads)) / 2
+    reference = measure.sample_at(t, data["v(vcm)"], reads)
+    edge = LEADIN_PERIODS * PERIOD + SAMPLE_EDGE
+    source = measure.sample_at(t, differential(data, "v(inp_source)", "v(inn_source)"), [edge])[0]
+
+    # Fit a straight line for the droop rate
+    slope = np.polyfit(reads - reads[0], held, 1)[0]
+    return {
+        "sample_error_mv": abs(held[0] - source) * 1e3,
+        "droop_mv": float(np.max(np.abs(held - held[0]))) * 1e3,
+        "droop_rate_mv_per_us": abs(float(slope)) * 1e-3,
+        "hold_cm_error_mv": float(np.max(np.abs(common - reference))) * 1e3,
+    }
 
 
 def startup_figures(data, vdd, threshold=1.62):
@@ -256,6 +319,261 @@ def loop_figures(data):
     return figures
 
 
+# Device stress
+
+BOOSTED_CELLS = ("bootstrap_switch", "gate_booster")
+BOOSTED_NETS = ("gate", "top", "drive")
+STRESS_KINDS = ("vgs", "vgd", "vds")
+STRESS_LISTED = 5
+STRESS_BENCHES = ("stress_sine", "stress_settle")
+STRESS_UNDER = "xdut."
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file of one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such raw file")
+    head, marker, body = path.read_bytes().partition(b"Binary:\n")
+    if not marker:
+        raise ValueError(f"{path}: not a binary raw file")
+
+    # Read the header
+    lines = head.decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    listing = False
+    for line in lines:
+        if listing:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise ValueError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1].lower())
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise ValueError(f"{path}: garbled header line {line!r}")
+        if key.strip() == "Variables":
+            listing = True
+        else:
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: header without variable and point counts") from None
+    if "complex" in fields.get("Flags", "") or len(names) != count or count < 2:
+        raise ValueError(f"{path}: expected {count} real variables, found {len(names)}")
+    if len(set(names)) != count:
+        raise ValueError(f"{path}: repeated variable name")
+
+    # Read the points
+    if len(body) != 8 * count * points or points < 2:
+        raise ValueError(f"{path}: {len(body)} bytes of data for {points} points of {count}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: nan or inf in data")
+    return {name: values[:, column].copy() for column, name in enumerate(names)}
+
+
+def _netlist_lines(path, title):
+    """Logical lines of a netlist and its relative includes, lower case, without comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such netlist")
+    logical = []
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines()):
+        line = raw.split(";")[0].strip().lower()
+        if (title and number == 0) or not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not logical:
+                raise ValueError(f"{path}: continuation line with nothing to continue")
+            logical[-1] = logical[-1] + " " + line[1:].strip()
+        else:
+            logical.append(line)
+
+    # Follow the project's own includes and leave out the kit's, which are absolute
+    lines = []
+    control = False
+    for line in logical:
+        word = line.split()[0]
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif not control and word == ".include":
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            if not Path(name).is_absolute():
+                lines.extend(_netlist_lines(path.parent / name, False))
+        elif not control:
+            lines.append(line)
+    return lines
+
+
+def read_netlist(path):
+    """Subcircuits and top-level instances of a deck: {cell: (ports, instances)}, instances."""
+    cells = {}
+    top = []
+    current = None
+    for line in _netlist_lines(path, True):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise ValueError(f"{path}: unbalanced or unnamed .subckt")
+            current = words[1]
+            cells[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise ValueError(f"{path}: .ends without .subckt")
+            current = None
+        elif words[0].startswith("x"):
+
+            # Split an instance into its nodes and its cell or model, before any parameter
+            named = [index for index, word in enumerate(words) if "=" in word]
+            end = named[0] if named else len(words)
+            if end < 3:
+                raise ValueError(f"{path}: instance without nodes: {line}")
+            instance = (words[0], words[1:end - 1], words[end - 1])
+            (cells[current][1] if current is not None else top).append(instance)
+    if current is not None:
+        raise ValueError(f"{path}: .subckt {current} without .ends")
+    return cells, top
+
+
+def boosted_devices(cells, top):
+    """MOSFETs of the bootstrap cells and boosters and the switches that they drive.
+
+    Each is (path, drain, gate, source, boosted), where boosted says that a terminal sits on a net
+    that the cells lift above vdd.
+    """
+    devices = []
+    boosted_nets = set()
+
+    def walk(instances, prefix, nets, inside):
+        for name, nodes, model in instances:
+            path = prefix + name
+            if model in cells:
+                ports, children = cells[model]
+                if len(ports) != len(nodes):
+                    raise ValueError(f"{path}: {len(nodes)} nodes for {len(ports)} ports of {model}")
+                inner = {}
+                for port, node in zip(ports, nodes):
+                    inner[port] = nets(node)
+
+                def local(node, inner=inner, path=path):
+                    return inner.get(node, f"{path}.{node}")
+                if model in BOOSTED_CELLS:
+                    boosted_nets.update(local(node) for node in BOOSTED_NETS)
+                walk(children, path + ".", local, inside or model in BOOSTED_CELLS)
+            elif model.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+                if len(nodes) != 4:
+                    raise ValueError(f"{path}: a MOSFET needs four nodes")
+                drain, gate, source, _ = (nets(node) for node in nodes)
+                devices.append((path, drain, gate, source, inside))
+
+    walk(top, "", lambda node: node, False)
+    chosen = []
+    for path, drain, gate, source, inside in devices:
+        boosted = bool({drain, gate, source} & boosted_nets)
+        if inside or boosted:
+            chosen.append((path, drain, gate, source, boosted))
+    if not any(device[4] for device in chosen):
+        raise ValueError("no boosted device in the netlist")
+    return chosen
+
+
+def _node_voltage(data, node):
+    if node in ("0", "gnd"):
+        return np.zeros_like(data["time"])
+    for name in (f"v({node})", node):
+        if name in data:
+            return data[name]
+    raise KeyError(f"node {node} was not saved")
+
+
+def stress_figures(data, devices, supply="vdd", start=0.0):
+    """Largest |VGS|, |VGD| and |VDS| of the devices from start on, and their excess over the supply.
+
+    Rows are (largest stress, device, its time, largest excess over the supply at one instant,
+    its time, boosted), one a device and kind, sorted by stress, largest first. The figures cover
+    every device and, under the prefix boosted_, the boosted devices alone.
+    """
+    t = data["time"]
+    inside = t >= start
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("no record after the start of the stress window")
+    times = t[inside]
+    rail = _node_voltage(data, supply)[inside]
+    rows = {kind: [] for kind in STRESS_KINDS}
+    for path, drain, gate, source, boosted in devices:
+        voltages = {name: _node_voltage(data, node)[inside]
+                    for name, node in (("d", drain), ("g", gate), ("s", source))}
+        for kind, (plus, minus) in zip(STRESS_KINDS, (("g", "s"), ("g", "d"), ("d", "s"))):
+            stress = np.abs(voltages[plus] - voltages[minus])
+            largest = int(np.argmax(stress))
+            excess = stress - rail
+            over = int(np.argmax(excess))
+            rows[kind].append((float(stress[largest]), path, float(times[largest]),
+                               float(excess[over]), float(times[over]), boosted))
+
+    # Sort each kind by stress, largest first, and take the largest of each group
+    figures = {}
+    for kind in STRESS_KINDS:
+        rows[kind].sort(key=lambda row: (-row[0], row[1]))
+    for prefix, group in (("stress", lambda row: True), ("boosted", lambda row: row[5])):
+        for kind in STRESS_KINDS:
+            figures[f"{prefix}_{kind}_max_v"] = max(row[0] for row in rows[kind] if group(row))
+        figures[f"{prefix}_over_supply_mv"] = 1e3 * max(
+            row[3] for kind in STRESS_KINDS for row in rows[kind] if group(row))
+    return figures, rows
+
+
+def _when(time):
+    return f"at {time * 1e9:.2f} ns ({(time % PERIOD) * 1e9:.2f} ns into the period)"
+
+
+def stress_report(rows, listed=STRESS_LISTED):
+    """Lines that name the most stressed devices, with the time and its place in the period."""
+    lines = []
+    for kind, kind_rows in rows.items():
+        over = sum(1 for row in kind_rows if row[3] > 0)
+        lines.append(f"{kind.upper()}: {over} of {len(kind_rows)} devices over the supply")
+        for value, path, time, _, _, boosted in kind_rows[:listed]:
+            lines.append(f"  {value:.4f} V  {path}{' (boosted)' if boosted else ''}  {_when(time)}")
+    for label, group in (("any device", lambda row: True), ("a boosted device", lambda row: row[5])):
+        kind, row = max(((kind, row) for kind, kind_rows in rows.items()
+                         for row in kind_rows if group(row)),
+                        key=lambda item: (item[1][3], item[1][1]))
+        lines.append(f"largest excess over the supply of {label}: {row[3] * 1e3:.1f} mV of "
+                     f"{kind.upper()} on {row[1]} {_when(row[4])}")
+    return lines
+
+
+def stress_of_run(folder, bench, under=STRESS_UNDER, start=PERIOD):
+    """Stress figures of a bench run, from its flattened deck and its stress record."""
+    cells, top = read_netlist(folder / "run.sp")
+    devices = [device for device in boosted_devices(cells, top) if device[0].startswith(under)]
+    if not any(device[4] for device in devices):
+        raise ValueError(f"no boosted device under {under}")
+    print(f"reading {folder / (bench + '.raw')} for {len(devices)} devices under {under}")
+    figures, rows = stress_figures(read_raw(folder / f"{bench}.raw"), devices, start=start)
+    for line in stress_report(rows):
+        print(line)
+    return figures
+
+
+def stress_probes(deck, under=STRESS_UNDER):
+    """The .save lines for the supply and every node of a deck's boosted devices."""
+    cells, top = read_netlist(deck)
+    devices = [device for device in boosted_devices(cells, top) if device[0].startswith(under)]
+    nodes = sorted({node for device in devices for node in device[1:4]} - {"0", "gnd"} | {"vdd"})
+    lines = []
+    for start in range(0, len(nodes), 4):
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 4]))
+    return lines
+
+
 BENCHES = {
     "loop": loop_figures,
     "ota_step": ota_step_figures,
@@ -263,10 +581,20 @@ BENCHES = {
     "ripple": ripple_figures,
     "offset": offset_figures,
     "settle": settle_figures,
+    "settle_ramp": settle_ramp_figures,
+    "long_hold": long_hold_figures,
 }
 
 
 def main(argv):
+    if len(argv) == 3 and argv[1] == "stress-probes":
+        print("* device stress probes")
+        print()
+        print(f"* Generated by python3 -m lapwing.post stress-probes {argv[2]} (make stress-probes).")
+        print("* Save every terminal of the switch cells and of the switches that they drive")
+        for line in stress_probes(argv[2]):
+            print(line)
+        return 0
     if len(argv) != 2:
         print("usage: python3 -m lapwing.post BENCH", file=sys.stderr)
         return 2
@@ -280,6 +608,8 @@ def main(argv):
             read_log_figures(folder / "run.log", ("ota_noise_uvrms", "beta", "cs_pf")),
             float(os.environ["SIGNOFF_TEMP"]))
         return report(figures)
+    if bench in STRESS_BENCHES:
+        return report(stress_of_run(folder, bench))
     print(f"reading {folder / (bench + '.dat')}")
     data = measure.read_wrdata(folder / f"{bench}.dat")
     if bench == "startup":

@@ -198,3 +198,257 @@ def test_garbled_log_figure_fails(tmp_path):
     log.write_text("beta = nearly one\ncs_pf = 1.0\n")
     with pytest.raises(ValueError, match="unreadable"):
         post.read_log_figures(log, ("beta", "cs_pf"))
+
+
+# Device stress
+
+def write_raw(path, names, columns, points=None):
+    """Write an ngspice binary raw file of one real plot."""
+    columns = np.asarray(columns, dtype=float)
+    header = ["Title: stress case", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}",
+              f"No. Points: {columns.shape[1] if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode()
+                     + columns.T.astype("<f8").tobytes())
+
+
+def test_raw_file_is_read(tmp_path):
+    print("reading a binary raw file of three vectors")
+    path = tmp_path / "case.raw"
+    write_raw(path, ["time", "v(a)", "V(B)"], [[0, 1, 2], [0.5, 0.6, 0.7], [1, 2, 3]])
+    data = post.read_raw(path)
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert data["v(a)"] == pytest.approx([0.5, 0.6, 0.7])
+    assert data["v(b)"] == pytest.approx([1, 2, 3])
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    print("checking that a raw file shorter than its header says fails")
+    path = tmp_path / "case.raw"
+    write_raw(path, ["time", "v(a)"], [[0, 1, 2], [0.5, 0.6, 0.7]], points=4)
+    with pytest.raises(ValueError, match="bytes"):
+        post.read_raw(path)
+
+
+def test_text_file_is_not_a_raw_file(tmp_path):
+    print("checking that a text file fails as a raw file")
+    path = tmp_path / "case.raw"
+    path.write_text("time v(a)\n0 1\n")
+    with pytest.raises(ValueError, match="binary"):
+        post.read_raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    print("checking that a missing raw file fails")
+    with pytest.raises(FileNotFoundError):
+        post.read_raw(tmp_path / "none.raw")
+
+
+STRESS_CELLS = """\
+.subckt bootstrap_switch in out clk vdd vss
+Xinv clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; recharges
++ ad=0.58 as=0.58
+Xswitch out gate in vss sky130_fd_pr__nfet_01v8 w=12 l=0.15
+.ends bootstrap_switch
+.subckt gate_booster clk vcm gate vdd vss
+Xlift bottom gate vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+.ends gate_booster
+.subckt network a b g vss
+Xreset a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xplain a b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends network
+.subckt top in out clk vdd vss
+xswitch in mid clk vdd vss bootstrap_switch
+xboost clk vss g vdd vss gate_booster
+xnet mid out g vss network
+.ends top
+"""
+
+
+def stress_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text(STRESS_CELLS)
+    deck = tmp_path / "case.sp"
+    deck.write_text("case deck\n.include cells.spice\nxdut in out clk vdd 0 top\n"
+                    ".control\nxignored a b c\n.endc\n.end\n")
+    return deck
+
+
+def test_boosted_devices_are_found(tmp_path):
+    print("finding the devices of the bootstrap cells and the switches they drive")
+    cells, top = post.read_netlist(stress_deck(tmp_path))
+    devices = {device[0]: device[1:] for device in post.boosted_devices(cells, top)}
+    assert devices == {
+        "xdut.xswitch.xinv": ("xdut.xswitch.clkb", "clk", "0", False),
+        "xdut.xswitch.xcharge": ("vdd", "xdut.xswitch.gate", "xdut.xswitch.top", True),
+        "xdut.xswitch.xswitch": ("xdut.mid", "xdut.xswitch.gate", "in", True),
+        "xdut.xboost.xlift": ("xdut.xboost.bottom", "xdut.g", "0", True),
+        "xdut.xnet.xreset": ("xdut.mid", "xdut.g", "out", True),
+    }
+
+
+def test_probes_save_every_terminal(tmp_path):
+    print("listing the nodes that the stress needs")
+    saved = " ".join(post.stress_probes(stress_deck(tmp_path)))
+    for node in ("xdut.xswitch.gate", "xdut.xswitch.top", "xdut.mid", "xdut.g", "in", "vdd"):
+        assert f"v({node})" in saved
+    assert "v(0)" not in saved and "xnet.xplain" not in saved
+
+
+def test_instance_with_a_wrong_node_count_fails(tmp_path):
+    print("checking that an instance with a missing node fails")
+    (tmp_path / "cells.spice").write_text(STRESS_CELLS)
+    deck = tmp_path / "case.sp"
+    deck.write_text("case deck\n.include cells.spice\nxdut in out clk vdd top\n.end\n")
+    cells, top = post.read_netlist(deck)
+    with pytest.raises(ValueError, match="ports"):
+        post.boosted_devices(cells, top)
+
+
+def test_unclosed_subcircuit_fails(tmp_path):
+    print("checking that a .subckt without .ends fails")
+    deck = tmp_path / "case.sp"
+    deck.write_text("case deck\n.subckt cell a b\nx1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1\n.end\n")
+    with pytest.raises(ValueError, match="without .ends"):
+        post.read_netlist(deck)
+
+
+def stress_record(peaks):
+    """A record where each device's gate pulses to a given height at a given time, on a 1.8 V rail."""
+    t = np.linspace(0, 400e-9, 4001)
+    data = {"time": t, "v(vdd)": np.full_like(t, 1.8), "v(s)": np.zeros_like(t)}
+    devices = []
+    for index, (height, when) in enumerate(peaks):
+        data[f"v(g{index})"] = height * np.exp(-((t - when) / 1e-9) ** 2)
+        devices.append((f"x{index}", "s", f"g{index}", "s", index == 0))
+    return data, devices
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_takes_the_worst_device(order):
+    print(f"checking the worst of two gate pulses, listed in order {order}")
+    peaks = [(1.7, 150e-9), (1.9, 250e-9)][::order]
+    data, devices = stress_record(peaks)
+    figures, rows = post.stress_figures(data, devices)
+    worst = rows["vgs"][0]
+    assert figures["stress_vgs_max_v"] == pytest.approx(1.9, abs=1e-3)
+    assert worst[1] == f"x{peaks.index((1.9, 250e-9))}"
+    assert worst[2] == pytest.approx(250e-9, abs=0.2e-9)
+    assert figures["stress_over_supply_mv"] == pytest.approx(100, abs=1)
+    assert figures["stress_vds_max_v"] == 0
+    boosted_height = peaks[0][0]
+    assert figures["boosted_vgs_max_v"] == pytest.approx(boosted_height, abs=1e-3)
+    assert figures["boosted_over_supply_mv"] == pytest.approx((boosted_height - 1.8) * 1e3, abs=1)
+
+
+def test_stress_counts_magnitudes():
+    print("checking that a gate driven below its source counts")
+    data, devices = stress_record([(-2.0, 200e-9)])
+    figures, _ = post.stress_figures(data, devices)
+    assert figures["stress_vgs_max_v"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["stress_vgd_max_v"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_stress_is_taken_against_the_supply_of_the_instant():
+    print("checking that a pulse riding on a rippled supply is not counted as excess")
+    data, devices = stress_record([(1.8, 200e-9)])
+    data["v(vdd)"] = 1.8 * np.exp(-((data["time"] - 200e-9) / 1e-9) ** 2) + 0.01
+    figures, _ = post.stress_figures(data, devices)
+    assert figures["stress_over_supply_mv"] == pytest.approx(-10, abs=0.1)
+
+
+def test_stress_window_leaves_out_the_start():
+    print("checking that a pulse before the window is left out")
+    data, devices = stress_record([(2.5, 50e-9), (1.0, 300e-9)])
+    figures, _ = post.stress_figures(data, devices, start=100e-9)
+    assert figures["stress_vgs_max_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_stress_needs_every_node():
+    print("checking that a device whose node was not saved fails")
+    data, devices = stress_record([(1.0, 200e-9)])
+    del data["v(g0)"]
+    with pytest.raises(KeyError, match="g0"):
+        post.stress_figures(data, devices)
+
+
+# Start of the hold
+
+def kick_record(dm, cm, at):
+    """A settle record whose outputs leave balance by dm and the common mode by cm at one time."""
+    def differential(t):
+        return np.where(np.abs(t - at) < 0.2e-9, dm, 0.0)
+    data = record(differential)
+    shift = np.where(np.abs(data["time"] - at) < 0.2e-9, cm, 0.0)
+    data["v(outp)"] = data["v(outp)"] + shift
+    data["v(outn)"] = data["v(outn)"] + shift
+    return data
+
+
+def test_hold_kick_is_measured():
+    start = post.LEADIN_PERIODS * post.PERIOD
+    print("checking a 20 mV differential and 120 mV common-mode kick before the hold")
+    figures = post.hold_kick_figures(kick_record(20e-3, -120e-3, start + 49e-9))
+    assert figures["hold_kick_dm_mv"] == pytest.approx(20, abs=0.01)
+    assert figures["hold_kick_cm_mv"] == pytest.approx(120, abs=0.01)
+
+
+def test_hold_kick_outside_the_window_is_left_out():
+    start = post.LEADIN_PERIODS * post.PERIOD
+    print("checking that a differential kick after phi2 rises is left out")
+    figures = post.hold_kick_figures(kick_record(20e-3, 0.0, start + 52e-9))
+    assert figures["hold_kick_dm_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_settle_ramp_compares_with_the_sampling_edge():
+    print("checking the held value against the input at phi1e falling, not at phi1 falling")
+    edge = post.LEADIN_PERIODS * post.PERIOD + post.SAMPLE_EDGE
+    data = record(exponential_step(1e-9, final=0.12))
+    data["v(inp_source)"] = 0.9 + (0.12 + 7.1e6 * (data["time"] - edge)) / 2
+    data["v(inn_source)"] = 0.9 - (0.12 + 7.1e6 * (data["time"] - edge)) / 2
+    figures = post.settle_ramp_figures(data)
+    assert figures["sample_error_mv"] == pytest.approx(0, abs=0.01)
+    data["v(inp_source)"] = data["v(inp_source)"] - 7.1e6 * 1e-9 / 2
+    data["v(inn_source)"] = data["v(inn_source)"] + 7.1e6 * 1e-9 / 2
+    assert post.settle_ramp_figures(data)["sample_error_mv"] == pytest.approx(7.1, abs=0.01)
+
+
+# Long hold
+
+def long_hold_record(droop_per_us, track_low=True, stop=8.4e-6):
+    start = post.LEADIN_PERIODS * post.PERIOD + post.HOLD_START
+    edge = post.LEADIN_PERIODS * post.PERIOD + post.SAMPLE_EDGE
+
+    def differential(t):
+        return 0.3 + droop_per_us * np.maximum(t - start, 0.0) * 1e6
+    data = record(differential, stop=stop)
+    t = data["time"]
+    data["v(inp_source)"] = 0.9 + (0.3 + 0.2 * np.sin(2e6 * np.pi * (t - edge))) / 2
+    data["v(inn_source)"] = 0.9 - (0.3 + 0.2 * np.sin(2e6 * np.pi * (t - edge))) / 2
+    low = (t > start) & (t < start + 6.3e-6)
+    data["v(track_en)"] = np.where(low & track_low, 0.0, 1.8)
+    return data
+
+
+@pytest.mark.parametrize("droop", [-0.2e-3, 0.4e-3])
+def test_long_hold_droop(droop):
+    print(f"checking a held value that droops {droop * 1e3:.1f} mV/us")
+    figures = post.long_hold_figures(long_hold_record(droop))
+    span = 63 * post.PERIOD * 1e6
+    assert figures["droop_rate_mv_per_us"] == pytest.approx(abs(droop) * 1e3, rel=1e-3)
+    assert figures["droop_mv"] == pytest.approx(abs(droop) * span * 1e3, rel=1e-3)
+    assert figures["sample_error_mv"] == pytest.approx(abs(droop) * 47e-9 * 1e6 * 1e3, abs=1e-3)
+    assert figures["hold_cm_error_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_long_hold_needs_track_en_low():
+    print("checking that a run whose track_en never fell fails")
+    with pytest.raises(ValueError, match="track_en"):
+        post.long_hold_figures(long_hold_record(0.0, track_low=False))
+
+
+def test_long_hold_needs_the_whole_hold():
+    print("checking that a record shorter than the long hold fails")
+    with pytest.raises(ValueError):
+        post.long_hold_figures(long_hold_record(0.0, stop=6e-6))
