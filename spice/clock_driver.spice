@@ -14,8 +14,8 @@ Xinnandp3 in_n zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 Xinnandn1 in_n phi1 in_s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series, three times the inverter NMOS
 Xinnandn2 in_s1 track_en in_s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
 Xinnandn3 in_s2 zero_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
-Xinbufp c_in in_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; two switch clock pins and wire, about 25 fF
-Xinbufn c_in in_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; falls in about 0.1 ns into 25 fF
+Xinbufp c_in in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; slow edge into 25 fF, so the switch cells' inverters overshoot little
+Xinbufn c_in in_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 ; slow edge, the input switches open long before phi2
 
 * Gate the zero-input switches, phi1 and track_en and zero_en
 Xzeronandp1 zero_n phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one leg of three
@@ -24,16 +24,16 @@ Xzeronandp3 zero_n zero_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 Xzeronandn1 zero_n phi1 zero_s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
 Xzeronandn2 zero_s1 track_en zero_s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
 Xzeronandn3 zero_s2 zero_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
-Xzerobufp c_zero zero_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one booster clock pin and wire
-Xzerobufn c_zero zero_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one booster clock pin and wire
+Xzerobufp c_zero zero_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow edge into one booster clock pin
+Xzerobufn c_zero zero_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; slow edge into one booster clock pin
 
 * Gate the top-plate switches, phi1e and track_en
 Xtopnandp1 top_n phi1e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one leg of two
 Xtopnandp2 top_n track_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one leg of two
 Xtopnandn1 top_n phi1e top_s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series
 Xtopnandn2 top_s1 track_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series
-Xtopbufp c_top top_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one booster clock pin and wire
-Xtopbufn c_top top_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one booster clock pin and wire
+Xtopbufp c_top top_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow rise at the start of track
+Xtopbufn c_top top_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall, it sets the sampling instant
 
 * Gate the flip switches, phi2 or not track_en
 Xphi2invp phi2_b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives one NAND input
@@ -44,8 +44,8 @@ Xflipnandn1 flip_p phi2_b flip_s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 Xflipnandn2 flip_s1 track_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series
 Xflipinvp flip_n flip_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the output stage
 Xflipinvn flip_n flip_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output stage
-Xflipbufp c_flip flip_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; two switch clock pins and wire, about 25 fF
-Xflipbufn c_flip flip_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two switch clock pins and wire
+Xflipbufp c_flip flip_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; slow edge into 25 fF, so the switch cells' inverters overshoot little
+Xflipbufn c_flip flip_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 ; slow edge into two switch clock pins and wire
 
 * Set the short latch on phi1 and track_en
 Xsetnandp1 set_n phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives one latch input
@@ -71,8 +71,8 @@ Xqbnorn2 latch_qb latch_q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 a
 * Buffer the short clock
 Xshortinvp short_n latch_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the latch
 Xshortinvn short_n latch_q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; light load on the latch
-Xshortbufp c_short short_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one booster clock pin and wire
-Xshortbufn c_short short_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one booster clock pin and wire
+Xshortbufp c_short short_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow edge into one booster clock pin
+Xshortbufn c_short short_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; slow edge into one booster clock pin
 
 * Buffer the common-mode feedback clocks
 Xcm1invp cm1_n phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small input load

@@ -2,8 +2,8 @@
 .subckt gate_booster clk vcm gate vdd vss
 
 * Invert the clock
-Xinvp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the NMOS for a symmetric edge
-Xinvn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the discharge path and the delay
+Xinvp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast rise, it starts the discharge at turn-off
+Xinvn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, so the falling edge kicks the discharge cascode little
 
 * Delay the inverted clock for the bottom plate
 * Keep the bottom plate grounded until the gate is up, because the gate charge would otherwise pull it below vss.
@@ -20,14 +20,14 @@ Cplate bottom vss 25f ; wire estimate
 
 * Charge the capacitor to vdd while off
 Xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges 1 pF well within one off phase
-Xbottom bottom clkbd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 80 Ohm, holds the bottom plate within 30 mV of vss on both edges
+Xbottom bottom clkbd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; holds the bottom plate near vss while the gate charges, and slows its own release
 
 * Lift the capacitor onto vcm while on
 Xlift bottom gate vcm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; carries the gate charge at turn-on
 Xpass top drive gate top sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; 30 fF of gates up in 0.3 ns, narrow to limit the charging current
 
 * Steer the pass gate
-Xholdoff top gate drive top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cuts the pass gate early at turn-off
+Xholdoff top gate drive top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cuts the pass gate early at turn-off and holds it against the clock's kick
 Xstart drive clk bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overpowers the pull-up at turn-on
 Xkeep drive gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, so it yields to the pull-up at turn-off
 
