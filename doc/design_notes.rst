@@ -28,6 +28,60 @@ Pre-lift of the cascode source
    A PMOS that lifted the discharge cascode's source early coupled that node above vdd. It was
    removed.
 
+Stress inside the whole circuit
+   Alone, the switch cells read 2.043 V across a device at ff_cold. Inside the whole circuit they
+   take their clocks from the clock driver, and the outputs move at the start of hold, so the
+   stress benches ``stress_sine`` and ``stress_settle`` measure VGS, VGD and VDS of every device of
+   the switch cells and of every switch that they drive, against the supply at the same instant.
+   A device counts as boosted when a terminal sits on a bootstrapped gate, a boost capacitor's top
+   plate or a pass gate, or when its gate is driven by one of them. The sine and settle benches take
+   steps of up to 0.5 ns under the trapezoidal rule, which ring on clock edges of about 50 ps, so
+   the stress benches repeat their stimuli with Gear integration and steps of at most 10 ps after
+   a lead-in of 0.3 us. On the first whole circuit the largest excess over the supply at ff_cold
+   was 95 mV, on the top booster's Xstart 2.17 ns into the period, where the boost capacitor's
+   bottom plate fell to -101 mV (``make stress-circuit`` on commit c26f04f, schematic).
+
+Bottom plate released before the gate is up
+   In the circuit at ff_cold the booster's delayed clock released the bottom plate before the gate
+   had risen far enough to turn on Xlift, so the gate charge pulled the plate below vss. A
+   minimum-width Xlaten delayed the release and brought the excess on boosted devices down to
+   27 mV, but it lightened clkd, and the fast rise of clkb at turn-off then kicked clkd to 110 mV
+   over the supply (``stress_settle`` at ff_cold on commit 4795460 with Xlaten at 0.42 um and the
+   bottom-plate switch at 8 um). Xlaten is back at 1 um, and the bottom-plate switch is 12 um
+   instead. The wider switch holds the plate harder, and its gate load slows its own release. The
+   top booster's plate now falls to -56 mV. The smallest bootstrapped VGS at ss_cold falls from
+   1.43 to 1.41 V, because the wider devices load the boost capacitor.
+
+Output short released with the top plates
+   At the start of hold the next stage's switch and the flip switches draw charge from the
+   outputs as they turn on, which drops the output common mode by about 200 mV while the output
+   short's gate is still boosted. Moving the short's gate to the top-plate booster, which falls at
+   47 ns, removed that stress, but it left the outputs free for 3 ns while the first stage stays
+   shorted, and the second stage's mismatch then drove them apart. Over 10 seeds of the settle
+   bench at tt, the largest |outp - outn| before the hold rose from 0.6 to 4.6 mV to 2.4 to
+   26.5 mV (schematic, on the design of commit 4795460 with and without the move). The short
+   therefore stays on its own booster. With the slower clock edges below, its largest VGS at
+   ff_cold is 1.971 V, 14 mV under the supply at that instant.
+
+Clock edges into the switch cells
+   An inverter whose input moves fast overshoots its own rail through its gate-to-drain
+   capacitance, and at ff_cold the clock driver's buffers gave edges of 50 to 80 ps, which kicked
+   the cells' inverted clocks and their pass gates by 50 to 100 mV. The buffers into c_in, c_flip,
+   c_short and c_zero are now a quarter of their width. c_top rises slowly but still falls fast,
+   because its fall sets the sampling instant. The pass gate's holdoff PMOS is 2 um, so the clock
+   edge that reaches it through Xstart lifts it less, and each cell's Xinvn is minimum, so clkb
+   falls slowly and kicks the discharge cascode's source little. The largest excess on a boosted
+   device is now 27 mV, on the top booster's Xstart at the start of track (``make
+   stress-circuit`` on commit 4795460, schematic).
+
+Overshoot of the plain inverters
+   What is left over the supply is the cells' own inverters. The largest excess on any device is
+   94 mV, on the top booster's delay inverter 47.1 ns into the period, where the fast rise of clkb
+   that starts the gate discharge at the sampling instant kicks clkd. Slowing that edge would move
+   the sampling instant and raise the sine bench's held error, and every inverter still
+   overshoots on the edge at its own input, so the cells alone read 2.032 V (``make stress`` on
+   commit 4795460). The item stays open in ``signoff/pending``.
+
 OTA, CMFB and bias
 ------------------
 

@@ -156,8 +156,12 @@ Second review
 Recorded runs
 -------------
 
-The runs that the first review names were made once on the schematic with ``signoff sim`` and
-are recorded here. They are not part of CI.
+The runs below are too long for CI, so each has a make target that runs ``signoff sim`` outside it,
+with at most two simulations at once. Every figure comes from the schematic (no layout is extracted
+yet) at the commit named, read from the run's bench logs under ``build/records``. A run that misses
+a limit or stops at a check is recorded as a miss. The records configuration,
+``benches/records.toml``, includes the sign-off configuration and adds the stress, long-hold and
+ramp benches and the crossing corners, so CI runs none of them.
 
 .. list-table::
    :header-rows: 1
@@ -167,18 +171,134 @@ are recorded here. They are not part of CI.
      - Run
      - Result
    * - DR-1
-     - ``make ron`` (``switch_ron`` at ss_cold and ff_cold)
+     - ``make ron`` (``switch_ron`` at ss_cold and ff_cold), commit 4795460
      - Largest on-resistance over each switch's terminal range, ss_cold then ff_cold: input
-       switch 91 and 42 Ohm, flip switch 91 and 42 Ohm, one top-plate switch 237 and 143 Ohm,
-       top plates differentially 116 and 63 Ohm, first-stage short 567 and 250 Ohm, output short
-       483 and 293 Ohm. The smallest bootstrapped VGS is 1.43 V (0.89 vdd) and 1.69 V (0.85 vdd).
+       switch 94 and 43 Ohm, flip switch 94 and 43 Ohm, one top-plate switch 240 and 144 Ohm,
+       top plates differentially 118 and 63 Ohm, first-stage short 587 and 254 Ohm, output short
+       488 and 295 Ohm. The smallest bootstrapped VGS is 1.41 V (0.87 vdd) and 1.65 V (0.83 vdd).
    * - DR-6
-     - ``make settle-seeds`` (``settle`` at ss_hot, 10 seeds)
-     - Settling of the 1 V step from 17.7 to 19.4 ns over the 10 seeds, with the seed-free run at
-       18.3 ns. Every seed passed the lead-in check, so the first stage started each hold balanced.
+     - ``make settle-seeds`` (``settle`` at every corner, 10 seeds each), commit 4795460
+     - SETTLE_SEEDS
+   * - DR-6
+     - ``make settle-ramp`` (``settle_ramp`` at every corner), commit 4795460
+     - The input ramps from -0.5 to +0.5 V differential in 140 ns through the measured track
+       phase, at twice the full-scale sine's largest slope. Settling to 0.05% takes 12.4 ns at tt,
+       13.2 at ss_cold, 16.9 at ss_hot, 11.0 at ff_cold and 13.3 at ff_hot. The held value lies
+       0.10 to 0.93 mV from the input at phi1e falling, against the 7.1 mV that the input moves
+       before phi1 falls, so the sample is taken on phi1e as bottom-plate sampling intends. Before
+       the hold the outputs stay within 0.34 to 0.68 mV of each other.
    * - DR-12
-     - ``make stress`` (``switch_stress`` at ff_cold)
-     - Largest VGS 2.042 V, VGD 2.043 V and VDS 2.042 V, which is 63 mV over the 1.98 V supply.
-       The excess comes from edge overshoot on the internal delayed clocks of the bootstrap cells
-       and a 22 mV dip of the boost capacitor's bottom plate. It is listed in
-       ``signoff/pending``.
+     - ``make stress`` (``switch_stress`` at ff_cold), commit 4795460
+     - Largest VGS, VGD and VDS 2.032 V, which is 52 mV over the 1.98 V supply, on the switch
+       cells' own inverters (before: 2.043 V). It is listed in ``signoff/pending``.
+   * - DR-17
+     - ``make long-hold`` (``long_hold`` at ff_hot), commit 4795460
+     - One sample held for 64 periods, with track_en low for 63 of them and the full-scale sine
+       still at the input. The held differential output moves by at most 10.7 uV over the long
+       hold (0.2 uV/us), and the sample lies 0.12 mV from the input at its sampling edge, so the
+       output stays steady. The output common mode sits 14 to 15 mV above vcm through the long
+       hold, against 7.5 mV in normal mode at the same corner, which is 5 mV outside the 10 mV that
+       the lead-in check allows in normal mode.
+   * - DR-22
+     - ``make stress-circuit`` (``stress_sine`` and ``stress_settle`` at ff_cold), commit 4795460
+     - Both benches read the same largest figures: VGS 2.074 V, VGD 2.072 V and VDS 2.074 V, on
+       the top booster's delay inverter 47.1 ns into the period, 94 mV over the supply at that
+       instant. On boosted devices the largest are VGS 2.006 V (pass gate of the flip switches,
+       50.15 ns), VGD 2.014 V (Xstart of the top booster, 2.02 ns) and VDS 2.000 V, at most 27 mV
+       over the supply. The output short sees 1.971 V at the start of hold, 14 mV under the
+       supply. On the first whole circuit (commit c26f04f) the largest excess was 95 mV, on the
+       top booster's Xstart. It is listed in ``signoff/pending``.
+   * - DR-24
+     - ``make thd-seeds`` (``sine`` at tt and ss_hot, 10 seeds each), commit 4795460
+     - THD from -97.7 to -104.3 dBc over 9 seeds at tt and from -96.9 to -102.6 dBc over 8 seeds
+       at ss_hot, with the seed-free runs at -105.0 and -100.3 dBc. The held error reaches
+       0.68 to 2.72 mV at tt and 0.92 to 2.95 mV at ss_hot, against 0.21 and 0.45 mV without
+       mismatch, because the seeded offset appears in it. Misses: seed 5 at tt stops at the lead-in
+       check with the output common mode 13.5 mV from vcm, and seeds 2 and 5 at ss_hot stop with
+       ctl2 moving 0.100 and 0.102 mV a period.
+   * - Crossings
+     - ``make crossings`` (the benches in the table below at three crossing corners), commit
+       4795460
+     - Every row holds at the three crossings except the sine bench at ss_hot_fast_passives, which
+       stops at the lead-in check (ctl2 moves 0.109 mV a period against 0.1). The drift is the
+       sine's own common-mode pull on ctl2, which swings by 1.4 mV with the input's phase over
+       the record, not a loop that has not settled. With the check set aside the held error reads
+       0.28 mV and the THD -100.0 dBc. At ff_hot_low_vdd the smallest bootstrapped VGS is
+       0.80 vdd, on the budget's edge.
+
+The crossing corners combine the ends of the specification's ranges that the locked corners leave
+out. ff_hot_low_vdd is fast transistors at 1.62 V and 125 C with low resistance and capacitance,
+ss_hot_fast_passives is slow transistors at 1.62 V and 125 C with low resistance and capacitance,
+and ff_cold_slow_passives is fast transistors at 1.98 V and -40 C with high resistance and
+capacitance. The noise bench, whose row is open, and the seeded ripple and offset benches were not
+run there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 18 18
+
+   * - Figure
+     - Limit
+     - ff_hot_low_vdd
+     - ss_hot_fast_passives
+     - ff_cold_slow_passives
+   * - held error of the sine (mV)
+     - at most 3
+     - 0.33
+     - miss: lead-in check
+     - 0.23
+   * - THD of the sine (dBc)
+     - at most -64
+     - -107.3
+     - miss: lead-in check
+     - -89.9
+   * - power (mW)
+     - at most 4 at tt
+     - 1.90
+     - miss: lead-in check
+     - 2.48
+   * - settling of a 1 V step (ns)
+     - at most 40
+     - 15.1
+     - 14.7
+     - 14.4
+   * - OTA DC gain (dB)
+     - at least 66
+     - 82.0
+     - 80.6
+     - 88.4
+   * - phase margin, differential (deg)
+     - at least 55
+     - 75.0
+     - 76.4
+     - 81.0
+   * - phase margin, lower CMFB loop (deg)
+     - at least 55
+     - 88.4
+     - 79.3
+     - 91.3
+   * - start-up (us)
+     - at most 5
+     - 0.40
+     - 0.30
+     - 0.38
+   * - input switch on-resistance (Ohm)
+     - budget 150 at ss_cold
+     - 135
+     - 157
+     - 42
+   * - top plates differentially (Ohm)
+     - budget 150 at ss_cold
+     - 161
+     - 184
+     - 63
+   * - smallest bootstrapped VGS (V)
+     - budget 0.8 vdd
+     - 1.29
+     - 1.33
+     - 1.71
+   * - switch cells alone, largest stress (V)
+     - vdd
+     - 1.715
+     - 1.794
+     - 2.032
