@@ -15,7 +15,7 @@ vclock1 c_cm1 0 0
 vclock2 c_cm2 0 {vdd}
 
 xota topn topp ota_outp ota_outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd 0 ota_core
-xbias iref vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
+xbias iref vcm vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
 xcmfb_out outp outn ctl2 vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
 xcmfb_first o1p o1n ctl1 vrep vbp c_cm1 c_cm2 vdd 0 cmfb
 

@@ -81,27 +81,15 @@ if error_mv > 5
   echo "error: operating point differs from the transient by $&error_mv mV"
   quit 1
 end
-* Check that every OTA device is saturated
-set devices = ( xtail.msky130_fd_pr__nfet_01v8
-+ xinp.msky130_fd_pr__nfet_01v8_lvt
-+ xinn.msky130_fd_pr__nfet_01v8_lvt
-+ xcasnp.msky130_fd_pr__nfet_01v8_lvt
-+ xcasnn.msky130_fd_pr__nfet_01v8_lvt
-+ xcaspp.msky130_fd_pr__pfet_01v8
-+ xcaspn.msky130_fd_pr__pfet_01v8
-+ xloadp.msky130_fd_pr__pfet_01v8_lvt
-+ xloadn.msky130_fd_pr__pfet_01v8_lvt
-+ xdrivep.msky130_fd_pr__pfet_01v8_lvt
-+ xdriven.msky130_fd_pr__pfet_01v8_lvt
-+ xsinkp.msky130_fd_pr__nfet_01v8
-+ xsinkn.msky130_fd_pr__nfet_01v8 )
-let saturation_mv = 1e6
-foreach device $devices
-  let margin = abs(@m.xdut.xota.{$device}[vds]) - abs(@m.xdut.xota.{$device}[vdsat])
-  let saturation_mv = min(saturation_mv, margin * 1000)
-end
-echo "saturation_margin_mv = $&saturation_mv"
-if saturation_mv < 0
-  echo "error: an OTA device is out of saturation"
-  quit 1
-end
+* Read the core's labelled nets
+let node_tail = v(xdut.xota.tail)
+let node_xp = v(xdut.xota.xp)
+let node_xn = v(xdut.xota.xn)
+let node_yp = v(xdut.xota.yp)
+let node_yn = v(xdut.xota.yn)
+let node_o1p = v(xdut.o1p)
+let node_o1n = v(xdut.o1n)
+let node_outp = v(outp)
+let node_outn = v(outn)
+let node_vdd = v(vdd)
+.include core_headroom.spice

@@ -14,7 +14,7 @@ xsampling botp botn topp topn outp outn o1p o1n vcm gtop gshort gzero 0 sampling
 xota topn topp ota_outp ota_outn o1p o1n ctl1_ota ctl2_ota vtail vcasn vcasp vdd 0 ota_core
 xcmfb_out outp outn ctl2_cmfb vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
 xcmfb_first o1p o1n ctl1_cmfb vrep vbp c_cm1 c_cm2 vdd 0 cmfb
-xbias iref vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
+xbias iref vcm vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
 
 * wire estimates, as in the top
 cwire_botp botp 0 20f

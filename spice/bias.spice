@@ -1,20 +1,24 @@
 * OTA bias network
-.subckt bias iref vtail vcasn vcasp vbp vbn2 vrep vdd vss
+.subckt bias iref vcm vtail vcasn vcasp vbp vbn2 vrep vdd vss
 
 * reference diode
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sinks iref, 10 uA
 
-* PMOS master
-xsinkbp vbp iref vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 60 uA, six times iref
-xdiodebp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.3 l=1 ad=5.02 as=5.02 pd=35.18 ps=35.18 ; density of the first-stage loads, nominal ctl1, large for matching
-
 * tail gate
-xsourcetail vtail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.88 l=1 ad=0.835 as=0.835 pd=6.34 ps=6.34 ; 10 uA
-xdiodetail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one 48th of the tail
+xsourcetail vtail vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.86 l=0.5 ad=1.99 as=1.99 pd=14.3 ps=14.3 ; 80 uA from the o1 replica's gate
+xdiodetail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; a sixth of the tail, large for matching
+
+* PMOS master
+* Half of the first stage, tail and pair at the core's VDS, feeds the master, so vbp is the
+* loads' gate voltage for the tail current as it is. The o1 level then does not move with the
+* tail's accuracy, which the output common mode would follow through the drivers.
+xreplicatail replica_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; half the tail, large for matching
+xreplicapair vbp vcm replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=41.6 l=0.5 ad=12.06 as=12.06 pd=83.78 ps=83.78 ; one input device, the tail node's level
+xdiodebp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=1 ad=22.62 as=22.62 pd=156.58 ps=156.58 ; one load at the loads' current
 
 * NMOS cascode gate
 * The lower device runs in triode, so the cascode source sits near 0.5 V and rises with temperature like the pair's source.
-xsourcecasn vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.88 l=1 ad=0.835 as=0.835 pd=6.34 ps=6.34 ; 10 uA
+xsourcecasn vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28 ; 10 uA at the loads' current per width
 xdiodecasn vcasn vcasn casn_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt like the cascodes, VGS tracks theirs
 xtriodecasn casn_source vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets the cascode source level, pair VDS near 0.3 V
 
@@ -30,7 +34,7 @@ xdioderep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.14 l=0.5 ad=1.49 as=
 * second-stage load gate
 * A copy of the drivers at the o1 level sets the sinks' gate. The sinks then carry the drivers'
 * current at the nominal o1 level, so the output CMFB has no replica error to pass on.
-xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two fifths of a driver, 0.14 mA at the drivers' density
-xdiodebn2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two fifths of a sink, its VDS near the outputs' level
+xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; three fifths of a driver, 0.21 mA at the drivers' density
+xdiodebn2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; three fifths of a sink, its VDS near the outputs' level
 
 .ends bias

@@ -39,7 +39,7 @@ xcmfb_out outp outn ctl2 vcm vbn2 c_cm1 c_cm2 vdd vss cmfb_out
 xcmfb_first o1p o1n ctl1 vrep vbp c_cm1 c_cm2 vdd vss cmfb
 
 * bias
-xbias iref vtail vcasn vcasp vbp vbn2 vrep vdd vss bias
+xbias iref vcm vtail vcasn vcasp vbp vbn2 vrep vdd vss bias
 
 * wire loads between cells
 cwire_botp botp vss 20f ; wire estimate

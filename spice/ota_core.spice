@@ -2,7 +2,7 @@
 .subckt ota_core inp inn outp outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd vss
 
 * tail
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 ; 48 times the bias diode, 0.55 mA at tt
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 ; six times the bias diode, 0.55 mA at tt
 
 * input pair
 xinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=41.6 l=0.5 ad=12.06 as=12.06 pd=83.78 ps=83.78 ; gm/ID 11, 3.1 mS sets the 65 MHz crossover with 6.7 pF of Cc
