@@ -11,7 +11,7 @@ CROSSING_BENCHES = switch_ron switch_stress ota_ac loop settle startup sine
 OUT = build/records
 
 .PHONY: all test gmid size predict sim signoff ron stress settle-seeds records layout layout-png
-.PHONY: stress-probes stress-circuit thd-seeds crossings long-hold settle-ramp
+.PHONY: stress-probes stress-circuit thd-seeds crossings long-hold settle-ramp margins saturation
 
 all: test
 
@@ -85,4 +85,12 @@ settle-seeds:
 	signoff sim $(CONFIG) settle --corner $(CORNERS) --samples 10 -j 2 --out $(OUT)/settle-seeds
 
 # Run the recorded design-review checks
-records: ron stress stress-circuit thd-seeds crossings long-hold settle-ramp settle-seeds
+# Record the schematic's loop margins at every corner
+margins:
+	signoff sim $(CONFIG) loop --schematic --corner $(CORNERS) --samples 0 -j 2 --out $(OUT)/margins
+
+# Record each OTA device's saturation on the schematic
+saturation:
+	signoff sim $(RECORDS) saturation --schematic --corner $(CORNERS) -j 2 --out $(OUT)/saturation
+
+records: margins saturation ron stress stress-circuit thd-seeds crossings long-hold settle-ramp settle-seeds

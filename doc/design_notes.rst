@@ -100,8 +100,13 @@ Positive common-mode path seen at the first-stage probe
    -180 degrees, and says when the low-frequency phase is near 180 degrees.
 
 Gain margin of the Ahuja pair
-   The differential loop has only 5.5 to 6 dB of gain margin near 300 to 500 MHz, from the
-   complex pair of the local cascode loop. A wider cascode at L = 0.35 um raised it from 3 dB.
+   The first cut's differential loop had only 5.8 to 6.7 dB of gain margin. Above the Ahuja zero
+   the loop gain stopped falling and sat near beta gm1/(gm_c + gmbs), about -5 dB, until its
+   phase passed -180 degrees at 430 to 630 MHz. A wider cascode at L = 0.35 um had raised it
+   from 3 dB. The redesigned core splits Cc and runs the pair at a lower gm against the cascode's,
+   so the shelf sits lower. A pair of 36 um instead of 41.6 um gave only 0.4 dB more and was not
+   kept. The loop bench on the extracted core reads 10.1 to 11.4 dB over the five corners, against
+   the goal of 10 dB.
 
 Output common mode of the first cut
    The second-stage load replica was 1.5 um wide at 10 uA, and with mismatch the output common
@@ -140,9 +145,17 @@ Noise in hold
       Benches below), so the flip switches read 13 kOhm and added about half of the low-frequency
       output noise. With that mended, the committed design reads 498 uV at ss_hot.
 
-   The row stays pending with its best figure. The next steps are a larger first-stage current
-   with Cc and the load scaled up together, since the noise goes as kT/Cc at a fixed speed and
-   power is at 2.13 mW against 4 mW, and lower gm/ID in the PMOS loads.
+   The first cut was then left, and the core redesigned. Three further attempts, each from the
+   noise bench on the schematic at 125 C:
+
+   4. Cc split between the NMOS and PMOS cascode sources, with low-threshold long PMOS loads at
+      half the pair's gm: 318 uV at tt.
+   5. A first stage at 0.48 mA with 6.7 pF of Cc per side, a 4 pF MIM on each output and larger
+      CMFB capacitors: 178 uV at tt, but the headroom check failed at the outer corners.
+   6. The sizes of attempt 5 chosen again by the sizing code, which now estimates the hold noise
+      from its own network and asks for 10 dB of gain margin, with the headroom of each device
+      checked at every corner: 167 uV at tt, 158 uV at ss_hot and 175.5 uV at ff_hot. On the
+      extracted core the tt figure is 168 uV. This is the design as built, and the row is met.
 
 Sizing prediction
    The first prediction of the as-built OTA's 0.1 V step was 18.8 ns against 12.9 ns from the
@@ -171,8 +184,9 @@ Screening without the zeros
    the zeros were included. Screening now uses the whole model.
 
 Gain margin
-   The first choice had 82 degrees of phase margin but 6.4 dB of gain margin. The search now also
-   asks for 6 dB of gain margin and 60 degrees of phase margin.
+   The first choice had 82 degrees of phase margin but 6.4 dB of gain margin. The search then
+   asked for 6 dB of gain margin and 60 degrees of phase margin, which kept choosing the Ahuja
+   shelf of the first cut. It now asks for 10 dB and estimates the hold noise from its own network.
 
 Bump in the pfet tables
    Short pfet devices show a bump of gm/ID in weak inversion, so the table reader uses the part of

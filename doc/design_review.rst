@@ -153,6 +153,102 @@ Second review
      - The offset bench; the controller's outputs are not built yet (listed in
        ``signoff/pending``).
 
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read netlist by netlist, and its noise, loop, sine and settle benches
+were run again at several corners. DR-19 to DR-24 are its findings. DR-25 to DR-29 come from a
+further reading of the plan and of the work that followed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-19
+     - high
+     - Above the Ahuja zero the differential loop gain stopped falling and sat near
+       beta gm1/(gm_c + gmbs), about -5 dB, until its phase passed -180 degrees at 430 to 630 MHz.
+       Gain margin was 5.8 to 6.7 dB, and the phase-margin rows, which read the first crossing
+       only, would pass an oscillating loop.
+     - The loop bench reports the gain margin and every unity crossing of each loop and stops on a
+       second crossing past -180 degrees. The sizing code asks for 10 dB, and the core was
+       redesigned so that the shelf sits lower.
+     - The loop bench at every corner on the extracted core, with a goal of at least 10 dB on the
+       differential and common-mode loops; ``make margins`` on the schematic.
+   * - DR-20
+     - high
+     - Noise read 498 to 585 uV against 200. Most of the output noise power lay between 100 MHz and
+       1 GHz, on the shelf of DR-19, and the PMOS loads ran at nearly the pair's gm.
+     - A new core with more cascode gm against the pair's, a larger Cc with more first-stage
+       current, loads and sinks at low gm/ID, and output MIMs. The noise bench prints its largest
+       contributors.
+     - The noise row at every corner on the extracted core. The attempts are in the design notes.
+   * - DR-21
+     - high
+     - Two benches included the cells, and the gm/ID sweep named the kit, by a path of one machine.
+     - Relative includes, and the kit through ``$PDK_ROOT``.
+     - ``.ci/run`` on a clean clone.
+   * - DR-22
+     - medium
+     - The switch stress was judged on each cell alone. Inside the circuit the output short's
+       device saw 1.807 V at the hold start at tt.
+     - Stress figures of every boosted device inside the whole circuit at ff_cold, from the
+       sine and settle benches.
+     - ``make stress-circuit``, recorded below. The switch_stress row stays open.
+   * - DR-23
+     - medium
+     - A Castello network has no gain on an error of its reference levels, so the error of a
+       replica appears one for one at the output common mode. With mismatch 7 of 50 seeds ended
+       12.8 to 20.5 mV from vcm.
+     - The loads' gate comes from a replica of half the first stage, so the o1 level no longer
+       follows the tail's accuracy, and the sinks' gate from a copy of the drivers at the o1 level.
+     - The seeded ripple and offset rows, with the lead-in check unchanged, and the loop bench's
+       common-mode margins.
+   * - DR-24
+     - low
+     - THD of -103 dBc was the record's floor, because without mismatch the switch's even orders
+       cancel.
+     - THD is quoted from a seeded run.
+     - ``make thd-seeds``, recorded below.
+   * - DR-25
+     - medium
+     - The planted circuit fault halved Cc in the OTA core. Once the core is drawn, LVS fails against
+       the patched schematic, which is a crash and not a catch.
+     - The circuit fault lengthens the first CMFB's sense capacitors, in a cell that stays
+       schematic. The layout fault is a patch to the layout script.
+     - The faults check of both configurations.
+   * - DR-26
+     - medium
+     - The operating-point checks probed device names that extraction renumbers.
+     - The layout labels every probed inner net, CI checks the headroom from those nets, and the
+       per-device check runs on the schematic.
+     - ``core_headroom.spice`` in every AC and noise bench; ``make saturation``.
+   * - DR-27
+     - low
+     - An output series resistor, offered as a noise lever, leaves the next stage's kT/C at the pins
+       and costs about 24 ns of settling at ss_hot.
+     - The lever was dropped.
+     - The noise bench's node stays the output pins with the next stage connected.
+   * - DR-28
+     - medium
+     - A replica held at vcm centres the replica, not the core, and an added amplifier makes a third
+       common-mode loop whose stability no bench shows.
+     - The dominant mismatch was found first. Any loop that is added gets its own Tian break in the
+       loop bench.
+     - The design notes, Output common mode; the loop bench.
+   * - DR-29
+     - medium
+     - CI at 24 minutes could not take the extraction, a second configuration, the layout fault and
+       the next issue's model and flow within 30.
+     - Cheaper transients, never fewer seeds or corners, and a measured whole run of at most
+       22 minutes.
+     - The whole run's time, printed at its end.
+
 Recorded runs
 -------------
 

@@ -5,14 +5,19 @@
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sinks iref, 10 uA
 
 * tail gate
-xsourcetail vtail vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.86 l=0.5 ad=1.99 as=1.99 pd=14.3 ps=14.3 ; 80 uA from the o1 replica's gate
-xdiodetail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; a sixth of the tail, large for matching
+xsourcetail vtail vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.86 l=0.5 ad=0.25 as=0.25 pd=2.3 ps=2.3 ; 10 uA from the o1 replica's gate
+* Keep the tail gate at a high impedance. A stiff gate slowed the common-mode settling in hold, and
+* the sine's pull then moved the output control node by 0.155 mV a period against the 0.1 allowed.
+xdiodetail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one 48th of the tail
 
 * PMOS master
 * Half of the first stage, tail and pair at the core's VDS, feeds the master, so vbp is the
 * loads' gate voltage for the tail current as it is. The o1 level then does not move with the
 * tail's accuracy, which the output common mode would follow through the drivers.
-xreplicatail replica_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; half the tail, large for matching
+* Filter the replica's tail gate. The core's tail kicks vtail at each hold start by an amount that
+* follows the signal, and the master would pass that kick to vbp.
+xfilter vtail replica_gate vss sky130_fd_pr__res_high_po_0p35 l=180 ; 200 kOhm, with the replica's gate about 160 ns
+xreplicatail replica_tail replica_gate vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; half the tail, large for matching
 xreplicapair vbp vcm replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=41.6 l=0.5 ad=12.06 as=12.06 pd=83.78 ps=83.78 ; one input device, the tail node's level
 xdiodebp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=1 ad=22.62 as=22.62 pd=156.58 ps=156.58 ; one load at the loads' current
 
@@ -34,7 +39,7 @@ xdioderep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.14 l=0.5 ad=1.49 as=
 * second-stage load gate
 * A copy of the drivers at the o1 level sets the sinks' gate. The sinks then carry the drivers'
 * current at the nominal o1 level, so the output CMFB has no replica error to pass on.
-xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; three fifths of a driver, 0.21 mA at the drivers' density
+xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.5 l=0.5 ad=5.37 as=5.37 pd=37.58 ps=37.58 ; three fifths of a driver, trimmed 4 mV up to centre the output common mode over the corners
 xdiodebn2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; three fifths of a sink, its VDS near the outputs' level
 
 .ends bias
