@@ -117,6 +117,40 @@ Output common mode of the first cut
    230 uA, over the plan's 80 uA, and the sine bench at tt reads 2.13 mW in all (schematic, from
    the whole signoff run of the README's results).
 
+Output common mode of the redesigned core
+   A Castello network has no loop gain on an error of its reference levels, so the output common
+   mode ends where each control node meets what its devices need, and any error of a replica
+   appears one for one at the output. On the first cut the seeds that failed were at the corners
+   where the nominal level was centred, so their error was mismatch between the core and the bias
+   network. The tail's accuracy set the loads' need against the PMOS master, and the o1 level
+   followed it into the drivers. Three attempts on the redesigned core, all from the schematic:
+
+   1. The sinks' reference taken from a copy gated by the first stage's outputs. The copy moved
+      with the o1 level at the hot corners, and the output common mode ended 17 mV below vcm at
+      ff_hot without mismatch.
+   2. An error amplifier inside the output CMFB path. Its own systematic offset left the output
+      common mode 14 mV from vcm at tt, and it added a third common-mode loop.
+   3. The PMOS master taken from a replica of half the first stage, its tail on the core's tail
+      gate and its input device at vcm, and the sinks' gate from a copy of the drivers at the o1
+      level. The loads then get the gate voltage for the tail current as it is. An estimate from
+      sensitivities put the remaining spread near 2 mV rms, with the replica's tail and the core's
+      tail the largest terms. Ten seeds of the offset bench read 1.9 to 6.7 mV at tt, 6.7 to
+      11.6 mV at ss_cold and -2.6 to 1.9 mV at ff_hot, against -9.4 to 4.6 mV at tt and -12.2 to
+      3.9 mV at ss_cold with the earlier bias. The copy of the drivers was then trimmed 4 mV up so
+      that the corners sit about vcm.
+
+   The replica's tail first shared an 80 uA diode with the core's tail. The stiff gate slowed the
+   common-mode settling in hold (the loop bench read 85 degrees on the output CMFB loop, against
+   74 with a 10 uA diode), and the sine's pull on the output control node, which follows the
+   input's phase, then moved ctl2 by 0.155 mV a period at tt and 0.147 at ff_hot, over the
+   lead-in check's 0.1. Master widths from 72 to 82 um gave 0.185 to 0.132 at tt, with the output
+   common mode from -4.4 to 11.6 mV, so no width met both, and a 5% larger tail current made it
+   worse (0.161). The tail gate
+   now comes from a 10 uA diode again (0.098 mV a period at tt), and a 200 kOhm poly resistor
+   filters the replica's tail gate, because the core's tail kicks vtail at each hold start by an
+   amount that follows the signal (0.080 at tt and 0.094 at ff_hot). The margin to the check is
+   thin at ff_hot.
+
 CMFB convergence in the lead-in
    The first-stage control node carries about 0.5 pF of load gates against 50 fF refresh
    capacitors, so the CMFB settles over many periods from an arbitrary start. The first operating

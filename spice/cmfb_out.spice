@@ -8,12 +8,14 @@ xinv2p clk2_b clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xinv2n clk2_b clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sense capacitors, met3 plate on the sensed node
-xsensep ctl inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 ; 200 fF, large against the sink gates so that the loop keeps its gain
-xsensen ctl inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 ; 200 fF, large against the sink gates so that the loop keeps its gain
+xsensep ctl inp sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 ; 400 fF, large against the sink gates so that the loop keeps its gain
+xsensen ctl inn sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 ; 400 fF, large against the sink gates so that the loop keeps its gain
 
 * refresh capacitors
-xrefreshp controlp sensep sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 ; equal to the sense capacitor, halves the error each period
-xrefreshn controln sensen sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 ; equal to the sense capacitor, halves the error each period
+* Refresh a third of the error each period, not half. Each refresh stores the sine's common-mode
+* pull at the end of hold, so a smaller share carries less of it into the next periods.
+xrefreshp controlp sensep sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 ; half the sense capacitor, removes a third of the error each period
+xrefreshn controln sensen sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 ; half the sense capacitor, removes a third of the error each period
 
 * Charge the refresh capacitors to ref - bias on clk1
 xrefpn sensep clk1 ref vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge injection
