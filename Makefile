@@ -9,6 +9,7 @@ CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS = ff_hot_low_vdd,ss_hot_fast_passives,ff_cold_slow_passives
 CROSSING_BENCHES = switch_ron switch_stress ota_ac loop settle startup sine
 OUT = build/records
+JOBS ?= 2
 
 .PHONY: all test gmid size predict sim signoff ron stress settle-seeds records layout layout-png
 .PHONY: stress-probes stress-circuit thd-seeds crossings long-hold settle-ramp margins saturation
@@ -62,15 +63,15 @@ stress-probes:
 
 # Record the stress inside the whole circuit at the highest supply
 stress-circuit:
-	signoff sim $(RECORDS) stress_sine stress_settle --corner ff_cold -j 2 --out $(OUT)/stress-circuit
+	signoff sim $(RECORDS) stress_sine stress_settle --corner ff_cold -j $(JOBS) --out $(OUT)/stress-circuit
 
 # Record the sine bench with seeded mismatch
 thd-seeds:
-	signoff sim $(CONFIG) sine --corner tt,ss_hot --samples 10 -j 2 --out $(OUT)/thd-seeds
+	signoff sim $(CONFIG) sine --corner tt,ss_hot --samples 10 -j $(JOBS) --out $(OUT)/thd-seeds
 
 # Record each block's shortest bench at the crossings of the ranges
 crossings:
-	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(OUT)/crossings
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(OUT)/crossings
 
 # Record one long hold of 64 periods at the fast hot corner
 long-hold:
@@ -78,19 +79,19 @@ long-hold:
 
 # Record settling with the input ramping at the sampling edge
 settle-ramp:
-	signoff sim $(RECORDS) settle_ramp --corner $(CORNERS) -j 2 --out $(OUT)/settle-ramp
+	signoff sim $(RECORDS) settle_ramp --corner $(CORNERS) -j $(JOBS) --out $(OUT)/settle-ramp
 
 # Record settling and the hold-start kick with seeded mismatch at every corner
 settle-seeds:
-	signoff sim $(CONFIG) settle --corner $(CORNERS) --samples 10 -j 2 --out $(OUT)/settle-seeds
+	signoff sim $(CONFIG) settle --corner $(CORNERS) --samples 10 -j $(JOBS) --out $(OUT)/settle-seeds
 
 # Run the recorded design-review checks
 # Record the schematic's loop margins at every corner
 margins:
-	signoff sim $(CONFIG) loop --schematic --corner $(CORNERS) --samples 0 -j 2 --out $(OUT)/margins
+	signoff sim $(CONFIG) loop --schematic --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(OUT)/margins
 
 # Record each OTA device's saturation on the schematic
 saturation:
-	signoff sim $(RECORDS) saturation --schematic --corner $(CORNERS) -j 2 --out $(OUT)/saturation
+	signoff sim $(RECORDS) saturation --schematic --corner $(CORNERS) -j $(JOBS) --out $(OUT)/saturation
 
 records: margins saturation ron stress stress-circuit thd-seeds crossings long-hold settle-ramp settle-seeds

@@ -148,8 +148,34 @@ Output common mode of the redesigned core
    worse (0.161). The tail gate
    now comes from a 10 uA diode again (0.098 mV a period at tt), and a 200 kOhm poly resistor
    filters the replica's tail gate, because the core's tail kicks vtail at each hold start by an
-   amount that follows the signal (0.080 at tt and 0.094 at ff_hot). The margin to the check is
-   thin at ff_hot.
+   amount that follows the signal (0.080 at tt and 0.094 at ff_hot, schematic).
+
+Common-mode pull of the sine
+   With the extracted core the sine bench at tt stopped at the lead-in check again, with ctl2
+   moving 0.114 mV a period. The output stage is class A, so at each hold start the driver of the
+   rising output pushes more current than the sink of the falling one can take, and the output
+   common mode rises by an amount that grows with the held sample's size. Its residue at the end
+   of hold is stored by the output CMFB's refresh, so ctl2 carries a pattern of about 2 mV that
+   follows the sine's phase. The check compares ctl2 one ripple period apart, where the sine's
+   phase differs by 34 degrees, and reads that pattern as drift. The attempts, each from the sine
+   bench on the extracted core:
+
+   1. Output CMFB sense capacitors of 400 fF with 200 fF refresh capacitors, so that a third of
+      the stored error is refreshed each period instead of half: 0.070 at tt, 0.103 at ss_cold,
+      0.039 at ss_hot, 0.025 at ff_cold and 0.095 at ff_hot. Sense and refresh both at 400 fF gave
+      0.074 at tt and both at 800 fF gave 0.110. Sense at 300 fF gave 0.087 at tt and 0.106 at
+      ss_cold. Sense at 600 fF gave 0.040 at tt, but the first-stage loop had not converged by
+      the end of the lead-in at ff_hot.
+   2. Refresh of both networks, or of the output network alone, on the track phase, where the
+      outputs are shorted: 0.18 to 0.31 at tt and ff_hot, and the output common mode 11 to 12 mV
+      from vcm at ss_cold.
+   3. The tail gate's diode at 5 uA instead of 10 uA: 0.175 at tt and 0.288 at ff_hot. At 2.5 uA
+      the first-stage control node moved 0.103 mV a period at tt.
+
+   At ss_cold the pattern reads 2.0 mV peak to peak with every one of these networks, so the
+   refresh ratio does not reach it there. The first attempt is built. The sine bench at ss_cold
+   stays on the pending list, and a class-AB output stage or a faster common-mode loop in hold
+   would remove the cause.
 
 CMFB convergence in the lead-in
    The first-stage control node carries about 0.5 pF of load gates against 50 fF refresh

@@ -39,7 +39,7 @@ xdioderep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.14 l=0.5 ad=1.49 as=
 * second-stage load gate
 * A copy of the drivers at the o1 level sets the sinks' gate. The sinks then carry the drivers'
 * current at the nominal o1 level, so the output CMFB has no replica error to pass on.
-xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.5 l=0.5 ad=5.37 as=5.37 pd=37.58 ps=37.58 ; three fifths of a driver, trimmed 4 mV up to centre the output common mode over the corners
+xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.67 l=0.5 ad=5.41 as=5.41 pd=37.92 ps=37.92 ; three fifths of a driver, trimmed 6 mV up to centre the output common mode over the corners and seeds
 xdiodebn2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; three fifths of a sink, its VDS near the outputs' level
 
 .ends bias

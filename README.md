@@ -110,9 +110,24 @@ make test
 ```
 
 `make gmid` sweeps the gm/ID tables and `make size` sizes the OTA from them. Both write generated
-files that are committed with their generators. `make records` runs the design-review records
-(switch on-resistance at the cold corners, switch stress at ff_cold, settling with ten seeds at
-ss_hot).
+files that are committed with their generators. `make layout` draws the OTA core into
+`build/gds/ota_core.gds`, which the sign-off configuration extracts, so run it before any bench
+that uses the core. `make layout-png` pictures it in `doc/`.
+
+The runs that are too long for CI have their own targets, and `make records` runs them all. They
+write under `build/records`, two simulations at once unless you set `JOBS`.
+
+| target | what it records |
+|---|---|
+| `make margins` | the loop bench on the schematic at every corner |
+| `make saturation` | each OTA device's saturation on the schematic at every corner |
+| `make ron`, `make stress` | switch on-resistance at the cold corners, switch stress at ff_cold |
+| `make stress-circuit` | stress of every boosted device inside the whole circuit at ff_cold |
+| `make thd-seeds` | the sine bench with ten seeds at tt and ss_hot |
+| `make settle-seeds` | the settle bench with ten seeds at every corner |
+| `make crossings` | each block's bench at the three crossings of the ranges |
+| `make long-hold` | one sample held for 64 periods at ff_hot |
+| `make settle-ramp` | settling with the input ramping at the sampling edge |
 
 ## Sign-off
 
@@ -134,5 +149,6 @@ packages.
 | benches/ | ngspice decks, one a bench, and their shared harness |
 | lapwing/ | gm/ID tables, pole-positioning sizing, bench measurements |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
+| layout/ | the OTA core's gdstk script and its picture script |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review table and design notes |
