@@ -139,6 +139,13 @@ Output common mode of the redesigned core
       3.9 mV at ss_cold with the earlier bias. The copy of the drivers was then trimmed 4 mV up so
       that the corners sit about vcm.
 
+   In the whole sign-off run on commit 1fba9a1 the 100 seeded ripple and offset runs ended -7.6 to
+   10.6 mV from vcm, and one offset seed at ss_cold stopped at the lead-in check. A further trim of
+   1.5 mV, which centres the extremes of the ss_cold and ff_hot seeds, gives -9.5 to 9.3 mV on
+   commit 71d4b63, so every seed of both rows now passes. The margin to the check is under 1 mV at
+   both ends, because the corners alone still spread the level by about 10 mV (ss_cold highest,
+   ff_hot lowest). That spread, not mismatch, is what is left to remove.
+
    The replica's tail first shared an 80 uA diode with the core's tail. The stiff gate slowed the
    common-mode settling in hold (the loop bench read 85 degrees on the output CMFB loop, against
    74 with a 10 uA diode), and the sine's pull on the output control node, which follows the

@@ -65,33 +65,47 @@ already closed.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet) in one run of
-`signoff run signoff/lapwing.toml` on commit 2755fd5, read from its `spec/values.csv` and bench
-logs. Rows with seeded mismatch give the range over 10 seeds. The noise figure is an estimate from
-.noise of the hold phase plus the sampled kT/C term, at 125 C at each corner.
+The OTA core is drawn, and every row below is judged with its extracted layout (capacitance only)
+inside the whole circuit, with the other cells as schematic. The figures come from one run of
+`signoff run signoff/lapwing.toml` on commit 71d4b63, read from its `spec/values.csv` and bench
+logs. The seeded column gives the range over 10 seeds at each of the five corners. Noise is the
+.noise estimate of the hold phase plus the sampled kT/C term, at 125 C at each corner, so the two
+ss corners and the two ff corners read the same.
 
-| figure | specification limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| held error of a 1 Vpp sine (mV) | at most 3 | 0.12 | 0.091 | 0.30 | 0.12 | 0.20 | met |
-| settling of a 1 V step to 0.05% (ns) | at most 40 | 14.6 | 15.0 | 18.4 | 11.3 | 14.3 | met |
-| OTA DC gain (dB) | at least 66 | 87.7 | 86.1 | 80.6 | 88.4 | 84.6 | met |
-| hold-loop phase margin, differential (deg) | at least 55 | 79.8 | 80.6 | 78.7 | 79.3 | 77.9 | met |
-| hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 87.5 | 82.2 | 83.8 | 86.8 | 88.8 | met |
-| THD, 64-sample coherent record (dBc) | at most -64, stretch -70 | -102.8 | -101.1 | -99.5 | -98.9 | -105.3 | met |
-| held ripple for 20 mVpp at 1 MHz on vdd (mVpp) | at most 0.2 | 0.005 to 0.013 | 0.037 to 0.172 | 0.007 to 0.022 | 0.014 to 0.038 | 0.002 to 0.008 | open: 7 of 50 seeds stop at the lead-in check |
-| input-referred noise at 125 C (uVrms) | at most 200 | 562 | 498 | 498 | 585 | 585 | open |
-| power at 10 MS/s (mW) | at most 4 | 2.13 | | | | | met |
-| zero-input offset, magnitude (mV) | stretch, within 5 | 0.48 to 2.48 | 0.46 to 3.43 | 0.49 to 3.43 | 0.49 to 2.52 | 0.48 to 2.49 | 7 of 50 seeds stop at the lead-in check |
-| start-up from vdd at 1.62 V (us) | at most 5 | 0.40 | 0.60 | 0.30 | 0.38 | 0.48 | met |
-| sizing prediction error of the OTA step (%) | at most 20 | 8.1 | | | | | met |
+| figure | limit | tt | corner range | seeded range | status |
+|---|---|---|---|---|---|
+| held error of a 1 Vpp sine (mV) | at most 3 | 0.238 | 0.113 to 0.499, ss_cold stopped | | open at ss_cold |
+| THD, 64-sample coherent record (dBc) | at most -64, stretch -70 | -106.8 | -110.4 to -93.3, ss_cold stopped | | open at ss_cold |
+| settling of a 1 V step to 0.05% (ns) | at most 40 | 17.4 | 14.1 to 31.3 | | met |
+| OTA DC gain (dB) | at least 66 | 84.1 | 75.2 to 85.0 | | met |
+| hold-loop phase margin, differential (deg) | at least 55 | 77.7 | 68.3 to 78.7 | | met |
+| hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 71.7 | 70.1 to 74.2 | | met |
+| hold-loop gain margin, differential (dB) | goal, at least 10 | 10.12 | 10.10 to 11.34 | | met |
+| hold-loop gain margin, lower CMFB loop (dB) | goal, at least 10 | 34.8 | 34.2 to 36.7 | | met |
+| held ripple for 20 mVpp at 1 MHz on vdd (mVpp) | at most 0.2 | | | 0.0009 to 0.037 | met |
+| input-referred noise at 125 C (uVrms) | at most 200 | 167.8 | 160.0 to 174.8 | | met |
+| power at 10 MS/s (mW) | at most 4 at tt | 3.57 | | | met |
+| zero-input offset, magnitude (mV) | stretch, within 5 | | | 0.008 to 4.26 | met |
+| start-up from vdd at 1.62 V (us) | at most 5 | 0.50 | 0.50 to 0.70 | | met |
+| sizing prediction error of the OTA step (%) | at most 20 | 6.3 | | | met |
 
-The seeds that stop at the lead-in check end with the output common mode 12.8 to 20.5 mV from vcm,
-against the 10 mV that the check allows, at tt, ff_cold and ff_hot. The noise is dominated by the
-OTA's wide-band noise above 100 MHz. Both are open in `signoff/pending`, with what was tried in
-`doc/design_notes.rst`. The real-number model, the controller and its flow, and the OTA core's
-layout are not built yet, so their rows are open too.
+The sine bench at ss_cold stops at the lead-in check, because ctl2 moves 0.102 mV a period
+against the 0.1 that the check allows. The class-A output stage pulls the output common mode at
+each hold start by an amount that follows the sample, and the check, which compares ctl2 one
+ripple period apart, reads that pattern as drift. It is open in `signoff/pending`, with what was
+tried in `doc/design_notes.rst`. At the end of the lead-in the output common mode lies between
+-9.5 and 9.3 mV from vcm over the 100 seeded ripple and offset runs, against the 10 mV that the
+check allows.
 
-A whole `signoff run` took 24 minutes of wall time on 8 cores, over the 20 minutes planned.
+The OTA core's own configuration passes DRC in KLayout and Magic, LVS and extraction. Its DC gain,
+with the extracted core alone and its bias and CMFB networks as schematic, reads 83.3 dB at tt and
+75.3 to 83.9 dB over the corners against at least 66 (`signoff run signoff/ota_core.toml` on
+commit 71d4b63, SIGNOFF PASS). The core measures 160 by 130 um.
+
+![OTA core layout](doc/ota_core_layout.png)
+
+The whole `signoff run signoff/lapwing.toml` took 17.5 minutes of wall time on 8 cores. The 100
+seeded ripple and offset runs take 72% of its simulation time.
 
 ## Running it
 
