@@ -106,7 +106,7 @@ First review
      - low
      - Once ota_core is drawn, CI no longer judges the schematic's phase margin.
      - A make target keeps the schematic's phase margin at every corner on record.
-     - Not built yet: the layout (listed in ``signoff/pending``).
+     - ``make margins``, recorded below.
 
 Second review
 -------------
@@ -143,7 +143,7 @@ Second review
      - While track_en is 0, phi1 and phi1e are gated off, the flip switches stay closed, the latch
        is never set, and the CMFB refresh keeps running on the ungated clocks. The output is then a
        steady held value.
-     - Not built yet: a 64-period transistor run at ff_hot (listed in ``signoff/pending``).
+     - ``make long-hold``, a 64-period transistor run at ff_hot, recorded below.
    * - DR-18
      - medium
      - The levels of track_en and zero_en in zero-input mode were not defined, so the controller and
