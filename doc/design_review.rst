@@ -252,12 +252,13 @@ further reading of the plan and of the work that followed it.
 Recorded runs
 -------------
 
-The runs below are too long for CI, so each has a make target that runs ``signoff sim`` outside it,
-with at most two simulations at once. Every figure comes from the schematic (no layout is extracted
-yet) at the commit named, read from the run's bench logs under ``build/records``. A run that misses
-a limit or stops at a check is recorded as a miss. The records configuration,
-``benches/records.toml``, includes the sign-off configuration and adds the stress, long-hold and
-ramp benches and the crossing corners, so CI runs none of them.
+The runs below are too long for CI, so each has a make target that runs ``signoff sim`` outside it.
+Every figure comes from commit 5e7114c, read from the run's bench logs under ``build/records``. The
+OTA core is extracted from its layout (capacitance only) in every run except ``make margins`` and
+``make saturation``, which run on the schematic, and the other cells are schematic throughout. A
+run that misses a limit or stops at a check is recorded as a miss. The records configuration,
+``benches/records.toml``, includes the sign-off configuration and adds the stress, long-hold, ramp
+and saturation benches and the crossing corners, so CI runs none of them.
 
 .. list-table::
    :header-rows: 1
@@ -267,67 +268,73 @@ ramp benches and the crossing corners, so CI runs none of them.
      - Run
      - Result
    * - DR-1
-     - ``make ron`` (``switch_ron`` at ss_cold and ff_cold), commit 4795460
+     - ``make ron`` (``switch_ron`` at ss_cold and ff_cold)
      - Largest on-resistance over each switch's terminal range, ss_cold then ff_cold: input
        switch 94 and 43 Ohm, flip switch 94 and 43 Ohm, one top-plate switch 240 and 144 Ohm,
        top plates differentially 118 and 63 Ohm, first-stage short 587 and 254 Ohm, output short
        488 and 295 Ohm. The smallest bootstrapped VGS is 1.41 V (0.87 vdd) and 1.65 V (0.83 vdd).
    * - DR-6
-     - ``make settle-seeds`` (``settle`` at every corner, 10 seeds each), commit 4795460
-     - SETTLE_SEEDS
+     - ``make settle-seeds`` (``settle`` at every corner, 10 seeds each)
+     - Settling to 0.05% over the seeds: 15.5 to 18.1 ns at tt, 16.5 to 19.6 at ss_cold, 30.6 to
+       31.7 at ss_hot, 12.7 to 14.7 at ff_cold and 16.7 to 17.9 at ff_hot, against 17.4, 18.8,
+       31.3, 14.1 and 17.5 ns without mismatch. The differential kick at the hold start grows from
+       0.31 to 0.97 mV without mismatch to at most 3.3 mV with it, which is the second stage's
+       offset before the shorts open. The common-mode kick moves by at most 6 mV from its figure
+       without mismatch at each corner (39.6 to 52.6 mV against 46.4 mV at tt). Miss: seed 6 at
+       ss_hot stops at the lead-in check with the output common mode 10.6 mV from vcm.
    * - DR-6
-     - ``make settle-ramp`` (``settle_ramp`` at every corner), commit 4795460
-     - The input ramps from -0.5 to +0.5 V differential in 140 ns through the measured track
-       phase, at twice the full-scale sine's largest slope. Settling to 0.05% takes 12.4 ns at tt,
-       13.2 at ss_cold, 16.9 at ss_hot, 11.0 at ff_cold and 13.3 at ff_hot. The held value lies
-       0.10 to 0.93 mV from the input at phi1e falling, against the 7.1 mV that the input moves
-       before phi1 falls, so the sample is taken on phi1e as bottom-plate sampling intends. Before
-       the hold the outputs stay within 0.34 to 0.68 mV of each other.
+     - ``make settle-ramp`` (``settle_ramp`` at every corner)
+     - The input ramps through the track phase at twice the full-scale sine's largest slope.
+       Settling to 0.05% takes 15.5 ns at tt, 16.0 at ss_cold, 19.7 at ss_hot, 12.1 at ff_cold and
+       15.3 at ff_hot. The held value lies 0.09 to 1.04 mV from the input at phi1e falling.
    * - DR-12
-     - ``make stress`` (``switch_stress`` at ff_cold), commit 4795460
+     - ``make stress`` (``switch_stress`` at ff_cold)
      - Largest VGS, VGD and VDS 2.032 V, which is 52 mV over the 1.98 V supply, on the switch
-       cells' own inverters (before: 2.043 V). It is listed in ``signoff/pending``.
+       cells' own inverters. It is listed in ``signoff/pending``.
+   * - DR-14
+     - ``make margins`` (``loop`` at every corner on the schematic)
+     - Differential phase margin 68.0 to 77.8 degrees and gain margin 11.0 to 12.0 dB. The lower
+       CMFB loop's phase margin is 69.5 to 74.2 degrees, and both CMFB loops' gain margins are
+       31.6 dB or more. On the extracted core the whole sign-off run reads 68.3 to 78.7 degrees,
+       10.1 to 11.3 dB, 70.1 to 74.2 degrees and 34.2 dB or more, so extraction costs about 1 dB of
+       gain margin.
    * - DR-17
-     - ``make long-hold`` (``long_hold`` at ff_hot), commit 4795460
+     - ``make long-hold`` (``long_hold`` at ff_hot)
      - One sample held for 64 periods, with track_en low for 63 of them and the full-scale sine
-       still at the input. The held differential output moves by at most 10.7 uV over the long
-       hold (0.2 uV/us), and the sample lies 0.12 mV from the input at its sampling edge, so the
-       output stays steady. The output common mode sits 14 to 15 mV above vcm through the long
-       hold, against 7.5 mV in normal mode at the same corner, which is 5 mV outside the 10 mV that
-       the lead-in check allows in normal mode.
+       still at the input. The held differential output droops by 0.067 mV over the long hold
+       (0.009 mV/us), the sample lies 0.18 mV from the input at its sampling edge, and the output
+       common mode stays within 4.6 mV of vcm.
    * - DR-22
-     - ``make stress-circuit`` (``stress_sine`` and ``stress_settle`` at ff_cold), commit 4795460
-     - Both benches read the same largest figures: VGS 2.074 V, VGD 2.072 V and VDS 2.074 V, on
-       the top booster's delay inverter 47.1 ns into the period, 94 mV over the supply at that
-       instant. On boosted devices the largest are VGS 2.006 V (pass gate of the flip switches,
-       50.15 ns), VGD 2.014 V (Xstart of the top booster, 2.02 ns) and VDS 2.000 V, at most 27 mV
-       over the supply. The output short sees 1.971 V at the start of hold, 14 mV under the
-       supply. On the first whole circuit (commit c26f04f) the largest excess was 95 mV, on the
-       top booster's Xstart. It is listed in ``signoff/pending``.
+     - ``make stress-circuit`` (``stress_sine`` and ``stress_settle`` at ff_cold)
+     - Both benches read the same largest figures on any device: VGS 2.074 V, VGD 2.072 V and
+       VDS 2.074 V, 95 mV over the supply at that instant, on the top booster's delay inverter. On
+       boosted devices the largest are VGS 2.013 V, VGD 2.013 V and VDS 1.999 V, at most 29 mV over
+       the supply. It is listed in ``signoff/pending``.
    * - DR-24
-     - ``make thd-seeds`` (``sine`` at tt and ss_hot, 10 seeds each), commit 4795460
-     - THD from -97.7 to -104.3 dBc over 9 seeds at tt and from -96.9 to -102.6 dBc over 8 seeds
-       at ss_hot, with the seed-free runs at -105.0 and -100.3 dBc. The held error reaches
-       0.68 to 2.72 mV at tt and 0.92 to 2.95 mV at ss_hot, against 0.21 and 0.45 mV without
-       mismatch, because the seeded offset appears in it. Misses: seed 5 at tt stops at the lead-in
-       check with the output common mode 13.5 mV from vcm, and seeds 2 and 5 at ss_hot stop with
-       ctl2 moving 0.100 and 0.102 mV a period.
+     - ``make thd-seeds`` (``sine`` at tt and ss_hot, 10 seeds each)
+     - THD from -106.9 to -96.1 dBc over 10 seeds at tt and from -94.5 to -90.2 dBc over 8 seeds
+       at ss_hot, against -106.8 and -93.3 dBc without mismatch. The held error reaches 0.29 to
+       4.46 mV at tt and 0.56 to 4.77 mV at ss_hot, against 0.24 and 0.50 mV without mismatch,
+       because the seeded offset appears in it. Seed 10, whose offset bench reads 4.2 mV at tt and
+       4.3 mV at ss_hot, misses the 3 mV of the held error at both corners. Seeds 2 and 3 at
+       ss_hot stop at the lead-in check with ctl2 moving 0.103 and 0.105 mV a period.
+   * - DR-26
+     - ``make saturation`` (``saturation`` at every corner on the schematic)
+     - Every OTA device is saturated in the hold phase's operating point, with at least 68.6 mV
+       of VDS over VDSAT at tt, 36.5 at ss_cold, 52.4 at ss_hot, 70.5 at ff_cold and 26.7 at
+       ff_hot. The headroom check from the labelled nets reads 37.2 to 109.4 mV.
    * - Crossings
-     - ``make crossings`` (the benches in the table below at three crossing corners), commit
-       4795460
-     - Every row holds at the three crossings except the sine bench at ss_hot_fast_passives, which
-       stops at the lead-in check (ctl2 moves 0.109 mV a period against 0.1). The drift is the
-       sine's own common-mode pull on ctl2, which swings by 1.4 mV with the input's phase over
-       the record, not a loop that has not settled. With the check set aside the held error reads
-       0.28 mV and the THD -100.0 dBc. At ff_hot_low_vdd the smallest bootstrapped VGS is
-       0.80 vdd, on the budget's edge.
+     - ``make crossings`` (the benches in the table below at three crossing corners)
+     - At ff_hot_low_vdd the sine bench stops at the lead-in check with ctl2 moving 0.163 mV a
+       period, and the settle bench with 0.111 mV a period. Every other row holds at the three
+       crossings. The smallest bootstrapped VGS at ff_hot_low_vdd is 1.29 V, 0.80 vdd, on the
+       budget's edge.
 
 The crossing corners combine the ends of the specification's ranges that the locked corners leave
 out. ff_hot_low_vdd is fast transistors at 1.62 V and 125 C with low resistance and capacitance,
 ss_hot_fast_passives is slow transistors at 1.62 V and 125 C with low resistance and capacitance,
 and ff_cold_slow_passives is fast transistors at 1.98 V and -40 C with high resistance and
-capacitance. The noise bench, whose row is open, and the seeded ripple and offset benches were not
-run there.
+capacitance. The noise bench and the seeded ripple and offset benches were not run there.
 
 .. list-table::
    :header-rows: 1
@@ -340,44 +347,49 @@ run there.
      - ff_cold_slow_passives
    * - held error of the sine (mV)
      - at most 3
-     - 0.33
      - miss: lead-in check
-     - 0.23
+     - 0.32
+     - 0.22
    * - THD of the sine (dBc)
      - at most -64
-     - -107.3
      - miss: lead-in check
-     - -89.9
+     - -95.4
+     - -99.1
    * - power (mW)
      - at most 4 at tt
-     - 1.90
      - miss: lead-in check
-     - 2.48
+     - 2.99
+     - 4.26
    * - settling of a 1 V step (ns)
      - at most 40
-     - 15.1
-     - 14.7
-     - 14.4
+     - miss: lead-in check
+     - 24.9
+     - 17.1
    * - OTA DC gain (dB)
      - at least 66
-     - 82.0
-     - 80.6
-     - 88.4
+     - 73.1
+     - 77.6
+     - 84.8
    * - phase margin, differential (deg)
      - at least 55
-     - 75.0
-     - 76.4
-     - 81.0
+     - 69.8
+     - 75.2
+     - 78.3
    * - phase margin, lower CMFB loop (deg)
      - at least 55
-     - 88.4
-     - 79.3
-     - 91.3
+     - 77.2
+     - 66.4
+     - 76.8
+   * - gain margin, differential (dB)
+     - goal, at least 10
+     - 10.36
+     - 10.03
+     - 10.37
    * - start-up (us)
      - at most 5
      - 0.40
-     - 0.30
-     - 0.38
+     - 0.50
+     - 0.68
    * - input switch on-resistance (Ohm)
      - budget 150 at ss_cold
      - 135

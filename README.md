@@ -68,15 +68,17 @@ already closed.
 The OTA core is drawn, and every row below is judged with its extracted layout (capacitance only)
 inside the whole circuit, with the other cells as schematic. The figures come from one run of
 `signoff run signoff/lapwing.toml` on commit 71d4b63, read from its `spec/values.csv` and bench
-logs. The seeded column gives the range over 10 seeds at each of the five corners. Noise is the
-.noise estimate of the hold phase plus the sampled kT/C term, at 125 C at each corner, so the two
-ss corners and the two ff corners read the same.
+logs. The seeded column gives the range over 10 seeds at each of the five corners from the same
+run, or, where marked, from `make thd-seeds` (10 seeds at tt and at ss_hot) and
+`make settle-seeds` (10 seeds at each corner) on commit 5e7114c, whose circuits and benches are
+those of 71d4b63. Noise is the .noise estimate of the hold phase plus the sampled kT/C term, at
+125 C at each corner, so the two ss corners and the two ff corners read the same.
 
 | figure | limit | tt | corner range | seeded range | status |
 |---|---|---|---|---|---|
-| held error of a 1 Vpp sine (mV) | at most 3 | 0.238 | 0.113 to 0.499, ss_cold stopped | | open at ss_cold |
-| THD, 64-sample coherent record (dBc) | at most -64, stretch -70 | -106.8 | -110.4 to -93.3, ss_cold stopped | | open at ss_cold |
-| settling of a 1 V step to 0.05% (ns) | at most 40 | 17.4 | 14.1 to 31.3 | | met |
+| held error of a 1 Vpp sine (mV) | at most 3 | 0.238 | 0.113 to 0.499, ss_cold stopped | 0.29 to 4.77 at tt and ss_hot, thd-seeds | open at ss_cold |
+| THD, 64-sample coherent record (dBc) | at most -64, stretch -70 | -106.8 | -110.4 to -93.3, ss_cold stopped | -106.9 to -96.1 at tt, -94.5 to -90.2 at ss_hot, thd-seeds | open at ss_cold |
+| settling of a 1 V step to 0.05% (ns) | at most 40 | 17.4 | 14.1 to 31.3 | 12.7 to 31.7, settle-seeds | met |
 | OTA DC gain (dB) | at least 66 | 84.1 | 75.2 to 85.0 | | met |
 | hold-loop phase margin, differential (deg) | at least 55 | 77.7 | 68.3 to 78.7 | | met |
 | hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 71.7 | 70.1 to 74.2 | | met |
@@ -88,6 +90,22 @@ ss corners and the two ff corners read the same.
 | zero-input offset, magnitude (mV) | stretch, within 5 | | | 0.008 to 4.26 | met |
 | start-up from vdd at 1.62 V (us) | at most 5 | 0.50 | 0.50 to 0.70 | | met |
 | sizing prediction error of the OTA step (%) | at most 20 | 6.3 | | | met |
+
+The seeded runs of the records have their own misses. In `make thd-seeds` seed 10, whose offset
+is the largest of the seeds (4.2 mV at tt), misses the 3 mV of the held error, and two seeds at
+ss_hot stop at the lead-in check. In `make settle-seeds` one seed at ss_hot stops with the output
+common mode 10.6 mV from vcm. `doc/design_review.rst` records these runs and the crossings of the
+ranges.
+
+The loop figures on the schematic (`make margins` on commit 5e7114c) sit beside the extracted ones
+below. Extraction costs about 1 dB of differential gain margin.
+
+| figure | schematic, every corner | extracted, every corner |
+|---|---|---|
+| phase margin, differential (deg) | 68.0 to 77.8 | 68.3 to 78.7 |
+| gain margin, differential (dB) | 11.0 to 12.0 | 10.10 to 11.34 |
+| phase margin, lower CMFB loop (deg) | 69.5 to 74.2 | 70.1 to 74.2 |
+| gain margin, lower CMFB loop (dB) | 31.6 or more | 34.2 or more |
 
 The sine bench at ss_cold stops at the lead-in check, because ctl2 moves 0.102 mV a period
 against the 0.1 that the check allows. The class-A output stage pulls the output common mode at
