@@ -111,11 +111,11 @@ Gain margin of the Ahuja pair
 Output common mode of the first cut
    The second-stage load replica was 1.5 um wide at 10 uA, and with mismatch the output common
    mode ended up to 31 mV from vcm in 3 of 10 seeds at tt. The lead-in check stopped those runs.
-   The replicas of the second-stage load and of the second stage now carry 60 uA with six times the
-   area, and so does the PMOS master, which leaves 1 of 10 seeds at 13.2 mV. The replica width was
-   trimmed twice for a nominal common mode within 1 mV of vcm. The bias network now draws about
-   230 uA, over the plan's 80 uA, and the sine bench at tt reads 2.13 mW in all (schematic, from
-   the whole signoff run of the README's results).
+   The replicas of the second-stage load and of the second stage then carried 60 uA with six times
+   the area, and so did the PMOS master, which left 1 of 10 seeds at 13.2 mV. The replica width was
+   trimmed twice for a nominal common mode within 1 mV of vcm. The bias network then drew about
+   230 uA, over the plan's 80 uA, and the sine bench at tt read 2.13 mW in all (schematic, from the
+   whole signoff run on commit 2755fd5).
 
 Output common mode of the redesigned core
    A Castello network has no loop gain on an error of its reference levels, so the output common
@@ -269,10 +269,13 @@ Benches
 -------
 
 CI time
-   A whole ``signoff run`` takes 24 minutes of wall time on 8 cores, 4 minutes over the plan. The
-   100 seeded runs of the ripple and offset benches take about half of it. The lead-in of 20
-   periods, which the CMFB convergence needs, costs 0.8 us of simulated time in every transient
-   bench over the plan's 1 us lead-in count.
+   The first whole ``signoff run`` took 24 minutes of wall time on 8 cores, 4 minutes over the
+   plan. The lead-in of 20 periods, which the CMFB convergence needs, costs 0.8 us of simulated
+   time in every transient bench over the plan's 1 us lead-in count. With the extracted core and
+   the core's own configuration, ``.ci/run`` on a clean clone with an empty HOME now takes 19
+   minutes in all, of which the sign-off run of the whole circuit takes 17. The 100 seeded ripple
+   and offset runs still take 72% of its simulation time, and ``.ci/run`` prints each bench's runs
+   and time at its end.
 
 Time step
    The first settle run had a 10 ps print step, which ngspice also takes as its largest time step,

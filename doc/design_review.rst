@@ -247,7 +247,8 @@ further reading of the plan and of the work that followed it.
        the next issue's model and flow within 30.
      - Cheaper transients, never fewer seeds or corners, and a measured whole run of at most
        22 minutes.
-     - The whole run's time, printed at its end.
+     - ``.ci/run`` on a clean clone took 19 minutes on 8 cores, with each bench's runs and time
+       printed at its end.
 
 Recorded runs
 -------------

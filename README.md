@@ -122,8 +122,9 @@ commit 71d4b63, SIGNOFF PASS). The core measures 160 by 130 um.
 
 ![OTA core layout](doc/ota_core_layout.png)
 
-The whole `signoff run signoff/lapwing.toml` took 17.5 minutes of wall time on 8 cores. The 100
-seeded ripple and offset runs take 72% of its simulation time.
+The whole `signoff run signoff/lapwing.toml` took 17.5 minutes of wall time on 8 cores, and
+`.ci/run` on a clean clone 19 minutes in all. The 100 seeded ripple and offset runs take 72% of the
+simulation time.
 
 ## Running it
 
