@@ -19,8 +19,8 @@ def test_library_needs_the_kit_root(monkeypatch):
         gmid.library()
 
 
-def test_deck_sweeps_every_device_on_one_thread():
-    deck = gmid.write_deck(125, "/tmp/scratch")
+def test_deck_sweeps_every_device_on_one_thread(tmp_path):
+    deck = gmid.write_deck(125, tmp_path)
     assert deck.splitlines()[0].startswith("gm/ID sweep")
     assert ".temp 125" in deck
     assert f".lib {gmid.library()} tt" in deck
