@@ -81,17 +81,21 @@ option numdgt=8
 
 * Operating point from the labelled nets of the core
 op
-let vdd_level = v(vdd)
 let out_cm = (v(outp) + v(outn)) / 2
 let first_cm = (v(o1p) + v(o1n)) / 2
 let out_dm = v(outp) - v(outn)
-let tail = v(xota.tail)
-let xp = v(xota.xp)
-let xn = v(xota.xn)
-let yp = v(xota.yp)
-let yn = v(xota.yn)
-echo "levels: outp $&v(outp) outn $&v(outn) o1p $&v(o1p) o1n $&v(o1n) tail $&tail"
-echo "levels: xp $&xp xn $&xn yp $&yp yn $&yn ctl1 $&v(ctl1) ctl2 $&v(ctl2)"
+let node_tail = v(xota.tail)
+let node_xp = v(xota.xp)
+let node_xn = v(xota.xn)
+let node_yp = v(xota.yp)
+let node_yn = v(xota.yn)
+let node_o1p = v(o1p)
+let node_o1n = v(o1n)
+let node_outp = v(outp)
+let node_outn = v(outn)
+let node_vdd = v(vdd)
+echo "levels: outp $&v(outp) outn $&v(outn) o1p $&v(o1p) o1n $&v(o1n) tail $&node_tail"
+echo "levels: xp $&node_xp xn $&node_xn yp $&node_yp yn $&node_yn ctl1 $&v(ctl1) ctl2 $&v(ctl2)"
 
 * Check the common modes and the differential output
 * A Castello loop passes the replica's own error to the output. This bench on the schematic shows
@@ -106,31 +110,7 @@ if out_cm_error_mv > 25 or first_cm_error_mv > 25 or out_dm_mv > 1
   quit 1
 end
 
-* Check each device's drain-source voltage against its floor
-* A floor is the device's smallest VDSAT over the five corners of the lock, from this bench on the
-* schematic, rounded to the mV. A device below its floor is in triode at any corner.
-let vds = vector(13)
-let vds[0] = tail
-let vds[1] = xp - tail
-let vds[2] = xn - tail
-let vds[3] = v(o1p) - xp
-let vds[4] = v(o1n) - xn
-let vds[5] = yp - v(o1p)
-let vds[6] = yn - v(o1n)
-let vds[7] = vdd_level - yp
-let vds[8] = vdd_level - yn
-let vds[9] = vdd_level - v(outp)
-let vds[10] = vdd_level - v(outn)
-let vds[11] = v(outp)
-let vds[12] = v(outn)
-* tail, pair, NMOS cascodes, PMOS cascodes, loads, drivers, sinks
-compose floor values 0.097 0.113 0.113 0.052 0.052 0.119 0.119 0.252 0.252 0.298 0.298 0.208 0.208
-let headroom_mv = vecmin(vds - floor) * 1000
-echo "headroom_mv = $&headroom_mv"
-if headroom_mv < 0
-  echo "error: a device of the core is in triode"
-  quit 1
-end
+.include core_headroom.spice
 
 * Drive the loop at the outputs and take the core's own output over its input
 alter vprobe_p acmag = 1
