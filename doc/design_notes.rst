@@ -100,12 +100,14 @@ Positive common-mode path seen at the first-stage probe
    -180 degrees, and says when the low-frequency phase is near 180 degrees.
 
 Gain margin of the Ahuja pair
-   The first cut's differential loop had only 5.8 to 6.7 dB of gain margin. Above the Ahuja zero
+   The first cut's differential loop had only 5.8 to 6.7 dB of gain margin, from the loop bench
+   on the schematic in the review of the first whole circuit. Above the Ahuja zero
    the loop gain stopped falling and sat near beta gm1/(gm_c + gmbs), about -5 dB, until its
    phase passed -180 degrees at 430 to 630 MHz. A wider cascode at L = 0.35 um had raised it
    from 3 dB. The redesigned core splits Cc and runs the pair at a lower gm against the cascode's,
-   so the shelf sits lower. A pair of 36 um instead of 41.6 um gave only 0.4 dB more and was not
-   kept. The loop bench on the extracted core reads 10.1 to 11.4 dB over the five corners, against
+   so the shelf sits lower. A pair of 36 um instead of 41.6 um gave only 0.4 dB more on the
+   extracted core, on a working tree that was not committed, and was not kept. The whole sign-off
+   run on commit 71d4b63 reads 10.1 to 11.3 dB over the five corners on the extracted core, against
    the goal of 10 dB.
 
 Output common mode of the first cut
@@ -123,7 +125,8 @@ Output common mode of the redesigned core
    appears one for one at the output. On the first cut the seeds that failed were at the corners
    where the nominal level was centred, so their error was mismatch between the core and the bias
    network. The tail's accuracy set the loads' need against the PMOS master, and the o1 level
-   followed it into the drivers. Three attempts on the redesigned core, all from the schematic:
+   followed it into the drivers. Three attempts on the redesigned core, all from the schematic.
+   The first two were runs on working trees that were not committed.
 
    1. The sinks' reference taken from a copy gated by the first stage's outputs. The copy moved
       with the o1 level at the hot corners, and the output common mode ended 17 mV below vcm at
@@ -134,38 +137,41 @@ Output common mode of the redesigned core
       gate and its input device at vcm, and the sinks' gate from a copy of the drivers at the o1
       level. The loads then get the gate voltage for the tail current as it is. An estimate from
       sensitivities put the remaining spread near 2 mV rms, with the replica's tail and the core's
-      tail the largest terms. Ten seeds of the offset bench read 1.9 to 6.7 mV at tt, 6.7 to
-      11.6 mV at ss_cold and -2.6 to 1.9 mV at ff_hot, against -9.4 to 4.6 mV at tt and -12.2 to
-      3.9 mV at ss_cold with the earlier bias. The copy of the drivers was then trimmed 4 mV up so
+      tail the largest terms. Ten seeds of the offset bench on commit 4d4d915 read 1.9 to 6.7 mV
+      at tt, 6.7 to 11.6 mV at ss_cold and -2.6 to 1.9 mV at ff_hot, against -9.4 to 4.6 mV at tt
+      and -12.2 to 3.9 mV at ss_cold with that commit's bias replaced by the earlier one. The copy of the drivers was then trimmed 4 mV up so
       that the corners sit about vcm.
 
-   In the whole sign-off run on commit 1fba9a1 the 100 seeded ripple and offset runs ended -7.6 to
+   In the whole sign-off run on commit 1fba9a1, with the core extracted, the 100 seeded ripple
+   and offset runs ended -7.6 to
    10.6 mV from vcm, and one offset seed at ss_cold stopped at the lead-in check. A further trim of
    1.5 mV, which centres the extremes of the ss_cold and ff_hot seeds, gives -9.5 to 9.3 mV on
    commit 71d4b63, so every seed of both rows now passes. The margin to the check is under 1 mV at
    both ends, because the corners alone still spread the level by about 10 mV (ss_cold highest,
    ff_hot lowest). That spread, not mismatch, is what is left to remove.
 
-   The replica's tail first shared an 80 uA diode with the core's tail. The stiff gate slowed the
+   The figures in this paragraph come from the sine and loop benches on the schematic, on commit
+   4d4d915 and on copies of it with one change each. The replica's tail first shared an 80 uA
+   diode with the core's tail. The stiff gate slowed the
    common-mode settling in hold (the loop bench read 85 degrees on the output CMFB loop, against
    74 with a 10 uA diode), and the sine's pull on the output control node, which follows the
    input's phase, then moved ctl2 by 0.155 mV a period at tt and 0.147 at ff_hot, over the
    lead-in check's 0.1. Master widths from 72 to 82 um gave 0.185 to 0.132 at tt, with the output
    common mode from -4.4 to 11.6 mV, so no width met both, and a 5% larger tail current made it
-   worse (0.161). The tail gate
-   now comes from a 10 uA diode again (0.098 mV a period at tt), and a 200 kOhm poly resistor
+   worse (0.161). The tail gate now comes from a 10 uA diode again (0.098 mV a period at tt), and
+   a 200 kOhm poly resistor
    filters the replica's tail gate, because the core's tail kicks vtail at each hold start by an
-   amount that follows the signal (0.080 at tt and 0.094 at ff_hot, schematic).
+   amount that follows the signal (0.080 at tt and 0.094 at ff_hot). That is commit 730e7a5.
 
 Common-mode pull of the sine
-   With the extracted core the sine bench at tt stopped at the lead-in check again, with ctl2
-   moving 0.114 mV a period. The output stage is class A, so at each hold start the driver of the
+   In the whole sign-off run on commit 730e7a5, with the extracted core, the sine bench at tt
+   stopped at the lead-in check again, with ctl2 moving 0.114 mV a period. The output stage is class A, so at each hold start the driver of the
    rising output pushes more current than the sink of the falling one can take, and the output
    common mode rises by an amount that grows with the held sample's size. Its residue at the end
    of hold is stored by the output CMFB's refresh, so ctl2 carries a pattern of about 2 mV that
    follows the sine's phase. The check compares ctl2 one ripple period apart, where the sine's
    phase differs by 34 degrees, and reads that pattern as drift. The attempts, each from the sine
-   bench on the extracted core:
+   bench on the extracted core, on copies of commit 730e7a5 with one change each:
 
    1. Output CMFB sense capacitors of 400 fF with 200 fF refresh capacitors, so that a third of
       the stored error is refreshed each period instead of half: 0.070 at tt, 0.103 at ss_cold,
@@ -180,7 +186,8 @@ Common-mode pull of the sine
       the first-stage control node moved 0.103 mV a period at tt.
 
    At ss_cold the pattern reads 2.0 mV peak to peak with every one of these networks, so the
-   refresh ratio does not reach it there. The first attempt is built. The sine bench at ss_cold
+   refresh ratio does not reach it there. The first attempt is built (commit 1fba9a1), and the
+   whole sign-off run on commit 71d4b63 reads 0.102 at ss_cold. The sine bench at ss_cold
    stays on the pending list, and a class-AB output stage or a faster common-mode loop in hold
    would remove the cause.
 
@@ -215,14 +222,17 @@ Noise in hold
    The first cut was then left, and the core redesigned. Three further attempts, each from the
    noise bench on the schematic at 125 C:
 
+   Attempts 4 and 5 were runs on working trees that were not committed.
+
    4. Cc split between the NMOS and PMOS cascode sources, with low-threshold long PMOS loads at
       half the pair's gm: 318 uV at tt.
    5. A first stage at 0.48 mA with 6.7 pF of Cc per side, a 4 pF MIM on each output and larger
       CMFB capacitors: 178 uV at tt, but the headroom check failed at the outer corners.
    6. The sizes of attempt 5 chosen again by the sizing code, which now estimates the hold noise
       from its own network and asks for 10 dB of gain margin, with the headroom of each device
-      checked at every corner: 167 uV at tt, 158 uV at ss_hot and 175.5 uV at ff_hot. On the
-      extracted core the tt figure is 168 uV. This is the design as built, and the row is met.
+      checked at every corner. This is the design as built, and the row is met. The whole
+      sign-off run on commit 71d4b63, with the core extracted, reads 167.8 uV at tt, 160.0 uV at
+      the ss corners and 174.8 uV at the ff corners.
 
 Sizing prediction
    The first prediction of the as-built OTA's 0.1 V step was 18.8 ns against 12.9 ns from the
