@@ -7,14 +7,17 @@ long-hold bench of lapwing-hold
 xdut inp inn outp outn vcm iref phi1 phi1e phi2 track_en zero_en vdd 0 lapwing_th
 .include lead_in.spice
 
-* bench harness with track_en from the controller's timing
+* bench harness with track_en from the controller's levels
 * track_en falls and rises with phi2, as the controller's register drives it. It falls at the hold
-* after the last track phase (2.05 us) and rises at the hold of the 63rd period after it (8.35 us).
+* after the last track phase (2.05 us) and rises again after the periods without track that the
+* controller's bench recorded (63, at 8.35 us).
+.include controller_levels.spice
+.param long_hold_rise={2.05u + (long_hold_periods - long_hold_track_periods) * 100n}
 vcm_source vcm_source 0 0.9
 rcm vcm_source vcm 1k
 ccm vcm 0 10p
 iref_source 0 iref 10u
-vtrack track_source 0 pwl(0 {vdd} 2.0499u {vdd} 2.0501u 0 8.3499u 0 8.3501u {vdd})
+vtrack track_source 0 pwl(0 {vdd} 2.0499u {vdd} 2.0501u 0 {long_hold_rise - 0.1n} 0 {long_hold_rise + 0.1n} {vdd})
 rtrack track_source track_en 1k
 vzero zero_source 0 0
 rzero zero_source zero_en 1k

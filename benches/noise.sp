@@ -51,5 +51,11 @@ echo "beta = $beta"
 let cs_pf = $cs * 1e12
 echo "cs_pf = $&cs_pf"
 print all
+
+* Write the output noise spectrum for the datasheet
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
 .endc
 .end

@@ -4,8 +4,9 @@ offset bench of lapwing-hold
 .include supply.spice
 .include clocks.spice
 
-* zero-input mode, (track_en, zero_en) = (1, 1)
-.param track=1 zero=1
+* zero-input mode, with the levels that the controller's bench recorded
+.include controller_levels.spice
+.param track={zero_input_track} zero={zero_input_zero}
 xdut inp inn outp outn vcm iref phi1 phi1e phi2 track_en zero_en vdd 0 lapwing_th
 .include lead_in.spice
 

@@ -323,3 +323,77 @@ Leakage at 125 C in the operating point
    and 67 MOhm at the summing nodes (the ratio of Cs to Cp) and 10 MOhm and 5 MOhm at the CMFB
    control nodes. They stay open during the lead-in, where they would upset the CMFB levels, and
    take their values before the operating point.
+
+Model and controller
+--------------------
+
+Closed-loop fit above the bandwidth
+   The model bench first fitted the third-order closed loop up to three times its -3 dB frequency
+   and stopped at tt with an rms error of 5%. Above the crossover the loop gain flattens on the
+   Ahuja shelf, so the closed loop has a shelf near -5 dB that no third-order response has. The fit
+   now runs up to the -3 dB frequency, where it leaves 0.6 to 0.9% at every corner. A fit of three
+   real poles (zeta above 1) is not unique in that band, but its settling time is, within 1% in
+   the unit test.
+
+Switch resistance from an open switch
+   The first resistance fit read ron0 = -5e7 Ohm, because the ramp's first 11 ns hold the input at
+   0.65 V while the switch is still open and reads 5 GOhm. The fit now takes the ramp from 11 ns.
+
+Model against the transistors
+   The model_agreement row compares the 0.05% settling time of the model's 1 V step with the
+   transistor step of the settle bench (extracted core) at the same corner. The model settles
+   first at every corner. The figures are |model - transistors| / transistors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - 1, third-order loop fitted to the AC response
+        - 13.4%
+        - 15.7%
+        - 35.3%
+        - 24.6%
+        - 17.6%
+      * - 2, with the hold-start delay of the clock path
+        - 10.4%
+        - 11.4%
+        - 33.0%
+        - 21.8%
+        - 15.1%
+      * - 3, with a slew limit at the transistors' own peak slope
+        - 10.5%
+        - 2.9%
+        - 30.3%
+        - 21.8%
+        - 20.4%
+
+   Attempt 2 is the model as built. It was run with ``signoff sim signoff/lapwing.toml model`` at
+   every corner (out folder ``build/model-attempt2``). Attempt 1 is the same run's parameters
+   stepped by the model with the delay set to 0. The delay (0.40 to 0.53 ns) is the time from
+   phi2's 50% point to the later of the flip switch's VGS reaching vdd/2 and the output short's
+   gate falling to half its level, from a deck of the clock driver with its loads.
+
+   Attempt 3 is an analysis and not a model parameter. The transistor step slews at 70 to
+   225 V/us in its first nanoseconds, so a slew limit was put on the model's step (a ramp that
+   joins the linear response where their slopes match) at each corner's largest slope read from
+   the transistor waveform. That is the most that a slew parameter could give, and it leaves
+   ss_hot, ff_cold and ff_hot outside 15%.
+
+   What remains is the tail. At ff_cold the transistor error is -0.19% at 12 ns where the model's is
+   -0.017%, and the transistor tail decays with a time constant of about 1.6 ns against the model's
+   1.3 ns. The loop is fitted at the output common mode, while the tail settles with each output
+   0.25 V from it, where the output stage's gm is lower. At ss_hot the transistor step also
+   overshoots by 0.095% at 25 ns, a slow doublet that a third-order response cannot show. A loop
+   linearised at the held value was tried: the probed hold deck with the inputs at the step's final
+   level held 1.43 V instead of 0.5 V at the outputs, so its operating point was not the settled one
+   and it was dropped. The row stays in ``signoff/pending`` with these figures.
+
+Icarus version
+   The model reads its parameter file with ``$fgets`` into a string and uses ``break`` and
+   ``continue``. Icarus 13 accepts these, and Debian's Icarus 12 does not. The benches need
+   Icarus 13 first on PATH.

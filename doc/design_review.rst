@@ -86,12 +86,13 @@ First review
      - low
      - In long-hold, a reset inside phi1 cuts phi1e to a runt.
      - track_en and zero_en come from registers clocked on phi2 rising.
-     - Not built yet: the controller's bench (listed in ``signoff/pending``).
+     - logic_bench: resets with rst_n falling at 46.9 ns, inside phi1, in every mode, and a check
+       that the levels change only at phi2 rising.
    * - DR-11
      - low
      - model_sndr was locked 0.04 dB easier than the THD and noise limits allow.
      - Locked at 61.44 dB.
-     - model_sndr (not built yet).
+     - model_sndr at every corner.
    * - DR-12
      - low
      - The stress budget counted gate to bulk, which is harmless with the channel inverted.
@@ -100,8 +101,8 @@ First review
    * - DR-13
      - low
      - The kit's sky130hd Liberty reaches neither 125 C nor 1.98 V.
-     - The flow's corners are ss_100C_1v60 and ff_n40C_1v95, as the datasheet will state.
-     - Not built yet: the flow (listed in ``signoff/pending``).
+     - The flow's corners are ss_100C_1v60 and ff_n40C_1v95, as the datasheet states.
+     - flow_setup and flow_hold from the flow bench, and the datasheet's timing section.
    * - DR-14
      - low
      - Once ota_core is drawn, CI no longer judges the schematic's phase margin.
@@ -150,8 +151,9 @@ Second review
        the clock driver could each assume a different encoding.
      - The truth table in the datasheet: (1, 0) normal, (1, 1) zero-input, (0, x) hold without
        track. The offset bench drives (1, 1).
-     - The offset bench; the controller's outputs are not built yet (listed in
-       ``signoff/pending``).
+     - The logic bench records the controller's levels in each mode and writes
+       ``benches/controller_levels.spice``, which the offset bench and the long-hold run include.
+       logic_bench counts a failure when a fresh copy differs from the committed one.
 
 Review of the first whole circuit
 ---------------------------------

@@ -1,0 +1,133 @@
+"""Model bench tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from lapwing import model_bench, sizing
+
+
+# Closed-loop fit
+
+def synthetic_loop(alpha, zeta, omega_n, frequency):
+    closed = model_bench.third_order(frequency, alpha, zeta, omega_n)
+    return closed / (1 - closed)
+
+
+@pytest.mark.parametrize("alpha, zeta, fn", [(0.5, 0.52, 180e6), (1.0, 0.7, 120e6)])
+def test_fit_recovers_known_loop(alpha, zeta, fn):
+    frequency = np.logspace(3, 10, 141)
+    loop = synthetic_loop(alpha, zeta, 2 * math.pi * fn, frequency)
+    fit = model_bench.fit_closed_loop(frequency, loop / (1 + loop))
+    print(f"fit of alpha {alpha}, zeta {zeta}, {fn / 1e6} MHz: {fit}")
+    assert fit["alpha"] == pytest.approx(alpha, rel=1e-3)
+    assert fit["zeta"] == pytest.approx(zeta, rel=1e-3)
+    assert fit["omega_n"] == pytest.approx(2 * math.pi * fn, rel=1e-3)
+
+
+def test_fit_of_overdamped_loop_keeps_its_settling():
+    # Three real poles are not unique in a fit up to the bandwidth, but their settling is
+    frequency = np.logspace(3, 10, 141)
+    omega_n = 2 * math.pi * 198e6
+    loop = synthetic_loop(2.3, 1.38, omega_n, frequency)
+    fit = model_bench.fit_closed_loop(frequency, loop / (1 + loop))
+    expected = sizing.settling_time(np.array([1.0]), sizing.standard_denominator(2.3, 1.38, omega_n))
+    found = sizing.settling_time(np.array([1.0]), sizing.standard_denominator(
+        fit["alpha"], fit["zeta"], fit["omega_n"]))
+    print(f"overdamped fit {fit}, settling {found * 1e9:.3f} ns against {expected * 1e9:.3f} ns")
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_fit_ignores_dc_gain():
+    frequency = np.logspace(3, 10, 141)
+    closed = 0.999 * model_bench.third_order(frequency, 2.0, 1.0, 1e9)
+    fit = model_bench.fit_closed_loop(frequency, closed)
+    assert fit["omega_n"] == pytest.approx(1e9, rel=1e-3)
+
+
+def test_closed_loop_from_return_ratio():
+    magnitude = np.array([1000.0, 1.0, 0.5])
+    phase = np.array([-90.0, -120.0, -180.0])
+    closed = model_bench.closed_loop(magnitude, phase)
+    assert abs(closed[0]) == pytest.approx(1.0, abs=1e-5)
+    assert closed[2] == pytest.approx(-1.0)
+    assert abs(closed[1]) == pytest.approx(1.0)
+
+
+def test_fit_refuses_bad_response():
+    frequency = np.logspace(3, 10, 141)
+    with pytest.raises(ValueError):
+        model_bench.fit_closed_loop(frequency, np.ones(frequency.size, dtype=complex))
+    closed = model_bench.third_order(frequency, 2.0, 1.0, 1e9)
+    closed[5] = np.nan
+    with pytest.raises(ValueError):
+        model_bench.fit_closed_loop(frequency, closed)
+    with pytest.raises(ValueError):
+        model_bench.fit_closed_loop(frequency[:5], closed[:5])
+
+
+def test_fit_refuses_other_shapes():
+    # A doublet well inside the band is not a third-order loop, and the fit must say so
+    frequency = np.logspace(3, 10, 141)
+    s = 2j * math.pi * frequency
+    closed = model_bench.third_order(frequency, 2.0, 1.0, 1e9) * (1 + s / 3e7) / (1 + s / 4e7)
+    with pytest.raises(RuntimeError):
+        model_bench.fit_closed_loop(frequency, closed)
+
+
+# Switch resistance
+
+def test_resistance_quadratic():
+    voltage = np.linspace(0.6, 1.2, 200)
+    resistance = 80 + 12 * (voltage - 0.9) - 3 * (voltage - 0.9) ** 2
+    fit = model_bench.fit_resistance(voltage, resistance, 0.9)
+    assert fit["ron0"] == pytest.approx(80)
+    assert fit["ron1"] == pytest.approx(12)
+    assert fit["ron2"] == pytest.approx(-3)
+    assert fit["ron_max"] == pytest.approx(80 + 12 * 0.25 - 3 * 0.0625, rel=1e-3)
+
+
+def test_resistance_refuses_bad_data():
+    voltage = np.linspace(0.6, 1.2, 200)
+    with pytest.raises(ValueError):
+        model_bench.fit_resistance(voltage, -np.ones(200), 0.9)
+    with pytest.raises(ValueError):
+        model_bench.fit_resistance(voltage[:10], np.ones(10), 0.9)
+
+
+# Agreement
+
+def test_settle_error_is_relative_to_transistors():
+    assert model_bench.settle_error_pct(10.0, 20.0) == pytest.approx(50.0)
+    assert model_bench.settle_error_pct(20.0, 10.0) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        model_bench.settle_error_pct(10.0, 0.0)
+
+
+# Decks and bench conditions
+
+def test_compose_inlines_bench_files_and_drops_cells(tmp_path):
+    deck = model_bench.compose_deck(model_bench.BENCHES / "settle.sp", "HEADER", "NETLIST")
+    lines = deck.splitlines()
+    assert lines[0] == "settle bench of lapwing-hold"
+    assert lines[1:3] == [".include HEADER", ".include NETLIST"]
+    assert ".subckt lapwing_th inp inn outp outn vcm iref" in deck
+    assert "rinp inp_source inp 100" in deck
+    assert not any(line.lower().startswith(".include") for line in lines[3:])
+
+
+def test_compose_refuses_missing_include(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\n.include nowhere.spice\n.end\n")
+    with pytest.raises(FileNotFoundError):
+        model_bench.compose_deck(deck, "HEADER", "NETLIST")
+
+
+def test_harness_values(tmp_path):
+    values = model_bench.harness_values()
+    assert values == {"rsource": 100.0, "vcm": 0.9}
+    broken = tmp_path / "harness.spice"
+    broken.write_text("* no sources here\n")
+    with pytest.raises(ValueError):
+        model_bench.harness_values(broken)
