@@ -55,7 +55,7 @@ print all
 * Write the output noise spectrum for the datasheet
 set wr_singlescale
 set wr_vecnames
-setplot noise1
+setplot previous
 wrdata noise_spectrum.dat onoise_spectrum
 .endc
 .end

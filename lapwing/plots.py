@@ -92,8 +92,8 @@ def loop_plot(run, output, corner="tt"):
     upper.axhline(-attenuation, color="red", linewidth=0.8, linestyle="--")
     upper.axvline(crossover, color="gray", linewidth=0.8)
     upper.set_ylabel("loop gain (dB)")
-    upper.set_title(f"differential hold loop at {corner}: phase margin {margin:.1f} deg, "
-                    f"gain margin {attenuation:.1f} dB")
+    upper.set_title(f"hold loop at {corner}: phase margin {margin:.1f} deg, "
+                    f"gain margin {attenuation:.1f} dB", fontsize=10)
     lower.semilogx(frequency, phase)
     lower.axhline(-180, color="red", linewidth=0.8, linestyle="--")
     lower.axvline(crossover, color="gray", linewidth=0.8)
@@ -108,7 +108,7 @@ def loop_plot(run, output, corner="tt"):
 
 # Noise
 
-def noise_plot(run, output, corner="ss_hot"):
+def noise_plot(run, output, corner="ss_hot_temp_125"):
     data = measure.read_wrdata(bench_folder(run, "noise", corner) / "noise_spectrum.dat")
     frequency = data["frequency"]
     density = data["onoise_spectrum"]
@@ -160,6 +160,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
 
     # Write each plot
     settling_plot(arguments.run, out / "settling.png")

@@ -15,6 +15,11 @@ def bench_times(spec_folder):
         for run in sorted(bench.iterdir()):
             deck = run / "run.sp"
             log = run / "post.log" if (run / "post.log").exists() else run / "run.log"
+
+            # Time a command bench from its command line to its log
+            if not deck.exists():
+                deck = run / "command.log.cmd"
+                log = run / "command.log"
             if not deck.exists() or not log.exists():
                 continue
             count += 1

@@ -1,10 +1,5 @@
 // Controller reset test
 
-// The controller alone, with phi2 running and rst_n low from time 0. The test pins are unknown
-// while rst_n is low and take each code after its release. From the first phi2 rising edge in
-// reset on, the levels are read 1 ns after every phi2 edge, and an unknown or high-impedance
-// track_en or zero_en counts one unknown. The last line is "result: edges N unknowns M".
-
 module lapwing_ctrl_reset_tb;
 
   timeunit 1ns;

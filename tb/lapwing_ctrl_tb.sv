@@ -1,17 +1,5 @@
 // Controller bench around the track-and-hold model
 
-// The bench drives the controller's pins and resets at times unrelated to phi2, feeds the model a
-// staircase input, and checks both the controller's levels and the model's held output in every
-// mode, across every change between two modes and across resets.
-//
-// | plusarg      | meaning                                                        |
-// |--------------|----------------------------------------------------------------|
-// | +params=PATH | the model's parameter file, also read here for the tolerances  |
-// | +record=PATH | where the levels record goes (default lapwing_ctrl_levels.txt) |
-// | +seed=N      | the model's noise seed                                         |
-//
-// The last line is "result: checks N failures M".
-
 module lapwing_ctrl_tb;
 
   timeunit 1ns;

@@ -24,6 +24,19 @@ def test_counts_and_adds_each_bench(tmp_path):
     assert times["loop"] == (1, 60.0)
 
 
+def test_times_a_command_bench(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m lapwing.model_bench\n")
+    (folder / "command.log").write_text("sndr_db = 70\n")
+    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "command.log", (1180.0, 1180.0))
+    make_run(tmp_path / "loop" / "tt", 1000.0, 1060.0)
+    times = run_times.bench_times(tmp_path)
+    assert times["model"] == (1, 180.0)
+    assert times["loop"] == (1, 60.0)
+
+
 def test_skips_a_run_that_left_no_log(tmp_path):
     make_run(tmp_path / "sine" / "tt", 1000.0, 1600.0)
     (tmp_path / "sine" / "ff_hot").mkdir()

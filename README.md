@@ -49,8 +49,12 @@ track to the start of hold, so each hold starts balanced.
 
 ### Modes
 
-The levels of track_en and zero_en select what the internal clocks do. The controller that drives
-them is not built yet, so the benches drive the levels through 1 kOhm.
+The levels of track_en and zero_en select what the internal clocks do. The controller
+`lapwing_ctrl` (`rtl/lapwing_ctrl.sv`) drives them from two tester pins, test[1:0], through a
+two-flop synchroniser clocked by phi2: 00 normal, 01 zero-input, 10 long-hold, 11 reserved and
+normal. The transistor benches drive the levels through 1 kOhm. The offset bench and the long-hold
+run take them from `benches/controller_levels.spice`, which the controller's bench writes from the
+levels that it checks, so both sides use one encoding.
 
 | track_en | zero_en | mode | top plates to vcm | input switches | zero-input switches | flip switches | output shorts |
 |---|---|---|---|---|---|---|---|
@@ -147,6 +151,17 @@ files that are committed with their generators. `make layout` draws the OTA core
 `build/gds/ota_core.gds`, which the sign-off configuration extracts, so run it before any bench
 that uses the core. `make layout-png` pictures it in `doc/`.
 
+The logic, the flow and the model have their own targets.
+
+| target | what it runs |
+|---|---|
+| `make logic` | the controller's self-checking bench around the model, and its reset test |
+| `make levels` | writes `benches/controller_levels.spice` from the controller's bench |
+| `make flow` | the stock OpenROAD flow on the controller, with its slack and routing figures |
+| `make model CORNER=tt` | the model bench at one corner |
+| `make model-params` | writes `model/lapwing_th_tt.params`, the parameters that the controller's bench uses |
+| `make plots` | the datasheet's plots, from the last whole run in `build/signoff/lapwing` |
+
 The runs that are too long for CI have their own targets, and `make records` runs them all. They
 write under `build/records`, two simulations at once unless you set `JOBS`.
 
@@ -170,9 +185,11 @@ line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 is listed in `signoff/pending`, which CI prints. That list also names every part that is not built
 yet.
 
-The project also needs ngspice 45 and the sky130A kit under `$PDK_ROOT`. Python 3 with numpy, scipy
-and pytest runs the sizing code, the bench measurements and the tests. `.ci/run` installs the Python
-packages.
+The project also needs ngspice 45 and the sky130A kit under `$PDK_ROOT`, Icarus Verilog 13 or newer
+first on the path (Debian's Icarus 12 cannot read the model), and the stock OpenROAD flow scripts in
+`$FLOW_HOME` with Yosys, OpenROAD and KLayout. Python 3 with numpy, scipy, matplotlib and pytest runs
+the sizing code, the bench measurements, the plots and the tests. `.ci/run` installs the Python
+packages and the Debian packages that it can, and stops when a tool is missing.
 
 ## Folders
 
@@ -180,8 +197,11 @@ packages.
 |---|---|
 | spice/ | leaf cells, one subcircuit a file, and the top `lapwing_th.spice` |
 | benches/ | ngspice decks, one a bench, and their shared harness |
-| lapwing/ | gm/ID tables, pole-positioning sizing, bench measurements |
+| lapwing/ | gm/ID tables, pole-positioning sizing, bench measurements, the model, logic and flow benches, plots |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
 | layout/ | the OTA core's gdstk script and its picture script |
+| rtl/, tb/ | the test-mode controller and the SystemVerilog benches |
+| model/ | the real-number model and its typical parameters |
+| flow/ | the OpenROAD flow's configuration and constraints for the controller |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes and plots |
