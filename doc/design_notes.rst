@@ -373,10 +373,11 @@ Model against the transistors
         - 20.4%
 
    Attempt 2 is the model as built. It was run with ``signoff sim signoff/lapwing.toml model`` at
-   every corner (out folder ``build/model-attempt2``). Attempt 1 is the same run's parameters
-   stepped by the model with the delay set to 0. The delay (0.40 to 0.53 ns) is the time from
-   phi2's 50% point to the later of the flip switch's VGS reaching vdd/2 and the output short's
-   gate falling to half its level, from a deck of the clock driver with its loads.
+   every corner on the files of commit bbf2c1c, and the whole sign-off run on commit c07ebfa gave
+   the same figures. Attempt 1 is the same run's parameters stepped by the model with the delay set
+   to 0. The delay (0.40 to 0.80 ns) is the time from phi2's 50% point to the later of the flip
+   switch's VGS reaching vdd/2 and the output short's gate falling to half its level, from a deck of
+   the clock driver with its loads.
 
    Attempt 3 is an analysis and not a model parameter. The transistor step slews at 70 to
    225 V/us in its first nanoseconds, so a slew limit was put on the model's step (a ramp that

@@ -246,7 +246,7 @@ further reading of the plan and of the work that followed it.
    * - DR-29
      - medium
      - CI at 24 minutes could not take the extraction, a second configuration, the layout fault and
-       the next issue's model and flow within 30.
+       the model and the flow that were still to come within 30.
      - Cheaper transients, never fewer seeds or corners, and a measured whole run of at most
        22 minutes.
      - ``.ci/run`` on a clean clone took 19 minutes on 8 cores, with each bench's runs and time

@@ -71,11 +71,12 @@ already closed.
 
 The OTA core is drawn, and every row below is judged with its extracted layout (capacitance only)
 inside the whole circuit, with the other cells as schematic. The figures come from one run of
-`signoff run signoff/lapwing.toml` on commit 71d4b63, read from its `spec/values.csv` and bench
-logs. The seeded column gives the range over 10 seeds at each of the five corners from the same
+`signoff run signoff/lapwing.toml` on commit c07ebfa, read from its `spec/values.csv` and bench
+logs. The datasheet, `doc/datasheet.md`, gives every row at every corner, the modes and how a
+tester uses them, and the main plots. The seeded column gives the range over 10 seeds at each of the five corners from the same
 run, or, where marked, from `make thd-seeds` (10 seeds at tt and at ss_hot) and
-`make settle-seeds` (10 seeds at each corner) on commit 5e7114c, whose circuits and benches are
-those of 71d4b63. Noise is the .noise estimate of the hold phase plus the sampled kT/C term, at
+`make settle-seeds` (10 seeds at each corner) on commit 5e7114c, whose circuits and sine and
+settle benches are those of c07ebfa. Noise is the .noise estimate of the hold phase plus the sampled kT/C term, at
 125 C at each corner, so the two ss corners and the two ff corners read the same.
 
 | figure | limit | tt | corner range | seeded range | status |
@@ -94,6 +95,11 @@ those of 71d4b63. Noise is the .noise estimate of the hold phase plus the sample
 | zero-input offset, magnitude (mV) | stretch, within 5 | | | 0.008 to 4.26 | met |
 | start-up from vdd at 1.62 V (us) | at most 5 | 0.50 | 0.50 to 0.70 | | met |
 | sizing prediction error of the OTA step (%) | at most 20 | 6.3 | | | met |
+| model against transistors, 0.05% settling (%) | at most 15 | 10.4 | 10.4 to 33.0 | | open at ss_hot, ff_cold, ff_hot |
+| model SNDR, 4096 samples (dB) | at least 61.44 | 70.8 | 69.1 to 72.3 | | met |
+| controller bench failures and unknowns after reset | 0 each | 0 and 0 | | | met |
+| controller setup and hold slack (ns), routing violations | at least 0, 0 | 77.63, 0.156, 0 | | | met |
+| input switch on-resistance over 0.65 to 1.15 V (Ohm) | at most 150 | 85.8 | 43.4 to 145.1 | | met |
 
 The seeded runs of the records have their own misses. In `make thd-seeds` seed 10, whose offset
 is the largest of the seeds (4.2 mV at tt), misses the 3 mV of the held error, and two seeds at
@@ -119,6 +125,11 @@ tried in `doc/design_notes.rst`. At the end of the lead-in the output common mod
 -9.5 and 9.3 mV from vcm over the 100 seeded ripple and offset runs, against the 10 mV that the
 check allows.
 
+The real-number model settles before the transistors at every corner. It agrees within the 15% of
+its row at tt and ss_cold, and misses at ss_hot, ff_cold and ff_hot, where the transistor step has
+a slower tail than the third-order loop fitted at the output common mode. That row is open in
+`signoff/pending`, with three attempts in `doc/design_notes.rst`.
+
 The OTA core's own configuration passes DRC in KLayout and Magic, LVS and extraction. Its DC gain,
 with the extracted core alone and its bias and CMFB networks as schematic, reads 83.3 dB at tt and
 75.3 to 83.9 dB over the corners against at least 66 (`signoff run signoff/ota_core.toml` on
@@ -126,9 +137,8 @@ commit 71d4b63, SIGNOFF PASS). The core measures 160 by 130 um.
 
 ![OTA core layout](doc/ota_core_layout.png)
 
-The whole `signoff run signoff/lapwing.toml` took 17.5 minutes of wall time on 8 cores, and
-`.ci/run` on a clean clone 19 minutes in all. The 100 seeded ripple and offset runs take 72% of the
-simulation time.
+The whole `signoff run signoff/lapwing.toml` on commit c07ebfa took 20.5 minutes of wall time on 8
+cores. The 100 seeded ripple and offset runs take 62% of its simulation time and the model bench 11%.
 
 ## Running it
 

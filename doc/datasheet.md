@@ -105,13 +105,72 @@ low for at least one phi2 rising edge.
 
 ## Performance
 
-RESULTS
+Every figure below comes from one run of `signoff run signoff/lapwing.toml` on commit c07ebfa
+(verdict SIGNOFF OPEN), read from its `spec/values.csv` and bench logs. Transistor figures are
+simulated with the OTA core's extracted layout (capacitance only) inside the whole circuit, and the
+other cells as schematic with junction areas and estimated wire loads. The corners are tt (1.80 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot
+(1.98 V, 125 C), with high resistors and capacitors at the slow corners and low ones at the fast
+corners. Every transient bench carries 20 mVpp of 1 MHz ripple on vdd through 1 Ohm.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| held error of a 1 Vpp sine (mV) | at most 3 | 0.238 | stopped | 0.499 | 0.113 | 0.379 | transistors, extracted core |
+| settling of a 1 V step to 0.05% (ns) | at most 40 | 17.36 | 18.82 | 31.34 | 14.06 | 17.51 | transistors, extracted core |
+| OTA DC gain (dB) | at least 66 | 84.09 | 80.01 | 77.59 | 84.98 | 75.22 | extracted core |
+| hold-loop phase margin, differential (deg) | at least 55 | 77.66 | 78.70 | 76.91 | 76.93 | 68.27 | extracted core |
+| hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 71.74 | 70.08 | 71.92 | 71.52 | 74.21 | extracted core |
+| THD, 64-sample coherent record (dBc) | at most -64 | -106.8 | stopped | -93.3 | -110.4 | -97.1 | transistors, extracted core |
+| held ripple, worst of 10 seeds (mVpp) | at most 0.2 | 0.0102 | 0.0368 | 0.0116 | 0.0129 | 0.0058 | transistors, extracted core, mismatch |
+| input-referred noise at 125 C (uVrms) | at most 200 | 167.8 | 160.0 | 160.0 | 174.8 | 174.8 | .noise estimate plus kT/C, extracted core |
+| power at 10 MS/s (mW) | at most 4 at tt | 3.566 | | 2.989 | 4.261 | 4.220 | transistors, extracted core |
+| THD, stretch (dBc) | at most -70 | -106.8 | stopped | -93.3 | -110.4 | -97.1 | transistors, extracted core |
+| zero-input offset, worst of 10 seeds (mV) | stretch, within 5 | 4.214 | 4.152 | 4.257 | 4.084 | 4.133 | transistors, extracted core, mismatch |
+| start-up from vdd at 1.62 V (us) | at most 5 | 0.497 | 0.698 | 0.498 | 0.579 | 0.579 | transistors, extracted core |
+| sizing prediction error of the OTA step (%) | at most 20 | 6.27 | | | | | transistors, extracted core |
+| model against transistors, 0.05% settling (%) | at most 15 | 10.37 | 11.43 | 33.00 | 21.77 | 15.12 | model and transistors |
+| model SNDR, 4096 samples (dB) | at least 61.44 | 70.79 | 72.29 | 70.20 | 71.04 | 69.10 | model |
+| controller bench failures | 0 | 0 | | | | | Icarus, no corners |
+| unknown outputs after reset | 0 | 0 | | | | | Icarus, no corners |
+| worst setup slack (ns) | at least 0 | 77.63 | | | | | OpenROAD, its own corners |
+| worst hold slack (ns) | at least 0 | 0.156 | | | | | OpenROAD, its own corners |
+| violations after routing | 0 | 0 | | | | | OpenROAD |
+| input switch on-resistance (Ohm) | at most 150 | 85.8 | 94.4 | 145.1 | 43.4 | 101.3 | schematic |
+| gain margin, differential (dB) | goal, at least 10 | 10.12 | 10.10 | 10.26 | 10.12 | 11.34 | extracted core |
+| gain margin, lower CMFB loop (dB) | goal, at least 10 | 34.84 | 34.53 | 35.41 | 34.17 | 36.72 | extracted core |
+
+Power is a row at tt only. The other corners' power is printed for information, and at the fast
+corners it exceeds 4 mW. The noise row is taken at 125 C at every corner, so the two slow and the
+two fast corners read the same.
+
+Three rows are open:
+- At ss_cold the sine bench stops at its lead-in check, because the output CMFB's control node
+  moves 0.102 mV a period against the 0.1 mV that the check allows. The class-A output stage pulls
+  the output common mode at each hold start by an amount that follows the sample, and the check
+  reads that pattern as drift. The held error and THD are therefore not measured at ss_cold.
+- The model's settling time is more than 15% from the transistors' at ss_hot, ff_cold and ff_hot
+  (see Real-number model).
+- Outside these rows, the switch cells put up to 52 mV more than vdd across a device at ff_cold,
+  and 95 mV inside the whole circuit, from the overshoot of their own inverters on fast clock edges.
+  The boosted devices see at most 29 mV over vdd.
+
+The seeded runs outside CI are recorded in the design review. In ten seeds of the sine bench at tt
+and at ss_hot the seed with the largest offset (4.2 mV) misses the held-error limit, because its
+offset adds to the held value. Use the zero-input mode to measure and subtract the offset.
 
 ## Plots
 
 The plots are drawn by `make plots` (`python3 -m lapwing.plots`) from the whole run named above.
 
-PLOTS
+![Settling of the 1 V step at the slowest corner, transistors and model](settling.png)
+
+![Differential hold-loop gain at tt with its phase and gain margins](loop_gain.png)
+
+![Differential output noise density in hold at ss_hot and 125 C](noise_spectrum.png)
+
+![Held samples and spectrum of the model's 4096-sample sine at tt](model_sine.png)
+
+![Layout of the OTA core, 160 by 130 um](ota_core_layout.png)
 
 ## Real-number model
 
@@ -131,7 +190,35 @@ resistance over 0.65 to 1.15 V, Cs and the feedback factor, and the hold-start d
 parameters, runs the model on a 1 V step and on a 4096-sample coherent sine (449 cycles, 1.096 MHz),
 and simulates the whole circuit's step on transistors with the extracted core for the comparison.
 
-MODEL
+The parameters below come from the model bench at each corner in the whole run named under
+Performance, read from its command logs. The closed loop and the OTA's gain are simulated with the
+extracted OTA core, and the other blocks as schematic.
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OTA DC gain (dB) | 84.09 | 80.01 | 77.59 | 84.98 | 75.22 |
+| alpha | 2.330 | 2.517 | 2.184 | 2.205 | 0.502 |
+| zeta | 1.380 | 1.457 | 1.321 | 1.329 | 0.515 |
+| omega_n / 2 pi (MHz) | 197.6 | 200.6 | 138.4 | 267.1 | 179.4 |
+| rms error of the closed-loop fit | 0.64% | 0.65% | 0.86% | 0.72% | 0.90% |
+| input switch, largest ron over 0.65 to 1.15 V (Ohm) | 85.8 | 94.5 | 145.3 | 43.4 | 101.5 |
+| hold-start delay (ns) | 0.53 | 0.80 | 0.73 | 0.40 | 0.43 |
+| feedback factor beta | 0.782 | 0.762 | 0.805 | 0.728 | 0.796 |
+| Cs (pF) | 0.999 | 1.123 | 1.123 | 0.882 | 0.882 |
+| sampled kT/C noise, differential (uVrms) | 103.0 | 86.7 | 110.3 | 100.2 | 125.2 |
+| model's 0.05% settling (ns) | 15.56 | 16.67 | 21.00 | 11.00 | 14.87 |
+| transistors' 0.05% settling (ns) | 17.36 | 18.82 | 31.34 | 14.06 | 17.51 |
+| model against transistors (limit 15%) | 10.4% | 11.4% | 33.0% | 21.8% | 15.1% |
+| model SNDR, 4096 samples (dB, limit 61.44) | 70.79 | 72.29 | 70.20 | 71.04 | 69.10 |
+
+The model's SNDR is set by the sampled kT/C noise, and its distortion lies below the noise floor.
+
+The model settles before the transistors at every corner, and it misses the 15% agreement at
+ss_hot, ff_cold and ff_hot. The transistor step has a slower tail than the third-order loop that is
+fitted at the output common mode, and at ss_hot it overshoots by 0.1% at 25 ns and decays slowly
+(the settling plot above). Three attempts are recorded in the design notes, and the row is open in
+`signoff/pending`. Use the model for long records such as the 4096-sample SNDR, and take the
+settling time from the transistor figures above.
 
 ## Controller implementation
 
@@ -146,8 +233,31 @@ It times phi2 at 100 ns with a 5% derate at two Liberty corners, ss_100C_1v60 an
 The kit's sky130hd Liberty reaches neither 125 C nor 1.98 V, so these are the slowest and fastest
 corners that can be timed. The 100 ns period leaves a wide margin for the difference.
 
-FLOW
+The flow run inside the whole run above reads:
+
+| figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) | limit |
+|---|---|---|---|
+| setup slack (ns) | 77.63 | 78.86 | at least 0 |
+| hold slack (ns) | 1.44 | 0.16 | at least 0 |
+| violations after detailed routing | 0 | | 0 |
+
+The controller synthesises to 14 flip-flops and 37 cells, 102 cells after placement, clock tree and
+hold repair, on a die of 60 by 60 um. The flow's layout is not checked in DRC or LVS here, and no
+gate-level simulation of the routed netlist was run.
 
 ## What was not run
 
-NOTRUN
+- The model bench was run without mismatch. The crossing corners of the ranges were not run on the
+  model, the controller or the flow.
+- The input common mode was not swept. Every row was measured with the inputs at 0.9 V.
+- The controller was not co-simulated with the transistors. The transistor benches take its levels
+  from `benches/controller_levels.spice`, which its bench writes, and the long-hold run at ff_hot
+  (`make long-hold`) uses the same file.
+- The controller's routed layout was not checked in DRC or LVS, and its routed netlist was not
+  simulated. The flow cannot time it at 125 C or 1.98 V because the kit's Liberty stops at 100 C
+  and 1.95 V.
+- The noise figure is an estimate from .noise of the hold phase plus the sampled kT/C term, because
+  ngspice has no periodic noise analysis.
+- Mismatch was run only where the specification asks for it (supply rejection and offset, 10 seeds
+  at each corner). The seeded sine and settle runs are records outside CI, listed in the design
+  review.
