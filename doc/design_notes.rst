@@ -387,12 +387,14 @@ Model against the transistors
 
    What remains is the tail. At ff_cold the transistor error is -0.19% at 12 ns where the model's is
    -0.017%, and the transistor tail decays with a time constant of about 1.6 ns against the model's
-   1.3 ns. The loop is fitted at the output common mode, while the tail settles with each output
-   0.25 V from it, where the output stage's gm is lower. At ss_hot the transistor step also
-   overshoots by 0.095% at 25 ns, a slow doublet that a third-order response cannot show. A loop
-   linearised at the held value was tried: the probed hold deck with the inputs at the step's final
-   level held 1.43 V instead of 0.5 V at the outputs, so its operating point was not the settled one
-   and it was dropped. The row stays in ``signoff/pending`` with these figures.
+   1.3 ns. At ss_hot the transistor step also overshoots by 0.095% at 25 ns, a slow doublet that a
+   third-order response cannot show. A loop linearised at the held value was also fitted at tt, from
+   the probed hold deck with the inputs at the step's final level. It settles in 14.6 ns against
+   15.0 ns for the loop at the common mode, faster and not slower, so the operating point of the
+   small-signal loop does not explain the tail. The class-A output stage moves the output common
+   mode at each hold start (Common-mode pull of the sine), and the recovery of the output CMFB,
+   which no differential small-signal loop shows, is the likely cause. It was not simulated apart.
+   The row stays in ``signoff/pending`` with these figures.
 
 Icarus version
    The model reads its parameter file with ``$fgets`` into a string and uses ``break`` and

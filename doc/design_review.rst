@@ -249,8 +249,9 @@ further reading of the plan and of the work that followed it.
        the model and the flow that were still to come within 30.
      - Cheaper transients, never fewer seeds or corners, and a measured whole run of at most
        22 minutes.
-     - ``.ci/run`` on a clean clone took 19 minutes on 8 cores, with each bench's runs and time
-       printed at its end.
+     - ``.ci/run`` on a clean clone took 19 minutes on 8 cores with the model, controller and flow
+       benches and their faults (commit 2edb9b3), with each bench's runs and time printed at its
+       end.
 
 Recorded runs
 -------------

@@ -139,6 +139,7 @@ commit 71d4b63, SIGNOFF PASS). The core measures 160 by 130 um.
 
 The whole `signoff run signoff/lapwing.toml` on commit c07ebfa took 20.5 minutes of wall time on 8
 cores. The 100 seeded ripple and offset runs take 62% of its simulation time and the model bench 11%.
+`.ci/run` on a clean clone of commit 2edb9b3, with an empty HOME, took 19 minutes in all.
 
 ## Running it
 
