@@ -34,7 +34,6 @@ option numdgt=8
 tran 10p 200n
 
 * Time the second hold start from phi2 to the flip gate and the short gate
-let half = {vdd} / 2
 let flip_vgs = v(xflip_p.gate) - v(outp)
 let short_level = v(gshort) - (0.9 + {vdd}) / 2
 meas tran phi2_edge when v(phi2) = {vdd / 2} rise=2

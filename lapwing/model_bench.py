@@ -10,14 +10,13 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from lapwing import measure, model, post
+from lapwing import measure, model, post, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 TOP = ROOT / "spice" / "lapwing_th.spice"
 HARNESS = BENCHES / "harness.spice"
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
-BOLTZMANN = 1.380649e-23
 
 # Fit band of the closed loop, in multiples of its -3 dB frequency
 FIT_SPAN = 1.0
@@ -71,7 +70,7 @@ def _expand(lines, folder, depth=0):
 
 
 def run_deck(name, deck, folder, header, netlist, outputs=()):
-    """Run one block deck in its own folder and return its log text."""
+    """Run one block deck in its own folder and return that folder."""
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     path = work / "run.sp"
@@ -215,7 +214,7 @@ def block_parameters(folder, header, netlist, temp_c):
     values["hold_delay"] = 1e-9 * post.read_log_figures(work / "run.log",
                                                         ("hold_delay_ns",))["hold_delay_ns"]
 
-    values["temp_k"] = temp_c + 273.15
+    values["temp_k"] = temp_c + sizing.ZERO_CELSIUS
     extras = {"fit_rms": fit["fit_rms"], "ron_max": ron["ron_max"]}
     return values, extras
 
@@ -247,11 +246,10 @@ def main(argv):
         raise RuntimeError(f"{netlist}: no ota_core in the netlist")
 
     # Simulate the blocks and write the parameters
-    values, extras = block_parameters(folder, header, netlist, float(settings["SIGNOFF_TEMP"]))
+    temp_c = float(settings["SIGNOFF_TEMP"])
+    values, extras = block_parameters(folder, header, netlist, temp_c)
     parameters = folder / "model.params"
     model.write_parameters(values, parameters, f"lapwing-hold model parameters at {corner}")
-    if len(argv) > 1:
-        model.write_parameters(values, argv[1], f"lapwing-hold model parameters at {corner}")
 
     # Run the model's step and sine
     model.build(folder / "model")
@@ -278,14 +276,9 @@ def main(argv):
         "hold_delay_ns": values["hold_delay"] * 1e9,
         "beta": values["beta"],
         "cs_pf": values["cs"] * 1e12,
-        "ktc_uvrms": 1e6 * math.sqrt(2 * BOLTZMANN * values["temp_k"]
-                                     * (values["cs"] + values["cp"])) / values["cs"],
+        "ktc_uvrms": 1e6 * math.sqrt(sizing.sampled_noise(values["cs"], values["cp"], temp_c)),
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report(figures)
 
 
 if __name__ == "__main__":

@@ -21,6 +21,12 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def bench_folder(run, bench, corner):
     folder = Path(run) / "spec" / bench / corner
     if not folder.is_dir():
@@ -45,13 +51,10 @@ def settling_plot(run, output):
     data = measure.read_wrdata(bench_folder(run, "settle", corner) / "settle.dat")
 
     # Compare each point with the same ripple phase one period later, as the bench does
-    t = data["time"]
-    start = post.LEADIN_PERIODS * post.PERIOD + post.HOLD_START
-    grid = np.arange(start, start + 45e-9, 1e-11)
-    difference = post.differential(data)
-    final = measure.sample_at(t, difference, np.array([grid[-1] + post.RIPPLE_PERIOD]))[0]
-    error = (measure.sample_at(t, difference, grid)
-             - measure.sample_at(t, difference, grid + post.RIPPLE_PERIOD))
+    grid, error, final = post.step_error(data)
+    start = grid[0]
+    shown = grid <= start + 45e-9
+    grid, error = grid[shown], error[shown]
 
     # Overlay the model's step at the same corner
     step_times, step = model.read_step(bench_folder(run, "model", corner) / "model" / "step.dat")
@@ -69,9 +72,7 @@ def settling_plot(run, output):
     axis.set_title(f"1 V differential step at {corner}")
     axis.legend()
     axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 # Loop gain
@@ -101,9 +102,7 @@ def loop_plot(run, output, corner="tt"):
     lower.set_xlabel("frequency (Hz)")
     for axis in (upper, lower):
         axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 # Noise
@@ -121,9 +120,7 @@ def noise_plot(run, output, corner="ss_hot_temp_125"):
     label = corner.replace("_temp_125", ", 125 C")
     axis.set_title(f"differential output noise in hold at {label} (.noise estimate)", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 # Model sine
@@ -150,9 +147,7 @@ def model_sine_plot(run, output, corner="tt"):
     right.set_title(f"4096-sample spectrum, SNDR {sndr:.1f} dB")
     for axis in (left, right):
         axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    save(figure, output)
 
 
 def main(argv=None):

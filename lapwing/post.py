@@ -104,9 +104,9 @@ def offset_figures(data, samples=10):
     return {"offset_mv": abs(float(np.mean(held))) * 1e3}
 
 
-def settle_figures(data, step=1e-11):
-    """Settling of the first hold after the lead-in, against the output one ripple period later."""
-    check_leadin(data)
+def step_error(data, step=1e-11):
+    """Error of the first hold after the lead-in against the output one ripple period later,
+    on a grid from phi2 rising, with the final value."""
     t = data["time"]
     output = differential(data)
     start = LEADIN_PERIODS * PERIOD + HOLD_START
@@ -119,6 +119,14 @@ def settle_figures(data, step=1e-11):
     error = (measure.sample_at(t, output, grid)
              - measure.sample_at(t, output, grid + RIPPLE_PERIOD))
     final = measure.sample_at(t, output, np.array([grid[-1] + RIPPLE_PERIOD]))[0]
+    return grid, error, final
+
+
+def settle_figures(data, step=1e-11):
+    """Settling of the first hold after the lead-in, against the output one ripple period later."""
+    check_leadin(data)
+    grid, error, final = step_error(data, step)
+    start = grid[0]
     band = SETTLE_BAND * abs(final)
     settle = measure.settling_time(grid, error, start, 0.0, band)
     figures = {"settle_ns": settle * 1e9, "final_v": final}
