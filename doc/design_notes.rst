@@ -329,15 +329,17 @@ Model and controller
 
 Closed-loop fit above the bandwidth
    The model bench first fitted the third-order closed loop up to three times its -3 dB frequency
-   and stopped at tt with an rms error of 5%. Above the crossover the loop gain flattens on the
-   Ahuja shelf, so the closed loop has a shelf near -5 dB that no third-order response has. The fit
-   now runs up to the -3 dB frequency, where it leaves 0.6 to 0.9% at every corner. A fit of three
-   real poles (zeta above 1) is not unique in that band, but its settling time is, within 1% in
-   the unit test.
+   and stopped at tt with an rms error of 5% (``signoff sim signoff/lapwing.toml model`` at tt,
+   extracted core, on the files that became commit bbf2c1c). Above the crossover the loop gain
+   flattens on the Ahuja shelf, so the closed loop has a shelf near -5 dB that no third-order
+   response has. The fit now runs up to the -3 dB frequency, where it leaves 0.6 to 0.9% at every
+   corner in the whole run on commit c07ebfa. A fit of three real poles (zeta above 1) is not unique
+   in that band, but its settling time is, within 1% in the unit test.
 
 Switch resistance from an open switch
-   The first resistance fit read ron0 = -5e7 Ohm, because the ramp's first 11 ns hold the input at
-   0.65 V while the switch is still open and reads 5 GOhm. The fit now takes the ramp from 11 ns.
+   The first resistance fit read ron0 = -5e7 Ohm in the first model run at every corner (``signoff
+   sim``, schematic switch), because the ramp's first 11 ns hold the input at 0.65 V while the
+   switch is still open and reads 5 GOhm. The fit now takes the ramp from 11 ns.
 
 Model against the transistors
    The model_agreement row compares the 0.05% settling time of the model's 1 V step with the
@@ -395,6 +397,12 @@ Model against the transistors
    mode at each hold start (Common-mode pull of the sine), and the recovery of the output CMFB,
    which no differential small-signal loop shows, is the likely cause. It was not simulated apart.
    The row stays in ``signoff/pending`` with these figures.
+
+Noise spectrum plot
+   The noise bench's first spectrum output stopped every noise run of the whole sign-off run on
+   commit bbf2c1c with "no such plot named noise1". The deck runs an op before the noise analysis,
+   and ngspice then numbers the noise plots noise2 and noise3. The bench now writes the spectrum
+   from ``setplot previous``, the plot before the integrated noise.
 
 Icarus version
    The model reads its parameter file with ``$fgets`` into a string and uses ``break`` and
