@@ -14,9 +14,10 @@ iref_source 0 iref 10u
 vclock1 c_cm1 0 0
 vclock2 c_cm2 0 {vdd}
 
-xota topn topp ota_outp ota_outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd 0 ota_core
+xota topn topp ota_outp ota_outn o1p o1n ctl1 ctl2p ctl2n vtail vcasn vcasp vdd 0 ota_core
 xbias iref vcm vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
-xcmfb_out outp outn ctl2 vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
+xcmfb_out_p outp outn ctl2p o1p vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
+xcmfb_out_n outp outn ctl2n o1n vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
 xcmfb_first o1p o1n ctl1 vrep vbp c_cm1 c_cm2 vdd 0 cmfb
 
 * Probe sources at the outputs, inside the loop
@@ -55,7 +56,8 @@ cwire_outn outn 0 40f
 cwire_o1p o1p 0 5f
 cwire_o1n o1n 0 5f
 cwire_ctl1 ctl1 0 5f
-cwire_ctl2 ctl2 0 10f
+cwire_ctl2p ctl2p 0 10f
+cwire_ctl2n ctl2n 0 10f
 
 * DC equivalents of the loops, which are capacitive in hold
 * Each summing node is held at vcm through 10 MOhm, with the differential output fed back, so the
@@ -70,7 +72,8 @@ rsum_n sum_n topn 10meg noisy=0
 bsettle_ctl1 settle_ctl1 0 v = v(vbp) + (v(o1p) + v(o1n)) / 2 - v(vrep)
 bsettle_ctl2 settle_ctl2 0 v = v(vbn2) + (v(outp) + v(outn)) / 2 - v(vcm)
 rsettle_ctl1 settle_ctl1 ctl1 1meg noisy=0
-rsettle_ctl2 settle_ctl2 ctl2 1meg noisy=0
+rsettle_ctl2p settle_ctl2 ctl2p 1meg noisy=0
+rsettle_ctl2n settle_ctl2 ctl2n 1meg noisy=0
 
 * Start near the hold levels
 .nodeset v(outp)=0.9 v(outn)=0.9 v(topp)=0.9 v(topn)=0.9 v(o1p)=1.0 v(o1n)=1.0
@@ -95,7 +98,7 @@ let node_outp = v(outp)
 let node_outn = v(outn)
 let node_vdd = v(vdd)
 echo "levels: outp $&v(outp) outn $&v(outn) o1p $&v(o1p) o1n $&v(o1n) tail $&node_tail"
-echo "levels: xp $&node_xp xn $&node_xn yp $&node_yp yn $&node_yn ctl1 $&v(ctl1) ctl2 $&v(ctl2)"
+echo "levels: xp $&node_xp xn $&node_xn yp $&node_yp yn $&node_yn ctl1 $&v(ctl1) ctl2p $&v(ctl2p) ctl2n $&v(ctl2n)"
 
 * Check the common modes and the differential output
 * A Castello loop passes the replica's own error to the output. This bench on the schematic shows

@@ -11,8 +11,9 @@ xinput_n inn botn c_in vdd 0 bootstrap_switch
 xflip_p outp botp c_flip vdd 0 bootstrap_switch
 xflip_n outn botn c_flip vdd 0 bootstrap_switch
 xsampling botp botn topp topn outp outn o1p o1n vcm gtop gshort gzero 0 sampling_network
-xota topn topp ota_outp ota_outn o1p o1n ctl1_ota ctl2_ota vtail vcasn vcasp vdd 0 ota_core
-xcmfb_out outp outn ctl2_cmfb vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
+xota topn topp ota_outp ota_outn o1p o1n ctl1_ota ctl2p_ota ctl2n_ota vtail vcasn vcasp vdd 0 ota_core
+xcmfb_out_p outp outn ctl2p_cmfb o1p vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
+xcmfb_out_n outp outn ctl2n_cmfb o1n vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
 xcmfb_first o1p o1n ctl1_cmfb vrep vbp c_cm1 c_cm2 vdd 0 cmfb
 xbias iref vcm vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
 
@@ -26,7 +27,8 @@ cwire_outn outn 0 40f
 cwire_o1p o1p 0 5f
 cwire_o1n o1n 0 5f
 cwire_ctl1 ctl1_cmfb 0 5f
-cwire_ctl2 ctl2_cmfb 0 10f
+cwire_ctl2p ctl2p_cmfb 0 10f
+cwire_ctl2n ctl2n_cmfb 0 10f
 cwire_c_in c_in 0 15f
 cwire_c_flip c_flip 0 15f
 cwire_c_top c_top 0 10f
@@ -44,12 +46,15 @@ iprobe_p 0 outp dc 0 ac 0
 iprobe_n 0 outn dc 0 ac 0
 vprobe_ctl1 ctl1_ota ctl1_cmfb dc 0 ac 0
 iprobe_ctl1 0 ctl1_ota dc 0 ac 0
-vprobe_ctl2 ctl2_ota ctl2_cmfb dc 0 ac 0
-iprobe_ctl2 0 ctl2_ota dc 0 ac 0
+vprobe_ctl2p ctl2p_ota ctl2p_cmfb dc 0 ac 0
+iprobe_ctl2p 0 ctl2p_ota dc 0 ac 0
+vprobe_ctl2n ctl2n_ota ctl2n_cmfb dc 0 ac 0
+iprobe_ctl2n 0 ctl2n_ota dc 0 ac 0
 
 * Start each CMFB control node at its nominal bias level
 rstart_ctl1 ctl1_cmfb vbp 10g noisy=0
-rstart_ctl2 ctl2_cmfb vbn2 10g noisy=0
+rstart_ctl2p ctl2p_cmfb vbn2 10g noisy=0
+rstart_ctl2n ctl2n_cmfb vbn2 10g noisy=0
 
 * DC equivalents of the hold phase's capacitive loops
 * Each capacitive loop gets a noiseless resistive divider in parallel, so that the operating point
@@ -71,10 +76,14 @@ vbase_topp base_topp 0 6.2
 vbase_topn base_topn 0 6.2
 bhold_topp hold_topp 0 v = v(base_topp) - 6.7 * (v(botp) + v(botn)) / 2
 bhold_topn hold_topn 0 v = v(base_topn) - 6.7 * (v(botp) + v(botn)) / 2
-rdc_ctl2p outp ctl2_cmfb 1e15 noisy=0
-rdc_ctl2n outn ctl2_cmfb 1e15 noisy=0
-rhold_ctl2 ctl2_cmfb hold_ctl2 1e15 noisy=0
-vhold_ctl2 hold_ctl2 0 0.6
+rdc_ctl2pp outp ctl2p_cmfb 1e15 noisy=0
+rdc_ctl2pn outn ctl2p_cmfb 1e15 noisy=0
+rhold_ctl2p ctl2p_cmfb hold_ctl2p 1e15 noisy=0
+vhold_ctl2p hold_ctl2p 0 0.6
+rdc_ctl2np outp ctl2n_cmfb 1e15 noisy=0
+rdc_ctl2nn outn ctl2n_cmfb 1e15 noisy=0
+rhold_ctl2n ctl2n_cmfb hold_ctl2n 1e15 noisy=0
+vhold_ctl2n hold_ctl2n 0 0.6
 rdc_ctl1p o1p ctl1_cmfb 1e15 noisy=0
 rdc_ctl1n o1n ctl1_cmfb 1e15 noisy=0
 rhold_ctl1 ctl1_cmfb hold_ctl1 1e15 noisy=0

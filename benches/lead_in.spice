@@ -8,6 +8,7 @@
 bstart_ctl1 start_ctl1 0 v = (v(xdut.o1p) + v(xdut.o1n)) / 2 + v(xdut.vbp) - v(xdut.vrep)
 bstart_ctl2 start_ctl2 0 v = (v(outp) + v(outn)) / 2 + v(xdut.vbn2) - v(vcm)
 rstart_ctl1 xdut.ctl1 start_ctl1 10g noisy=0
-rstart_ctl2 xdut.ctl2 start_ctl2 10g noisy=0
+rstart_ctl2p xdut.ctl2p start_ctl2 10g noisy=0
+rstart_ctl2n xdut.ctl2n start_ctl2 10g noisy=0
 rstart_topp xdut.topp vcm 10g noisy=0
 rstart_topn xdut.topn vcm 10g noisy=0

@@ -39,7 +39,7 @@ xreset_n loadn reset_gate vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 vinp inp_source 0 dc 0.9 sin(0.9 0.25 {frequency})
 vinn inn_source 0 dc 0.9 sin(0.9 -0.25 {frequency})
 
-.save v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2) v(track_en)
+.save v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n) v(track_en)
 
 .control
 set num_threads=1
@@ -49,6 +49,6 @@ option numdgt=8
 
 * Run the 2 us lead-in and the 64-period long hold
 tran 0.5n 8.4u
-wrdata long_hold.dat v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2) v(track_en)
+wrdata long_hold.dat v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n) v(track_en)
 .endc
 .end

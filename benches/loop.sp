@@ -36,15 +36,19 @@ let ti_dm = i(vprobe_p) / (1 - i(vprobe_p))
 alter iprobe_p acmag = 0
 alter iprobe_n acmag = 0
 
-* Output common-mode loop at its control node
-alter vprobe_ctl2 acmag = 1
+* Output common-mode loop at both sinks' gates, in phase
+alter vprobe_ctl2p acmag = 1
+alter vprobe_ctl2n acmag = 1
 ac dec 20 1k 10g
-let tv_cm2 = -v(ctl2_cmfb) / v(ctl2_ota)
-alter vprobe_ctl2 acmag = 0
-alter iprobe_ctl2 acmag = 1
+let tv_cm2 = -v(ctl2p_cmfb) / v(ctl2p_ota)
+alter vprobe_ctl2p acmag = 0
+alter vprobe_ctl2n acmag = 0
+alter iprobe_ctl2p acmag = 1
+alter iprobe_ctl2n acmag = 1
 ac dec 20 1k 10g
-let ti_cm2 = i(vprobe_ctl2) / (1 - i(vprobe_ctl2))
-alter iprobe_ctl2 acmag = 0
+let ti_cm2 = i(vprobe_ctl2p) / (1 - i(vprobe_ctl2p))
+alter iprobe_ctl2p acmag = 0
+alter iprobe_ctl2n acmag = 0
 
 * First-stage common-mode loop at its control node
 alter vprobe_ctl1 acmag = 1

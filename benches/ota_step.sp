@@ -14,7 +14,7 @@ rsupply supply vdd 1
 vinp inp_source 0 0.95
 vinn inn_source 0 0.85
 
-.save v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+.save v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n)
 
 .control
 set num_threads=1
@@ -24,6 +24,6 @@ option numdgt=8
 
 * Run the lead-in and the measured hold
 tran 0.1n 2.1u
-wrdata ota_step.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+wrdata ota_step.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n)
 .endc
 .end

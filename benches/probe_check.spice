@@ -13,8 +13,10 @@ let level = v(o1n)[last]
 set level_o1n = "$&level"
 let level = v(ctl1_cmfb)[last]
 set level_ctl1 = "$&level"
-let level = v(ctl2_cmfb)[last]
-set level_ctl2 = "$&level"
+let level = v(ctl2p_cmfb)[last]
+set level_ctl2p = "$&level"
+let level = v(ctl2n_cmfb)[last]
+set level_ctl2n = "$&level"
 let level = v(topp)[last]
 set level_topp = "$&level"
 let level = v(topn)[last]
@@ -38,17 +40,22 @@ let level = 7.7 * $level_topp - 6.7 * ($level_botp - $level_botn) / 2
 set hold_topp = "$&level"
 let level = 7.7 * $level_topn - 6.7 * ($level_botn - $level_botp) / 2
 set hold_topn = "$&level"
-let level = 2 * $level_ctl2 - ($level_outp + $level_outn) / 2
-set hold_ctl2 = "$&level"
+let level = 2 * $level_ctl2p - ($level_outp + $level_outn) / 2
+set hold_ctl2p = "$&level"
+let level = 2 * $level_ctl2n - ($level_outp + $level_outn) / 2
+set hold_ctl2n = "$&level"
 let level = 2 * $level_ctl1 - ($level_o1p + $level_o1n) / 2
 set hold_ctl1 = "$&level"
 alter rdc_topp = 10meg
 alter rdc_topn = 10meg
 alter rhold_topp = 67meg
 alter rhold_topn = 67meg
-alter rdc_ctl2p = 10meg
-alter rdc_ctl2n = 10meg
-alter rhold_ctl2 = 5meg
+alter rdc_ctl2pp = 10meg
+alter rdc_ctl2pn = 10meg
+alter rhold_ctl2p = 5meg
+alter rdc_ctl2np = 10meg
+alter rdc_ctl2nn = 10meg
+alter rhold_ctl2n = 5meg
 alter rdc_ctl1p = 10meg
 alter rdc_ctl1n = 10meg
 alter rhold_ctl1 = 5meg
@@ -58,7 +65,8 @@ alter rhold_next_p = 10meg
 alter rhold_next_n = 10meg
 alter vbase_topp dc = $hold_topp
 alter vbase_topn dc = $hold_topn
-alter vhold_ctl2 dc = $hold_ctl2
+alter vhold_ctl2p dc = $hold_ctl2p
+alter vhold_ctl2n dc = $hold_ctl2n
 alter vhold_ctl1 dc = $hold_ctl1
 alter vhold_flip_p dc = $level_flip_p
 alter vhold_flip_n dc = $level_flip_n
@@ -72,7 +80,8 @@ let error = max(error, abs(v(outn) - $level_outn))
 let error = max(error, abs(v(o1p) - $level_o1p))
 let error = max(error, abs(v(o1n) - $level_o1n))
 let error = max(error, abs(v(ctl1_cmfb) - $level_ctl1))
-let error = max(error, abs(v(ctl2_cmfb) - $level_ctl2))
+let error = max(error, abs(v(ctl2p_cmfb) - $level_ctl2p))
+let error = max(error, abs(v(ctl2n_cmfb) - $level_ctl2n))
 let error = max(error, abs(v(topp) - $level_topp))
 let error = max(error, abs(v(topn) - $level_topn))
 let error_mv = error * 1000

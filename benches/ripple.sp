@@ -13,7 +13,7 @@ xdut inp inn outp outn vcm iref phi1 phi1e phi2 track_en zero_en vdd 0 lapwing_t
 vinp inp_source 0 1.025
 vinn inn_source 0 0.775
 
-.save v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+.save v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n)
 
 .control
 set num_threads=1
@@ -23,6 +23,6 @@ option numdgt=8
 
 * Run the lead-in and 20 held samples
 tran 1n 4u
-wrdata ripple.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+wrdata ripple.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n)
 .endc
 .end

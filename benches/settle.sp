@@ -20,7 +20,7 @@ bphi2 phi2_source 0 v = time < 2.07u ? v(phi2_free) : {vdd}
 vinp inp_source 0 pwl(0 0.65 1.96u 0.65 1.9602u 1.15)
 vinn inn_source 0 pwl(0 1.15 1.96u 1.15 1.9602u 0.65)
 
-.save v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+.save v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n)
 
 .control
 set num_threads=1
@@ -30,6 +30,6 @@ option numdgt=8
 
 * Run the lead-in, the step and the stretched hold
 tran 0.2n 3.1u
-wrdata settle.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2)
+wrdata settle.dat v(outp) v(outn) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n)
 .endc
 .end

@@ -14,7 +14,7 @@ xdut inp inn outp outn vcm iref phi1 phi1e phi2 track_en zero_en vdd 0 lapwing_t
 vinp inp_source 0 dc 0.9 sin(0.9 0.25 {frequency})
 vinn inn_source 0 dc 0.9 sin(0.9 -0.25 {frequency})
 
-.save v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2) v(supply) i(vsupply)
+.save v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n) v(supply) i(vsupply)
 
 .control
 set num_threads=1
@@ -24,6 +24,6 @@ option numdgt=8
 
 * Run the 2 us lead-in and the 64-sample record
 tran 0.5n 8.4u
-wrdata sine.dat v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2) v(supply) i(vsupply)
+wrdata sine.dat v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n) v(supply) i(vsupply)
 .endc
 .end

@@ -16,7 +16,7 @@ rsupply supply vdd 1
 vinp inp_source 0 1.025
 vinn inn_source 0 0.775
 
-.save v(outp) v(outn) v(vcm) v(vdd) v(ramp) v(xdut.ctl1) v(xdut.ctl2)
+.save v(outp) v(outn) v(vcm) v(vdd) v(ramp) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n)
 
 .control
 set num_threads=1
@@ -26,6 +26,6 @@ option numdgt=8
 
 * Start every node at 0 V
 tran 0.5n 6u uic
-wrdata startup.dat v(outp) v(outn) v(vcm) v(vdd) v(ramp) v(xdut.ctl1) v(xdut.ctl2)
+wrdata startup.dat v(outp) v(outn) v(vcm) v(vdd) v(ramp) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n)
 .endc
 .end

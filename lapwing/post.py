@@ -38,7 +38,7 @@ def differential(data, positive="v(outp)", negative="v(outn)"):
     return data[positive] - data[negative]
 
 
-def check_leadin(data, periods=LEADIN_PERIODS, controls=("v(xdut.ctl1)", "v(xdut.ctl2)")):
+def check_leadin(data, periods=LEADIN_PERIODS, controls=("v(xdut.ctl1)", "v(xdut.ctl2p)", "v(xdut.ctl2n)")):
     """Raise LeadInError unless both loops have converged by the last lead-in period."""
     cycles = int(round(RIPPLE_PERIOD / PERIOD))
     if periods <= cycles:

@@ -1,5 +1,5 @@
 * switched-capacitor common-mode feedback, output
-.subckt cmfb_out inp inn ctl ref bias clk1 clk2 vdd vss
+.subckt cmfb_out inp inn ctl drive ref bias clk1 clk2 vdd vss
 
 * clock complements
 xinv1p clk1_b clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,6 +36,11 @@ xctlpn controlp clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 a
 xctlpp controlp clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, on at mid-rail at ss_cold
 xctlnn controln clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge injection
 xctlnp controln clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, on at mid-rail at ss_cold
+
+* push-pull coupling
+* Couple the side's first-stage output onto the sink's gate. The sink then pulls as its driver
+* lets go, while the sense capacitors still set the whole gate's level.
+xpush drive ctl sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 ; 400 fF, met3 plate on ctl keeps the o1 load low
 
 * wire loads inside the cell
 cwire_sensep sensep vss 2f ; wire estimate

@@ -32,10 +32,12 @@ xsampling botp botn topp topn outp outn o1p o1n vcm gtop gshort gzero vss sampli
 
 * amplifier
 * The capacitor that samples inp sits on the inverting input, so outp follows inp.
-xota topn topp outp outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd vss ota_core
+xota topn topp outp outn o1p o1n ctl1 ctl2p ctl2n vtail vcasn vcasp vdd vss ota_core
 
 * common-mode feedback
-xcmfb_out outp outn ctl2 vcm vbn2 c_cm1 c_cm2 vdd vss cmfb_out
+* Each sink's gate has its own output network, which senses both outputs.
+xcmfb_out_p outp outn ctl2p o1p vcm vbn2 c_cm1 c_cm2 vdd vss cmfb_out
+xcmfb_out_n outp outn ctl2n o1n vcm vbn2 c_cm1 c_cm2 vdd vss cmfb_out
 xcmfb_first o1p o1n ctl1 vrep vbp c_cm1 c_cm2 vdd vss cmfb
 
 * bias
@@ -51,7 +53,8 @@ cwire_outn outn vss 40f ; wire estimate
 cwire_o1p o1p vss 5f ; wire estimate
 cwire_o1n o1n vss 5f ; wire estimate
 cwire_ctl1 ctl1 vss 5f ; wire estimate
-cwire_ctl2 ctl2 vss 10f ; wire estimate
+cwire_ctl2p ctl2p vss 10f ; wire estimate
+cwire_ctl2n ctl2n vss 10f ; wire estimate
 cwire_c_in c_in vss 15f ; wire estimate
 cwire_c_flip c_flip vss 15f ; wire estimate
 cwire_c_top c_top vss 10f ; wire estimate

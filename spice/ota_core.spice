@@ -1,5 +1,5 @@
 * two-stage cascode-compensated OTA
-.subckt ota_core inp inn outp outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd vss
+.subckt ota_core inp inn outp outn o1p o1n ctl1 ctl2p ctl2n vtail vcasn vcasp vdd vss
 
 * tail
 xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 ; six times the bias diode, 0.55 mA at tt
@@ -25,8 +25,9 @@ xdrivep outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd
 xdriven outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 4.3, its 0.89 V VSG is the load and cascode headroom
 
 * second-stage current sources
-xsinkp outp ctl2 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 5.6, long for low noise
-xsinkn outn ctl2 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 5.6, long for low noise
+* Each sink has its own gate, so that it can pull with its side's first-stage output.
+xsinkp outp ctl2p vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 5.6, long for low noise
+xsinkn outn ctl2n vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/ID 5.6, long for low noise
 
 * Ahuja compensation
 * Cc is split between the NMOS and the PMOS cascode sources. Both cascodes then carry the
