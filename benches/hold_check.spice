@@ -1,7 +1,7 @@
 * hold-phase lead-in and operating-point check
 
-* Converge in a transient that ends in the hold phase
-tran 1n 1.29u
+* Converge in a transient that ends where a held value is read, 1 ns before phi2 falls
+tran 1n 1.297u
 let last = length(time) - 1
 let level = v(outp)[last]
 set level_outp = "$&level"
@@ -40,9 +40,9 @@ let level = 7.7 * $level_topp - 6.7 * ($level_botp - $level_botn) / 2
 set hold_topp = "$&level"
 let level = 7.7 * $level_topn - 6.7 * ($level_botn - $level_botp) / 2
 set hold_topn = "$&level"
-let level = 2 * $level_ctl2p - ($level_outp + $level_outn) / 2
+let level = 3 * $level_ctl2p - $level_outp - $level_outn
 set hold_ctl2p = "$&level"
-let level = 2 * $level_ctl2n - ($level_outp + $level_outn) / 2
+let level = 3 * $level_ctl2n - $level_outp - $level_outn
 set hold_ctl2n = "$&level"
 let level = 2 * $level_ctl1 - ($level_o1p + $level_o1n) / 2
 set hold_ctl1 = "$&level"
@@ -50,15 +50,16 @@ alter rdc_topp = 10meg
 alter rdc_topn = 10meg
 alter rhold_topp = 67meg
 alter rhold_topn = 67meg
-alter rdc_ctl2pp = 10meg
-alter rdc_ctl2pn = 10meg
-alter rhold_ctl2p = 5meg
-alter rdc_ctl2np = 10meg
-alter rdc_ctl2nn = 10meg
-alter rhold_ctl2n = 5meg
-alter rdc_ctl1p = 10meg
-alter rdc_ctl1n = 10meg
-alter rhold_ctl1 = 5meg
+* Hold each control node through 100 kOhm at the level that its Castello network keeps, the
+* sensed common mode times the node's capacitive ratio plus the stored difference. Each sink
+* gate's ratio is that of its capacitors in hold: 600 fF of sense and refresh capacitance to each
+* output against about 590 fF to the push-pull capacitor and the sink's gate (170 fF of Cgg at
+* tt), so the output loop's gain read at 1 kHz is the gain that it has within a hold. A buffered
+* level loads no output, and is stiff enough that the sharing switches' leakage at 125 C moves
+* no node by more than a fraction of a mV.
+alter rdc_ctl2p = 100k
+alter rdc_ctl2n = 100k
+alter rdc_ctl1 = 100k
 alter rhold_flip_p = 10meg
 alter rhold_flip_n = 10meg
 alter rhold_next_p = 10meg
@@ -74,6 +75,8 @@ alter vhold_next_p dc = $level_next_p
 alter vhold_next_n dc = $level_next_n
 
 * Check the operating point against the transient
+* Open the start switches, which the operating point would otherwise close.
+altermod release_switch ron=1e15
 op
 let error = abs(v(outp) - $level_outp)
 let error = max(error, abs(v(outn) - $level_outn))

@@ -20,17 +20,14 @@ vbase_topp base_topp 0 6.2
 vbase_topn base_topn 0 6.2
 bhold_topp hold_topp 0 v = v(base_topp) - 6.7 * (v(xdut.botp) + v(xdut.botn)) / 2
 bhold_topn hold_topn 0 v = v(base_topn) - 6.7 * (v(xdut.botp) + v(xdut.botn)) / 2
-rdc_ctl2pp outp xdut.ctl2p 1e15 noisy=0
-rdc_ctl2pn outn xdut.ctl2p 1e15 noisy=0
-rhold_ctl2p xdut.ctl2p hold_ctl2p 1e15 noisy=0
+bdc_ctl2p dc_ctl2p 0 v = (v(outp) + v(outn) + v(hold_ctl2p)) / 3
+rdc_ctl2p xdut.ctl2p dc_ctl2p 1e15 noisy=0
 vhold_ctl2p hold_ctl2p 0 0.6
-rdc_ctl2np outp xdut.ctl2n 1e15 noisy=0
-rdc_ctl2nn outn xdut.ctl2n 1e15 noisy=0
-rhold_ctl2n xdut.ctl2n hold_ctl2n 1e15 noisy=0
+bdc_ctl2n dc_ctl2n 0 v = (v(outp) + v(outn) + v(hold_ctl2n)) / 3
+rdc_ctl2n xdut.ctl2n dc_ctl2n 1e15 noisy=0
 vhold_ctl2n hold_ctl2n 0 0.6
-rdc_ctl1p xdut.o1p xdut.ctl1 1e15 noisy=0
-rdc_ctl1n xdut.o1n xdut.ctl1 1e15 noisy=0
-rhold_ctl1 xdut.ctl1 hold_ctl1 1e15 noisy=0
+bdc_ctl1 dc_ctl1 0 v = (v(xdut.o1p) + v(xdut.o1n)) / 4 + v(hold_ctl1) / 2
+rdc_ctl1 xdut.ctl1 dc_ctl1 1e15 noisy=0
 vhold_ctl1 hold_ctl1 0 0.6
 
 * bootstrapped gates of the closed switches, held at their lead-in levels

@@ -51,10 +51,25 @@ iprobe_ctl2p 0 ctl2p_ota dc 0 ac 0
 vprobe_ctl2n ctl2n_ota ctl2n_cmfb dc 0 ac 0
 iprobe_ctl2n 0 ctl2n_ota dc 0 ac 0
 
-* Start each CMFB control node at its nominal bias level
-rstart_ctl1 ctl1_cmfb vbp 10g noisy=0
-rstart_ctl2p ctl2p_cmfb vbn2 10g noisy=0
-rstart_ctl2n ctl2n_cmfb vbn2 10g noisy=0
+* Start from the nominal levels
+* Hold each CMFB control node at its replica level, each summing node and output at vcm and each
+* first-stage output at its replica level through the first track phase, and release them at
+* 145 ns, as the transient benches' lead-in does. The sources are buffered copies.
+bstart_vcm start_vcm 0 v = v(vcm)
+bstart_vbp start_vbp 0 v = v(vbp)
+bstart_vbn2 start_vbn2 0 v = v(vbn2)
+bstart_vrep start_vrep 0 v = v(vrep)
+vrelease release 0 pwl(0 1 144n 1 145n 0)
+.model release_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+sstart_ctl1 ctl1_cmfb start_vbp release 0 release_switch
+sstart_ctl2p ctl2p_cmfb start_vbn2 release 0 release_switch
+sstart_ctl2n ctl2n_cmfb start_vbn2 release 0 release_switch
+sstart_topp topp start_vcm release 0 release_switch
+sstart_topn topn start_vcm release 0 release_switch
+sstart_outp outp start_vcm release 0 release_switch
+sstart_outn outn start_vcm release 0 release_switch
+sstart_o1p o1p start_vrep release 0 release_switch
+sstart_o1n o1n start_vrep release 0 release_switch
 
 * DC equivalents of the hold phase's capacitive loops
 * Each capacitive loop gets a noiseless resistive divider in parallel, so that the operating point
@@ -76,17 +91,14 @@ vbase_topp base_topp 0 6.2
 vbase_topn base_topn 0 6.2
 bhold_topp hold_topp 0 v = v(base_topp) - 6.7 * (v(botp) + v(botn)) / 2
 bhold_topn hold_topn 0 v = v(base_topn) - 6.7 * (v(botp) + v(botn)) / 2
-rdc_ctl2pp outp ctl2p_cmfb 1e15 noisy=0
-rdc_ctl2pn outn ctl2p_cmfb 1e15 noisy=0
-rhold_ctl2p ctl2p_cmfb hold_ctl2p 1e15 noisy=0
+bdc_ctl2p dc_ctl2p 0 v = (v(outp) + v(outn) + v(hold_ctl2p)) / 3
+rdc_ctl2p ctl2p_cmfb dc_ctl2p 1e15 noisy=0
 vhold_ctl2p hold_ctl2p 0 0.6
-rdc_ctl2np outp ctl2n_cmfb 1e15 noisy=0
-rdc_ctl2nn outn ctl2n_cmfb 1e15 noisy=0
-rhold_ctl2n ctl2n_cmfb hold_ctl2n 1e15 noisy=0
+bdc_ctl2n dc_ctl2n 0 v = (v(outp) + v(outn) + v(hold_ctl2n)) / 3
+rdc_ctl2n ctl2n_cmfb dc_ctl2n 1e15 noisy=0
 vhold_ctl2n hold_ctl2n 0 0.6
-rdc_ctl1p o1p ctl1_cmfb 1e15 noisy=0
-rdc_ctl1n o1n ctl1_cmfb 1e15 noisy=0
-rhold_ctl1 ctl1_cmfb hold_ctl1 1e15 noisy=0
+bdc_ctl1 dc_ctl1 0 v = (v(o1p) + v(o1n)) / 4 + v(hold_ctl1) / 2
+rdc_ctl1 ctl1_cmfb dc_ctl1 1e15 noisy=0
 vhold_ctl1 hold_ctl1 0 0.6
 
 * Start the operating point near the hold phase's levels, away from the latched state

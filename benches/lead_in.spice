@@ -1,14 +1,25 @@
 * lead-in start of the control nodes
 
-* Start each CMFB control node where its network holds it in steady state, the sensed common mode
-* plus the difference of its two references, and each summing node at vcm. The 10 GOhm resistors
-* set the first operating point, where every switch at these nodes is open, and move a node by less
-* than 0.1 mV a period. Without them the first stage's output common mode starts at a rail, and
-* the CMFB needs more than the lead-in to recover at the fast corners.
-bstart_ctl1 start_ctl1 0 v = (v(xdut.o1p) + v(xdut.o1n)) / 2 + v(xdut.vbp) - v(xdut.vrep)
-bstart_ctl2 start_ctl2 0 v = (v(outp) + v(outn)) / 2 + v(xdut.vbn2) - v(vcm)
-rstart_ctl1 xdut.ctl1 start_ctl1 10g noisy=0
-rstart_ctl2p xdut.ctl2p start_ctl2 10g noisy=0
-rstart_ctl2n xdut.ctl2n start_ctl2 10g noisy=0
-rstart_topp xdut.topp vcm 10g noisy=0
-rstart_topn xdut.topn vcm 10g noisy=0
+* Hold each CMFB control node at its replica level, each summing node and output at vcm, and each
+* first-stage output at its replica level, through the first track phase, and release them at
+* 45 ns. In steady state each network holds its control node at the sensed common mode plus the
+* difference of its two references, the replica level. These levels also set the charge of the
+* sense and push-pull capacitors, which the Castello refresh removes by only a third each period.
+* Without them the operating point left the OTA railed, and 10 GOhm start resistors could not hold
+* the nodes against the sharing switches' leakage at 125 C. The sources are buffered copies, so
+* that no reference node is loaded.
+bstart_vcm start_vcm 0 v = v(vcm)
+bstart_vbp start_vbp 0 v = v(xdut.vbp)
+bstart_vbn2 start_vbn2 0 v = v(xdut.vbn2)
+bstart_vrep start_vrep 0 v = v(xdut.vrep)
+vrelease release 0 pwl(0 1 44n 1 45n 0)
+.model release_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+sstart_ctl1 xdut.ctl1 start_vbp release 0 release_switch
+sstart_ctl2p xdut.ctl2p start_vbn2 release 0 release_switch
+sstart_ctl2n xdut.ctl2n start_vbn2 release 0 release_switch
+sstart_topp xdut.topp start_vcm release 0 release_switch
+sstart_topn xdut.topn start_vcm release 0 release_switch
+sstart_outp outp start_vcm release 0 release_switch
+sstart_outn outn start_vcm release 0 release_switch
+sstart_o1p xdut.o1p start_vrep release 0 release_switch
+sstart_o1n xdut.o1n start_vrep release 0 release_switch
