@@ -32,8 +32,8 @@ CAPACITORS = {
 
 # Net names of each half
 HALVES = {
-    "p": {"x": "xp", "o1": "o1p", "y": "yp", "out": "outp"},
-    "n": {"x": "xn", "o1": "o1n", "y": "yn", "out": "outn"},
+    "p": {"x": "xp", "o1": "o1p", "y": "yp", "out": "outp", "ctl2": "ctl2p"},
+    "n": {"x": "xn", "o1": "o1n", "y": "yn", "out": "outn", "ctl2": "ctl2n"},
 }
 
 LAYERS = {
@@ -72,6 +72,16 @@ PLATE = 0.14  # met3 around capm
 PLATE_SPACE = 2.0  # between bottom plates of different nets
 CAPM_SPACE = 1.0  # between two capm on one plate
 TOP_CUT_PITCH = 2.0  # via3 grid on the top plates
+STRAP = 2.0  # met4 strap between the two vss rails
+
+# Supply rails
+# Each row with a supply source has a met3 rail over its source bus, labelled as a pin, and the top
+# level feeds every rail. The drop of each rail is estimated by hand from its pin on the axis to the
+# met1 over the farthest source region, at 1.3 times the typical current. The diffusion contacts
+# under each region are the device's own and are not counted. Sheet and cut resistances are those
+# of the high-resistance variants in the extract section of the kit's Magic technology for sky130A
+# ("SkyWater SKY130: Open Source rules and DRC", version 1.0.493): met1 and met2 0.145 ohm/sq,
+# met3 and met4 0.056 ohm/sq, 15 ohm a via1 cut, 8 ohm a via2 or via3 cut.
 
 # Gate contact, measured outward from the diffusion edge
 GATE_LICON = (0.30, 0.47)
@@ -380,13 +390,26 @@ class Core:
                 elif net in self.trunk_x:
                     self.trunks[half].join(net, row["buses"][net])
 
-            # Run a shared gate strap across the axis
-            if gate not in self.trunk_x:
-                bar = row["bars"][side, gate]
+            # Label a gate of each half's own on its strap, or run a shared strap across the axis
+            bar = row["bars"][side, gate]
+            if gate in self.trunk_x:
+                continue
+            if gate in HALVES[half]:
+                pen.label(HALVES[half][gate], "m1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+            else:
                 pen.rect("m1", bar[2], bar[1], 0.2, bar[3])
-        if gate not in self.trunk_x:
+        if gate not in HALVES["p"]:
             self.centre.label(gate, "m1", 0, (bar[1] + bar[3]) / 2)
         return row
+
+    # A supply rail on met3 across the column over a row's source buses, labelled as a pin
+    def rail(self, row, net, pens):
+        _, low, _, high = row["buses"][net]
+        self.centre.rect("m3", self.x0, low, self.x1, high)
+        for pen in pens:
+            via(pen, "m2", "m3", *row["buses"][net])
+        self.centre.label(net, "m3", 0, (low + high) / 2)
+        return (self.x0, low, self.x1, high)
 
     def first_nmos(self):
         print("drawing the first-stage NMOS")
@@ -402,6 +425,11 @@ class Core:
         bar = self.tail["bars"]["bottom", "vtail"]
         centre.label("vtail", "m1", 0, (bar[1] + bar[3]) / 2)
         bands.append(self.tail["box"][3] + PLAIN_SIDE)
+
+        # Tail's vss rail
+        # The tail's 0.72 mA splits at the pin, 0.36 mA a side. About 0.13 mV to the end source:
+        # 0.06 along the rail, 0.06 through the 11 via1 cuts of a region of 45 uA, 0.01 in via2.
+        self.tail_rail = self.rail(self.tail, "vss", [centre])
 
         # Input pair, ABBA over BAAB, dummies at both ends
         model, finger, length, fingers = size("pair")
@@ -457,6 +485,11 @@ class Core:
         row = self.mirrored("load", bands[-1] + BAND + PLAIN_SIDE, "ctl1", "top", "vdd", "y")
         bands.append(row["box"][3] + GATE_SIDE)
 
+        # Loads' vdd rail
+        # Each load's 0.36 mA flows in its half of the rail. About 0.15 mV to the end source:
+        # 0.03 along the rail, 0.10 through the 13 via1 cuts of a region of 89 uA, 0.01 in via2.
+        self.rail(row, "vdd", self.pens.values())
+
         # Second-stage drivers, gates taken to the first-stage output trunks
         left = -self.inner / 2 - self.widths["driver"] / 2
         row = self.mirrored("driver", bands[-1] + BAND + GATE_SIDE, "o1", "bottom", "vdd", "out", left)
@@ -467,6 +500,11 @@ class Core:
             stack(pen, left - 1.5, middle - 0.25, left - 1.0, middle + 0.25, "m1", "m2")
             self.trunks[half].join("o1", (left - 1.5, middle - 0.25, left - 1.0, middle + 0.25))
         bands.append(row["box"][3] + PLAIN_SIDE)
+
+        # Drivers' vdd rail
+        # Each driver's 0.47 mA flows in its half of the rail. About 0.56 mV to its middle source:
+        # 0.10 along the rail, 0.39 through the 9 via1 cuts of that region's 0.23 mA, 0.07 in via2.
+        self.rail(row, "vdd", self.pens.values())
 
         # One n-well under the rings
         self.pmos_ring = ladder(centre, self.x0, self.x1, bands, "n")
@@ -479,13 +517,19 @@ class Core:
         left = -self.inner / 2 - self.widths["sink"] / 2
         row = self.mirrored("sink", bands[-1] + BAND + GATE_SIDE, "ctl2", "bottom", "vss", "out", left)
         bands.append(row["box"][3] + PLAIN_SIDE)
-        ring = ladder(centre, self.x0, self.x1, bands, "p")
+        ladder(centre, self.x0, self.x1, bands, "p")
 
-        # Tie this ring to the first-stage ring on the axis
-        low, high = self.nmos_ring[3] - BAND / 2, ring[1] + BAND / 2
-        for band in (low, high):
-            stack(centre, -0.3, band - 0.3, 0.3, band + 0.3, "m1", "m3")
-        centre.rect("m3", -0.3, low - 0.3, 0.3, high + 0.3)
+        # Sinks' vss rail
+        # Each sink's 0.47 mA flows in its half of the rail. About 0.53 mV to its middle source:
+        # 0.10 along the rail, 0.39 through the 9 via1 cuts of that region's 0.23 mA, 0.04 in via2.
+        rail = self.rail(row, "vss", self.pens.values())
+
+        # Join the two vss rails on the axis
+        # Both rails are pins, so the strap only keeps vss whole. Fed from the tail's rail alone, the
+        # sinks' 0.94 mA would drop about 2.6 mV on its 2.4 ohm, so the top level feeds both rails.
+        for ends in (self.tail_rail, rail):
+            via(centre, "m3", "m4", -STRAP / 2, ends[1], STRAP / 2, ends[3])
+        centre.rect("m4", -STRAP / 2, self.tail_rail[1], STRAP / 2, rail[3])
 
     def capacitors(self):
         print("drawing the capacitors")
@@ -504,7 +548,7 @@ class Core:
             pen.rect("m3", capm_right - side_l - PLATE, load_y - PLATE, plate_right, load_y + side_l + PLATE)
             top_plate(pen, capm_right - side_l, load_y, side_l, side_l)
             rect = self.tail["buses"]["vss"]
-            pen.rect("m3", plate_right - 0.1, rect[1], x0 - 0.2, rect[3])
+            pen.rect("m3", plate_right - 0.1, rect[1], x0, rect[3])
             pen.rect("m2", x0 - 1.0, rect[1], x0, rect[3])
             via(pen, "m2", "m3", x0 - 1.0, rect[1], x0 - 0.2, rect[3])
 

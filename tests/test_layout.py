@@ -11,7 +11,7 @@ SPEC = importlib.util.spec_from_file_location("ota_core_layout", ROOT / "layout"
 layout = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(layout)
 
-PORTS = "inp inn outp outn o1p o1n ctl1 ctl2 vtail vcasn vcasp vdd vss".split()
+PORTS = "inp inn outp outn o1p o1n ctl1 ctl2p ctl2n vtail vcasn vcasp vdd vss".split()
 PROBED = "xp xn yp yn tail".split()
 
 
@@ -52,7 +52,7 @@ def test_a_changed_capacitor_fails(tmp_path, monkeypatch):
 
 
 def test_an_undrawn_device_fails(tmp_path, monkeypatch):
-    edited_netlist(tmp_path, monkeypatch, "* output loads", "xextra outp ctl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    edited_netlist(tmp_path, monkeypatch, "* output loads", "xextra outp ctl2p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
     with pytest.raises(SystemExit):
         layout.check_sizes()
 
@@ -67,6 +67,25 @@ def test_every_port_and_probed_net_is_labelled_on_its_metal(cell):
         found[label.text] = metal
     assert set(PORTS + PROBED) <= set(found)
     assert "li" not in found.values()
+
+
+def test_each_sink_gate_is_labelled_in_its_own_half(cell):
+    origins = {label.text: label.origin for label in cell.labels if label.text in ("ctl2p", "ctl2n")}
+    assert origins["ctl2p"][0] < 0 < origins["ctl2n"][0]
+    for polygon in shapes(cell, "m1"):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        assert not (x0 < 0 < x1 and y0 <= origins["ctl2p"][1] <= y1), "a met1 strap joins the sink gates"
+
+
+def test_every_supply_rail_is_a_labelled_pin():
+    core = layout.Core()
+    cell = core.draw()
+    rails = [p for p in shapes(cell, "m3") if np.allclose(np.array(p.bounding_box())[:, 0], (core.x0, core.x1))]
+    assert len(rails) == 4
+    number, _ = layout.TEXTS["m3"]
+    for rail in rails:
+        names = {label.text for label in cell.labels if label.layer == number and rail.contain(label.origin)}
+        assert names in ({"vss"}, {"vdd"})
 
 
 def test_capacitors_have_the_sizes_of_the_table(cell):
