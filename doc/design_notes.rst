@@ -240,6 +240,58 @@ Sizing prediction
    conductances, the cascode's body effect and the CMFB capacitors, so its complex pair rang longer
    than the circuit's. With a six-node hold network the prediction is 14.2 ns.
 
+Layout of the OTA core
+----------------------
+
+Supply return of the second stage
+   The second stage's guard ring joined the first stage's ring through one via1 and one via2 cut
+   on the axis and 0.41 um met1 bands, and vss was labelled on one band only. The sinks' 0.73 mA
+   then dropped about 25 mV on its way to the pin, by a hand estimate from the kit's sheet and cut
+   resistances. The output CMFB's Castello network passes a drop at the sinks' sources one for one
+   to the output common mode, whose whole budget is 10 mV. The drivers and loads drew their 1.3 mA
+   from vdd along the same kind of path. A capacitance-only extraction shows neither drop.
+
+   Each row with a supply source now has a met3 rail across the core over its source bus, joined to
+   the bus by a via2 array and labelled vss or vdd as a pin. Connect the top level's supplies to
+   every rail. A 2 um met4 strap with via3 arrays at both ends joins the two vss rails on the axis.
+   It keeps the net whole but is not a supply path. Fed from the tail's rail alone, the sinks would
+   drop about 2.6 mV on it.
+
+   The table gives each rail's hand estimate, from its pin on the axis to the met1 over the farthest
+   source region. It takes 1.3 times the typical currents and the high-resistance values of the
+   extract section of the kit's Magic technology ("SkyWater SKY130: Open Source rules and DRC"),
+   and it leaves out the diffusion contacts, which are each device's own. Most of the drop on the
+   drivers' and sinks' rails is in the nine via1 cuts over the middle source region, which carries
+   half of its device's current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rail
+        - Net
+        - Current at 1.3 times typical (mA)
+        - Drop (mV)
+      * - Tail
+        - vss
+        - 0.72
+        - 0.13
+      * - Loads
+        - vdd
+        - 0.36 a side
+        - 0.15
+      * - Drivers
+        - vdd
+        - 0.47 a side
+        - 0.56
+      * - Sinks
+        - vss
+        - 0.47 a side
+        - 0.53
+
+   The redrawn core passes DRC in KLayout and Magic, LVS and extraction, its planted finger swap
+   fails LVS, and its DC gain on the extracted core reads 83.3 dB at tt and 75.3 to 83.9 dB over the
+   corners (``signoff run signoff/ota_core.toml`` on commit 42be4d8, SIGNOFF PASS).
+
 Sizing code
 -----------
 

@@ -80,8 +80,8 @@ STRAP = 2.0  # met4 strap between the two vss rails
 # met1 over the farthest source region, at 1.3 times the typical current. The diffusion contacts
 # under each region are the device's own and are not counted. Sheet and cut resistances are those
 # of the high-resistance variants in the extract section of the kit's Magic technology for sky130A
-# ("SkyWater SKY130: Open Source rules and DRC", version 1.0.493): met1 and met2 0.145 ohm/sq,
-# met3 and met4 0.056 ohm/sq, 15 ohm a via1 cut, 8 ohm a via2 or via3 cut.
+# ("SkyWater SKY130: Open Source rules and DRC", version 1.0.493). They are 0.145 ohm/sq for met1
+# and met2, 0.056 ohm/sq for met3 and met4, 15 ohm a via1 cut and 8 ohm a via2 or via3 cut.
 
 # Gate contact, measured outward from the diffusion edge
 GATE_LICON = (0.30, 0.47)
@@ -427,8 +427,8 @@ class Core:
         bands.append(self.tail["box"][3] + PLAIN_SIDE)
 
         # Tail's vss rail
-        # The tail's 0.72 mA splits at the pin, 0.36 mA a side. About 0.13 mV to the end source:
-        # 0.06 along the rail, 0.06 through the 11 via1 cuts of a region of 45 uA, 0.01 in via2.
+        # The tail's 0.72 mA splits at the pin, 0.36 mA a side. About 0.13 mV to the end source, of
+        # which 0.06 along the rail, 0.06 in the 11 via1 cuts of a 45 uA region and 0.01 in via2.
         self.tail_rail = self.rail(self.tail, "vss", [centre])
 
         # Input pair, ABBA over BAAB, dummies at both ends
@@ -486,8 +486,8 @@ class Core:
         bands.append(row["box"][3] + GATE_SIDE)
 
         # Loads' vdd rail
-        # Each load's 0.36 mA flows in its half of the rail. About 0.15 mV to the end source:
-        # 0.03 along the rail, 0.10 through the 13 via1 cuts of a region of 89 uA, 0.01 in via2.
+        # Each load's 0.36 mA flows in its half of the rail. About 0.15 mV to the end source, of
+        # which 0.03 along the rail, 0.10 in the 13 via1 cuts of an 89 uA region and 0.01 in via2.
         self.rail(row, "vdd", self.pens.values())
 
         # Second-stage drivers, gates taken to the first-stage output trunks
@@ -502,8 +502,8 @@ class Core:
         bands.append(row["box"][3] + PLAIN_SIDE)
 
         # Drivers' vdd rail
-        # Each driver's 0.47 mA flows in its half of the rail. About 0.56 mV to its middle source:
-        # 0.10 along the rail, 0.39 through the 9 via1 cuts of that region's 0.23 mA, 0.07 in via2.
+        # Each driver's 0.47 mA flows in its half of the rail. About 0.56 mV to its middle source, of
+        # which 0.10 along the rail, 0.39 in the 9 via1 cuts of that 0.23 mA region and 0.07 in via2.
         self.rail(row, "vdd", self.pens.values())
 
         # One n-well under the rings
@@ -520,8 +520,8 @@ class Core:
         ladder(centre, self.x0, self.x1, bands, "p")
 
         # Sinks' vss rail
-        # Each sink's 0.47 mA flows in its half of the rail. About 0.53 mV to its middle source:
-        # 0.10 along the rail, 0.39 through the 9 via1 cuts of that region's 0.23 mA, 0.04 in via2.
+        # Each sink's 0.47 mA flows in its half of the rail. About 0.53 mV to its middle source, of
+        # which 0.10 along the rail, 0.39 in the 9 via1 cuts of that 0.23 mA region and 0.04 in via2.
         rail = self.rail(row, "vss", self.pens.values())
 
         # Join the two vss rails on the axis

@@ -133,7 +133,10 @@ a slower tail than the third-order loop fitted at the output common mode. That r
 The OTA core's own configuration passes DRC in KLayout and Magic, LVS and extraction. Its DC gain,
 with the extracted core alone and its bias and CMFB networks as schematic, reads 83.3 dB at tt and
 75.3 to 83.9 dB over the corners against at least 66 (`signoff run signoff/ota_core.toml` on
-commit 71d4b63, SIGNOFF PASS). The core measures 160 by 130 um.
+commit 42be4d8, SIGNOFF PASS). The core measures 160 by 130 um. Each row with a supply source has
+a met3 rail labelled vss or vdd, so connect the supplies to every rail. The design notes give each
+rail's hand estimate of its drop, at most 0.56 mV (Layout of the OTA core, Supply return of the
+second stage).
 
 ![OTA core layout](doc/ota_core_layout.png)
 

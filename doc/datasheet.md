@@ -172,6 +172,12 @@ The plots are drawn by `make plots` (`python3 -m lapwing.plots`) from the whole 
 
 ![Layout of the OTA core, 160 by 130 um](ota_core_layout.png)
 
+`make layout-png` draws the layout picture from the layout script, not from the whole run. The core
+measures 160 by 130 um. Each row with a supply source has a met3 rail labelled vss or vdd, and each
+sink's gate is its own port, ctl2p or ctl2n. Connect the supplies to every rail. From each rail's
+pin, the hand estimate of the drop to any source is at most 0.56 mV at 1.3 times the typical
+current.
+
 ## Real-number model
 
 `model/lapwing_th_model.sv` is a SystemVerilog model with real-valued ports (vinp, vinn in,
