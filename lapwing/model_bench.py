@@ -222,7 +222,7 @@ def block_parameters(folder, header, netlist, temp_c):
 def transistor_settling(folder, header, netlist):
     """Settling of the whole circuit's 1 V step on transistors, in ns."""
     work = run_deck("settle", BENCHES / "settle.sp", folder, header, netlist, ("settle.dat",))
-    figures = post.settle_figures(measure.read_wrdata(work / "settle.dat"))
+    figures = post.settle_figures(post.with_output_control(measure.read_wrdata(work / "settle.dat")))
     return figures["settle_ns"]
 
 

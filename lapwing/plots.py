@@ -48,7 +48,7 @@ def worst_settling_corner(run):
 def settling_plot(run, output):
     corner, times = worst_settling_corner(run)
     log(f"plots: settling at {corner} ({times[corner]:.1f} ns)")
-    data = measure.read_wrdata(bench_folder(run, "settle", corner) / "settle.dat")
+    data = post.with_output_control(measure.read_wrdata(bench_folder(run, "settle", corner) / "settle.dat"))
 
     # Compare each point with the same ripple phase one period later, as the bench does
     grid, error, final = post.step_error(data)

@@ -38,7 +38,19 @@ def differential(data, positive="v(outp)", negative="v(outn)"):
     return data[positive] - data[negative]
 
 
-def check_leadin(data, periods=LEADIN_PERIODS, controls=("v(xdut.ctl1)", "v(xdut.ctl2p)", "v(xdut.ctl2n)")):
+def with_output_control(data):
+    """Add the output loop's control node, the mean of the two sinks' gates.
+
+    Each sink's gate also carries its side's share of the differential drive, which the
+    differential loop sets and the lead-in check must not read as drift of the common-mode loop.
+    """
+    if "v(xdut.ctl2p)" in data and "v(xdut.ctl2n)" in data:
+        data = dict(data)
+        data["v(xdut.ctl2)"] = (data["v(xdut.ctl2p)"] + data["v(xdut.ctl2n)"]) / 2
+    return data
+
+
+def check_leadin(data, periods=LEADIN_PERIODS, controls=("v(xdut.ctl1)", "v(xdut.ctl2)")):
     """Raise LeadInError unless both loops have converged by the last lead-in period."""
     cycles = int(round(RIPPLE_PERIOD / PERIOD))
     if periods <= cycles:
@@ -715,7 +727,7 @@ def main(argv):
     if bench in STRESS_BENCHES:
         return report(stress_of_run(folder, bench))
     print(f"reading {folder / (bench + '.dat')}")
-    data = measure.read_wrdata(folder / f"{bench}.dat")
+    data = with_output_control(measure.read_wrdata(folder / f"{bench}.dat"))
     if bench == "startup":
         figures = startup_figures(data, float(os.environ["SIGNOFF_VDD"]))
     elif bench in BENCHES:

@@ -519,3 +519,14 @@ def test_long_hold_needs_the_whole_hold():
     print("checking that a record shorter than the long hold fails")
     with pytest.raises(ValueError):
         post.long_hold_figures(long_hold_record(0.0, stop=6e-6))
+
+
+def test_output_control_is_the_mean_of_the_sink_gates():
+    print("checking the output loop's control node")
+    data = {"time": np.arange(3.0), "v(xdut.ctl2p)": np.array([0.80, 0.90, 1.00]),
+            "v(xdut.ctl2n)": np.array([0.90, 0.86, 0.70])}
+    combined = post.with_output_control(data)
+    assert np.allclose(combined["v(xdut.ctl2)"], [0.85, 0.88, 0.85])
+    assert "v(xdut.ctl2)" not in data
+    single = {"time": np.arange(3.0), "v(xdut.ctl2p)": np.ones(3)}
+    assert "v(xdut.ctl2)" not in post.with_output_control(single)
