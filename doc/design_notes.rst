@@ -275,6 +275,16 @@ Overflow of the fifth-order step
    difference of two determinants was off by up to 0.12 of the band and is now built from partial
    fractions.
 
+Targets looser than the goal
+   The search accepted 20 ns of linear settling and 3 ns of slewing at 27 C and 37 ns at 125 C,
+   so a chosen design could take 27.6 ns at tt within the sizing row's 20%, over the project goal
+   of 25 ns. It also counted 0.36 mA beside the OTA, from the first cut, where the datasheet's run
+   on commit c07ebfa draws 0.67 mA (3.566 mW at tt less the OTA's 1.31 mA), so its 4 mW ceiling
+   admitted about 4.6 mW. Slewing and linear settling now share 25 ns divided by 1.2, which is
+   20.8 ns, at 27 C and at 125 C, and the current beside the OTA is 0.67 mA. With these targets
+   ``make size`` chooses 950 uA in the OTA instead of 780 uA, which settles in 11.6 ns with 7.7 ns
+   of slewing at 27 C (model).
+
 Benches
 -------
 

@@ -15,7 +15,7 @@ from lapwing.sizing.search import COMPENSATION_SPLITS
 from lapwing.sizing.targets import (FIRST_CMFB_CAP, KINDS, LOOP_TEMPS, MAX_POWER, MIN_GAIN_DB,
                                     MIN_GAIN_HOT_DB, MIN_GAIN_MARGIN, MIN_PHASE_MARGIN, NOISE_PLAN,
                                     OPTIONAL_KINDS, OUTPUT_CMFB_CAP, OVERSHOOT_SHARE,
-                                    SETTLE_BUDGET, TARGET_SETTLE)
+                                    TARGET_SETTLE)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -119,9 +119,9 @@ def _sizes_file(tmp_path, **changes):
 def test_committed_sizing_is_generated_and_meets_its_targets():
     record = json.loads(OUTPUT_PATH.read_text())
     assert "lapwing.sizing" in record["generated_by"]
-    assert 0 < record["predicted_settle_ns"] <= TARGET_SETTLE * 1e9
-    assert (record["predicted_settle_ns"] + record["slew_ns"]
-            <= SETTLE_BUDGET * 1e9)
+    assert TARGET_SETTLE == pytest.approx(25e-9 / 1.2)
+    assert 0 < record["predicted_settle_ns"] + record["slew_ns"] <= TARGET_SETTLE * 1e9
+    assert record["predicted_settle_ns_125c"] + record["slew_ns"] <= TARGET_SETTLE * 1e9
     assert record["gain_db"] >= MIN_GAIN_DB
     assert record["gain_db_125c"] >= MIN_GAIN_HOT_DB
     assert record["worst_overshoot_of_band"] <= OVERSHOOT_SHARE

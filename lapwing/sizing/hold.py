@@ -8,10 +8,10 @@ from lapwing.sizing.noise import noise_estimate
 from lapwing.sizing.ota import Capacitors, _sink_part, ahuja_node, headroom, small_signal
 from lapwing.sizing.targets import (
     BOTTOM_PLATE_CAP, CASCODE_BODY_FACTOR, CASCODE_NODE_EXTRA, FIRST_OUTPUT_EXTRA,
-    HEADROOM_TEMPS, HOT_SETTLE_LIMIT, LOAD_CAP, LOAD_WIRE, LOOP_TEMPS, MAX_POWER, MIN_GAIN_DB,
+    HEADROOM_TEMPS, LOAD_CAP, LOAD_WIRE, LOOP_TEMPS, MAX_POWER, MIN_GAIN_DB,
     MIN_GAIN_HOT_DB, MIN_GAIN_MARGIN, MIN_PHASE_MARGIN, NOISE_PLAN, NOISE_TEMP, OTHER_CURRENT,
     OUTPUT_EXTRA, OUTPUT_SWING, PMOS_CASCODE_BODY_FACTOR, PMOS_SOURCE_EXTRA, SAMPLING_CAP,
-    SETTLE_BUDGET, SUMMING_EXTRA, SWITCH_RESISTANCE, VDD_NOMINAL)
+    SUMMING_EXTRA, SWITCH_RESISTANCE, TARGET_SETTLE, VDD_NOMINAL)
 
 
 def hold_loop(ota, capacitors=Capacitors(), cap_scale=1.0):
@@ -115,8 +115,7 @@ def meets_targets(devices, result):
     slew = max(slew_times(devices, warm["loop"]))
     return (warm["ota"].gain_db >= MIN_GAIN_DB and hot["ota"].gain_db >= MIN_GAIN_HOT_DB
             and all(min(result[temp]["headroom"].values()) >= 0 for temp in HEADROOM_TEMPS)
-            and warm["settle"] + slew <= SETTLE_BUDGET
-            and hot["settle"] + slew <= HOT_SETTLE_LIMIT
+            and all(loop["settle"] + slew <= TARGET_SETTLE for loop in loops)
             and all(loop["phase_margin"] >= MIN_PHASE_MARGIN for loop in loops)
             and all(loop["gain_margin"] >= MIN_GAIN_MARGIN for loop in loops)
             and result["noise"]["total"] <= NOISE_PLAN and ota_power(devices) <= MAX_POWER)

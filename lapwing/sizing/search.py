@@ -19,8 +19,8 @@ from lapwing.sizing.targets import (
     BAND, CAP_SPREAD, CURRENT_GRID, FIRST_KINDS, HEADROOM, HEADROOM_TEMPS, INPUT_COMMON_MODE,
     KINDS, LOOP_TEMPS, MAX_POWER, MIN_GAIN_DB, MIN_GAIN_HOT_DB, MIN_GAIN_MARGIN,
     MIN_PHASE_MARGIN, MIN_WIDTH, NOISE_PLAN, NOISE_TEMP, OTHER_CURRENT, OUTPUT_COMMON_MODE,
-    OUTPUT_SWING, OVERSHOOT_SHARE, SAMPLING_CAP, SECOND_KINDS, SETTLE_BUDGET, SLEW_TIME,
-    SUMMING_EXTRA, TARGET_SETTLE, VDD_LOW, VDD_NOMINAL, WIDTH_GRID)
+    OUTPUT_SWING, OVERSHOOT_SHARE, SAMPLING_CAP, SECOND_KINDS, SUMMING_EXTRA, TARGET_SETTLE,
+    VDD_LOW, VDD_NOMINAL, WIDTH_GRID)
 
 
 # Search grid
@@ -185,7 +185,7 @@ def _first_stages(tables):
 
         # Keep the first stages that can still meet slewing, power and noise
         keep = placed.copy()
-        keep &= 2 * pair_current >= cc * OUTPUT_SWING / SETTLE_BUDGET
+        keep &= 2 * pair_current >= cc * OUTPUT_SWING / TARGET_SETTLE
         least = 2 * (branch + SECOND_CURRENTS.min()) + OTHER_CURRENT
         keep &= VDD_NOMINAL * least <= MAX_POWER
         with np.errstate(invalid="ignore"):
@@ -270,7 +270,7 @@ def _pairs(first, second, settling, target, log):
         loop = hold_loop(_ota(values), _capacitors(first, second, first_rows, second_rows))
         slew = np.maximum(loop.cc * OUTPUT_SWING / (2 * first_current[first_rows]),
                           (loop.cl + loop.cc) * OUTPUT_SWING / second_current[second_rows])
-        keep = np.isfinite(loop.c1 + loop.c2 + loop.cl) & (slew < SETTLE_BUDGET)
+        keep = np.isfinite(loop.c1 + loop.c2 + loop.cl) & (slew < target)
         index = np.nonzero(keep)[0]
         if not index.size:
             continue
@@ -278,7 +278,7 @@ def _pairs(first, second, settling, target, log):
         alpha, zeta, omega_n = _standard_forms(denominators)
         omega_ts, robust = settling.lookup(alpha, zeta)
         settle = omega_ts / omega_n
-        good = robust & (settle <= target) & (settle + slew[index] <= target + SLEW_TIME)
+        good = robust & (settle + slew[index] <= target)
         found["first"].append(first_rows[index][good])
         found["second"].append(second_rows[index][good])
         found["current"].append(current[index][good])

@@ -1,12 +1,18 @@
 """Sizing targets and fixed elements"""
 
-# Settling target and robustness
+# Settling target
+# Slewing OUTPUT_SWING per side and the linear settling share TARGET_SETTLE at 27 C and at 125 C.
+# Project goal on hold settling at every corner
+SETTLING_GOAL = 25e-9
+# Sizing row: the OTA's ngspice step may settle 20% later than this prediction
+PREDICTION_ALLOWANCE = 0.20
+TARGET_SETTLE = SETTLING_GOAL / (1 + PREDICTION_ALLOWANCE)
+
+# Robustness
 BAND = 5e-4
-TARGET_SETTLE = 20e-9
 OVERSHOOT_SHARE = 0.7
 SPREAD = 0.10
 CAP_SPREAD = 0.10
-HOT_SETTLE_LIMIT = 37e-9
 
 # Margins of the differential hold loop, from the network's return ratio at the OTA's output
 # pin, where the loop bench probes it
@@ -24,10 +30,10 @@ POINTS_PER_DECADE = 20
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
-# Power at tt from the nominal supply. Everything besides the OTA drew 0.36 mA in the sine bench
-# at tt on the first cut (2.13 mW in all, 0.82 mA of it in the OTA, schematic).
+# Power at tt from the nominal supply
 MAX_POWER = 4e-3
-OTHER_CURRENT = 0.36e-3
+# Bias and switching: 3.566 mW at tt in the datasheet's sine run less the OTA's 1.31 mA
+OTHER_CURRENT = 0.67e-3
 
 # Hold network per side
 SAMPLING_CAP = 1e-12
@@ -76,13 +82,6 @@ MIN_GAIN_HOT_DB = 66.0
 # the loop at 27 C and 125 C
 HEADROOM_TEMPS = (27, 125, -40)
 LOOP_TEMPS = (27, 125)
-
-# Slewing OUTPUT_SWING per side and the linear settling share one budget, TARGET_SETTLE +
-# SLEW_TIME, and the linear settling alone must still meet TARGET_SETTLE. A load capacitor and a
-# large Cc would need more current than the power allows to slew in SLEW_TIME alone, while they
-# leave the linear settling fast enough to slew for longer.
-SLEW_TIME = 3e-9
-SETTLE_BUDGET = TARGET_SETTLE + SLEW_TIME
 
 # Layout grid
 WIDTH_GRID = 0.05
