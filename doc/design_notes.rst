@@ -282,8 +282,18 @@ Targets looser than the goal
    on commit c07ebfa draws 0.67 mA (3.566 mW at tt less the OTA's 1.31 mA), so its 4 mW ceiling
    admitted about 4.6 mW. Slewing and linear settling now share 25 ns divided by 1.2, which is
    20.8 ns, at 27 C and at 125 C, and the current beside the OTA is 0.67 mA. With these targets
-   ``make size`` chooses 950 uA in the OTA instead of 780 uA, which settles in 11.6 ns with 7.7 ns
-   of slewing at 27 C (model).
+   and a class-A second stage, ``make size`` chooses 950 uA in the OTA instead of 780 uA, which
+   settles in 11.6 ns with 7.7 ns of slewing at 27 C (model).
+
+Push-pull second stage
+   With each sink's gate coupled to its side's first-stage output through Cpush, the hold network
+   takes the second stage's gm as the driver's plus k times the sink's, where k is Cpush over the
+   gate's whole capacitance in hold (Cpush, its network's two sense and two refresh capacitors and
+   the sink's gate). The first-stage output then carries Cpush in series with the rest, (1 - k)
+   Cpush. With the built 400 fF, k is 0.22 in the as-built core and the predicted 0.1 V step
+   falls from 16.5 to 16.0 ns at 27 C (model, ``make predict``). The search chooses 1050 uA
+   instead of 950 uA, because Cpush loads the first-stage output while the slewing estimate still
+   takes the sink's quiescent current, as in a class-A stage.
 
 Benches
 -------

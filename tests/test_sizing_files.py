@@ -14,8 +14,8 @@ from lapwing.sizing.record import (AS_BUILT_PATH, OUTPUT_PATH, PREDICTION_PATH, 
 from lapwing.sizing.search import COMPENSATION_SPLITS
 from lapwing.sizing.targets import (FIRST_CMFB_CAP, KINDS, LOOP_TEMPS, MAX_POWER, MIN_GAIN_DB,
                                     MIN_GAIN_HOT_DB, MIN_GAIN_MARGIN, MIN_PHASE_MARGIN, NOISE_PLAN,
-                                    OPTIONAL_KINDS, OUTPUT_CMFB_CAP, OVERSHOOT_SHARE,
-                                    TARGET_SETTLE)
+                                    OPTIONAL_KINDS, OUTPUT_CMFB_CAP, OVERSHOOT_SHARE, PUSH_CAP,
+                                    PUSH_GATE_CAP, TARGET_SETTLE)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -71,6 +71,16 @@ def test_as_built_file_matches_the_netlists():
         assert record[f"cmfb_{network}_sense_cap"] == pytest.approx(_mim(instances["xsensep"]))
         assert record[f"cmfb_{network}_refresh_cap"] == pytest.approx(_mim(instances["xrefreshp"]))
 
+    # Cpush joins the side's first-stage output to the sink's gate, which also carries its output
+    # network's two sense capacitors and, in hold, its two refresh capacitors
+    network = _instances("cmfb_out")
+    assert network["xpush"]["nodes"] == ["drive", "ctl"]
+    assert network["xsensep"]["nodes"] == ["ctl", "inp"]
+    assert network["xsensen"]["nodes"] == ["ctl", "inn"]
+    assert record["push_cap"] == pytest.approx(_mim(network["xpush"]), rel=1e-6, abs=0)
+    gate = sum(_mim(network[name]) for name in ("xsensep", "xsensen", "xrefreshp", "xrefreshn"))
+    assert record["push_gate_cap"] == pytest.approx(gate, rel=1e-6, abs=0)
+
 
 def test_as_built_currents_add_up():
     devices = json.loads(AS_BUILT_PATH.read_text())["devices"]
@@ -97,6 +107,29 @@ def test_sizing_cmfb_capacitors_are_the_built_ones():
     _, capacitors = read_devices(AS_BUILT_PATH)
     assert OUTPUT_CMFB_CAP == pytest.approx(capacitors.output_cmfb, rel=0.02)
     assert FIRST_CMFB_CAP == pytest.approx(capacitors.first_cmfb, rel=0.02)
+    assert PUSH_CAP == pytest.approx(capacitors.push, rel=0.02)
+    assert PUSH_GATE_CAP == pytest.approx(capacitors.push_gate, rel=0.02)
+
+
+def test_as_built_prediction_without_cpush_is_the_class_a_one(tmp_path):
+    print("checking that the as-built prediction with Cpush at zero is the class-A one")
+    record = json.loads(AS_BUILT_PATH.read_text())
+    zero = tmp_path / "zero.json"
+    zero.write_text(json.dumps({**record, "push_cap": 0.0}))
+    absent = tmp_path / "absent.json"
+    absent.write_text(json.dumps({name: value for name, value in record.items()
+                                  if not name.startswith("push_")}))
+    assert read_devices(absent)[1].push == 0.0
+    class_a, without = predict_as_built(zero), predict_as_built(absent)
+    for name in ("predicted_settle_ns", "gm2", "c2", "phase_margin_deg", "gain_margin_db",
+                 "noise_uvrms_125c"):
+        assert class_a[name] == without[name]
+    assert class_a["push_share"] == 0.0
+
+    # The committed prediction couples the sink through the built Cpush
+    built = predict_as_built(AS_BUILT_PATH)
+    assert 0.15 < built["push_share"] < 0.3
+    assert built["gm2"] > 1.1 * class_a["gm2"]
 
 
 def test_committed_prediction_comes_from_the_as_built_core():

@@ -9,12 +9,12 @@ import pytest
 from scipy.linalg import expm
 
 from lapwing.sizing import hold
-from lapwing.sizing.hold import hold_network
+from lapwing.sizing.hold import hold_loop, hold_network, push_share
 from lapwing.sizing.loops import Loop, place_poles
 from lapwing.sizing.margins import frequency_grid, loop_gain, margins, network_margins
 from lapwing.sizing.network import HoldNetwork
 from lapwing.sizing.noise import hold_noise, noise_factor, sampled_noise, thermal_density
-from lapwing.sizing.ota import Capacitors, ahuja_node, small_signal
+from lapwing.sizing.ota import Capacitors, _ota, ahuja_node, small_signal
 from lapwing.sizing.record import OUTPUT_PATH, read_devices
 from lapwing.sizing.settling import step_response
 
@@ -176,6 +176,52 @@ def test_load_capacitor_sits_on_the_amplifier_side_of_the_pin():
     bare = hold_network(values, 27, replace(capacitors, load=0.0))
     assert loaded.cout - bare.cout == pytest.approx(1e-12)
     assert loaded.cpin == bare.cpin
+
+
+def _sink_gate_at(values, capacitance):
+    """Device values with the sink's gate capacitance set to a round figure."""
+    return {**values, "second_stage_load": {**values["second_stage_load"], "cgg": capacitance}}
+
+
+def test_push_pull_adds_a_share_of_the_sinks_gm():
+    # 400 fF against 1.2 pF and a 0.4 pF sink gate couples a fifth of the first-stage output
+    print("checking the push-pull share of the sink's gm in the hold network and loop")
+    devices, capacitors = read_devices(OUTPUT_PATH)
+    _, values = small_signal(devices, 27)
+    values = _sink_gate_at(values, 0.4e-12)
+    push = replace(capacitors, push=400e-15, push_gate=1.2e-12)
+    class_a = replace(capacitors, push=0.0, push_gate=0.0)
+    assert push_share(push, 0.4e-12) == pytest.approx(0.2, rel=1e-12)
+    driver, sink = values["second_stage"]["gm"], values["second_stage_load"]["gm"]
+
+    # The network takes the sink's fifth and Cpush in series with 1.6 pF on the first stage
+    network = hold_network(values, 27, push)
+    plain = hold_network(values, 27, class_a)
+    assert network.gm2 == pytest.approx(driver + 0.2 * sink, rel=1e-12)
+    assert network.cy - plain.cy == pytest.approx(0.8 * 400e-15, rel=1e-9)
+    assert replace(network, gm2=plain.gm2, cy=plain.cy) == plain
+
+    # So does the three-node loop
+    ota = _ota(values)
+    loop, plain_loop = hold_loop(ota, push), hold_loop(ota, class_a)
+    assert loop.gm2 == pytest.approx(driver + 0.2 * sink, rel=1e-12)
+    assert loop.c2 - plain_loop.c2 == pytest.approx(0.8 * 400e-15, rel=1e-9)
+
+    # Both capacitors scale with the passives, so k only moves against the sink's gate
+    assert push_share(push, 0.4e-12, 1.1) == pytest.approx(0.44 / (0.44 + 1.32 + 0.4))
+
+
+def test_push_pull_without_a_coupling_capacitor_is_class_a():
+    print("checking that k = 0 leaves the class-A hold network and loop exactly")
+    devices, capacitors = read_devices(OUTPUT_PATH)
+    _, values = small_signal(devices, 27)
+    for gate in (0.0, 1.2e-12):
+        class_a = replace(capacitors, push=0.0, push_gate=gate)
+        assert push_share(class_a, values["second_stage_load"]["cgg"]) == 0.0
+        network = hold_network(values, 27, class_a)
+        assert network.gm2 == values["second_stage"]["gm"]
+        assert network == hold_network(values, 27, replace(class_a, push_gate=0.0))
+        assert hold_loop(_ota(values), class_a).gm2 == values["second_stage"]["gm"]
 
 
 def test_pmos_source_node_matches_the_lumped_load_when_fast():

@@ -14,6 +14,12 @@ from lapwing.sizing.targets import (
     SUMMING_EXTRA, SWITCH_RESISTANCE, TARGET_SETTLE, VDD_NOMINAL)
 
 
+def push_share(capacitors, sink_gate_cap, cap_scale=1.0):
+    """Share k of the first-stage output that Cpush couples onto the sink's gate in hold."""
+    push = capacitors.push * cap_scale
+    return push / (push + capacitors.push_gate * cap_scale + sink_gate_cap)
+
+
 def hold_loop(ota, capacitors=Capacitors(), cap_scale=1.0):
     """Close the OTA in its hold network; cap_scale moves every passive capacitor."""
     sampling = SAMPLING_CAP * cap_scale
@@ -26,16 +32,27 @@ def hold_loop(ota, capacitors=Capacitors(), cap_scale=1.0):
     gmc, cascode_node = ahuja_node(
         ota.gmc, CASCODE_NODE_EXTRA * cap_scale + ota.cascode_node_cap, ota.gmp,
         PMOS_SOURCE_EXTRA * cap_scale + ota.pmos_source_cap, capacitors.split)
-    return Loop(ota.gm1, gmc, ota.gm2, capacitors.cc * cap_scale, cascode_node,
-                (FIRST_OUTPUT_EXTRA + capacitors.first_cmfb) * cap_scale + ota.first_output_cap,
-                load, beta)
+
+    # Add the sink's share of the second stage's gm, and Cpush in series to the first-stage output
+    share = push_share(capacitors, ota.sink_gate_cap, cap_scale)
+    first_output = ((FIRST_OUTPUT_EXTRA + capacitors.first_cmfb) * cap_scale
+                    + ota.first_output_cap + (1 - share) * capacitors.push * cap_scale)
+    return Loop(ota.gm1, gmc, ota.gm2 + share * ota.sink_gm, capacitors.cc * cap_scale,
+                cascode_node, first_output, load, beta)
 
 
 def hold_network(values, temp, capacitors=Capacitors(), cap_scale=1.0):
-    """Half circuit in hold with every element that the three-node loop lumps or leaves out."""
+    """Half circuit in hold with every element that the three-node loop lumps or leaves out.
+
+    With push-pull the sink's gate follows the first-stage output by the share k, so the second
+    stage's gm is the driver's plus k times the sink's, and the first-stage output carries Cpush
+    in series with the gate's other capacitance, (1 - k) Cpush. The sink's gate-drain capacitance
+    is counted with the gate and with the output as grounded, as it is without push-pull.
+    """
     pair, cascode = values["input_pair"], values["nmos_cascode"]
     pmos_cascode, load = values["pmos_cascode"], values["pmos_load"]
     second, second_load = values["second_stage"], values["second_stage_load"]
+    share = push_share(capacitors, second_load["cgg"], cap_scale)
 
     # Split the bridging gate-drain capacitances off the grounded node totals
     summing = SUMMING_EXTRA * cap_scale + pair["cgg"] - pair["cgd"]
@@ -44,7 +61,7 @@ def hold_network(values, temp, capacitors=Capacitors(), cap_scale=1.0):
                     + _sink_part(values, "cgd"))
     first_output = ((FIRST_OUTPUT_EXTRA + capacitors.first_cmfb) * cap_scale + cascode["cdb"]
                     + cascode["cgd"] + pmos_cascode["cdb"] + pmos_cascode["cgd"] + second["cgg"]
-                    - second["cgd"])
+                    - second["cgd"] + (1 - share) * capacitors.push * cap_scale)
     pmos_source = (PMOS_SOURCE_EXTRA * cap_scale + load["cdb"] + load["cgd"]
                    + pmos_cascode["cgg"] - pmos_cascode["cgd"] + pmos_cascode["cdb"])
     output = (second["cdb"] + second_load["cdb"] + second_load["cgd"]
@@ -53,7 +70,8 @@ def hold_network(values, temp, capacitors=Capacitors(), cap_scale=1.0):
 
     # Keep the PMOS cascode's source as a node, with the PMOS load's conductance on it
     return HoldNetwork(
-        gm1=pair["gm"], gmc=cascode["gm"] * (1 + CASCODE_BODY_FACTOR), gm2=second["gm"],
+        gm1=pair["gm"], gmc=cascode["gm"] * (1 + CASCODE_BODY_FACTOR),
+        gm2=second["gm"] + share * second_load["gm"],
         gx=pair["gds"] + _sink_part(values, "gds"), gcas=cascode["gds"], gy=0.0,
         gout=second["gds"] + second_load["gds"], cc=capacitors.cc * cap_scale, cx=cascode_node,
         cy=first_output, cout=output, cin_gd=pair["cgd"], cmiller=second["cgd"], csum=summing,

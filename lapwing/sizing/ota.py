@@ -8,7 +8,7 @@ from lapwing.gmid import TABLE_FOLDER, Table
 from lapwing.sizing.noise import noise_factor
 from lapwing.sizing.targets import (
     COMPENSATION_CAP, FIRST_CMFB_CAP, HEADROOM, INPUT_COMMON_MODE, OUTPUT_CMFB_CAP,
-    OUTPUT_COMMON_MODE, OUTPUT_SWING, VDD_LOW)
+    OUTPUT_COMMON_MODE, OUTPUT_SWING, PUSH_CAP, PUSH_GATE_CAP, VDD_LOW)
 
 
 @dataclass(frozen=True)
@@ -31,19 +31,25 @@ class OtaSmallSignal:
     gain_db: float
     gmp: float = 0.0
     pmos_source_cap: float = 0.0
+    sink_gm: float = 0.0
+    sink_gate_cap: float = 0.0
 
 
 @dataclass(frozen=True)
 class Capacitors:
     """Capacitors of one side: Cc in all, the share of it on the PMOS cascode's source (the
-    rest on the NMOS cascode's), the load on the OTA's output, and the CMFB capacitors that
-    hold puts on the output and on the first-stage output. Fields may be arrays."""
+    rest on the NMOS cascode's), the load on the OTA's output, the CMFB capacitors that hold
+    puts on the output and on the first-stage output, and the push-pull coupling: Cpush from
+    the first-stage output to the sink's gate and the gate's other capacitance in hold, besides
+    the sink itself. A Cpush of zero is a class-A second stage. Fields may be arrays."""
 
     cc: float = COMPENSATION_CAP
     split: float = 0.0
     load: float = 0.0
     output_cmfb: float = OUTPUT_CMFB_CAP
     first_cmfb: float = FIRST_CMFB_CAP
+    push: float = PUSH_CAP
+    push_gate: float = PUSH_GATE_CAP
 
     @property
     def nmos_side(self):
@@ -180,7 +186,8 @@ def ahuja_node(gmc, cx, gmp, cw, split):
 def _ota(values, gain=None):
     """Vectorised small-signal OTA half circuit from combined values."""
     input_cap, cascode_node, first_output, output, pmos_source = node_capacitances(values)
+    sink = values["second_stage_load"]
     return OtaSmallSignal(values["input_pair"]["gm"], values["nmos_cascode"]["gm"],
                           values["second_stage"]["gm"], input_cap, cascode_node, first_output,
                           output, gain_db(values) if gain is None else gain,
-                          values["pmos_cascode"]["gm"], pmos_source)
+                          values["pmos_cascode"]["gm"], pmos_source, sink["gm"], sink["cgg"])

@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from lapwing.sizing.hold import evaluate, ota_power, slew_times, supply_current
+from lapwing.sizing.hold import evaluate, ota_power, push_share, slew_times, supply_current
 from lapwing.sizing.ota import Capacitors, Device
 from lapwing.sizing.targets import (
     BAND, COMPENSATION_CAP, COUNTS, FIRST_CMFB_CAP, KINDS, MIN_GAIN_MARGIN, NOISE_PLAN,
@@ -38,6 +38,9 @@ def summary(devices, result, capacitors=Capacitors(), worst_peak=None):
         "cc_pmos_source": float(capacitors.pmos_side), "load_cap": float(capacitors.load),
         "cmfb_output_cap": float(capacitors.output_cmfb),
         "cmfb_first_cap": float(capacitors.first_cmfb),
+        "push_cap": float(capacitors.push), "push_gate_cap": float(capacitors.push_gate),
+        "push_share": float(push_share(capacitors,
+                                       warm["values"]["second_stage_load"]["cgg"])),
         "three_node_loop": ("the split Cc's two cascode sources lumped into one Ahuja node of "
                             "conductance gmc and capacitance c1"),
         "gm1": loop.gm1, "gmc": loop.gmc, "gm2": loop.gm2,
@@ -91,9 +94,12 @@ def summary(devices, result, capacitors=Capacitors(), worst_peak=None):
 
 def _read_capacitors(data):
     """Capacitors from a sizes record: Cc on each cascode's source or Cc and its split, the
-    output load, and each CMFB network's capacitors in hold, as sense and refresh or as their
-    sum. A load capacitor, a split and the CMFB capacitors may be left out."""
-    others = {"load": float(data.get("load_cap", 0.0))}
+    output load, each CMFB network's capacitors in hold, as sense and refresh or as their sum,
+    and Cpush with the sink gate's other capacitance. A load capacitor, a split and the CMFB
+    capacitors may be left out, and a record without Cpush has a class-A second stage."""
+    others = {"load": float(data.get("load_cap", 0.0)), "push": 0.0, "push_gate": 0.0}
+    if "push_cap" in data:
+        others.update(push=float(data["push_cap"]), push_gate=float(data["push_gate_cap"]))
     for network, default in (("output", OUTPUT_CMFB_CAP), ("first", FIRST_CMFB_CAP)):
         prefix = f"cmfb_{network}"
         if f"{prefix}_sense_cap" in data:

@@ -55,6 +55,12 @@ OUTPUT_EXTRA = 15e-15
 OUTPUT_CMFB_CAP = 400e-15
 FIRST_CMFB_CAP = 260e-15
 
+# Push-pull second stage. In hold each sink's gate follows its side's first-stage output through
+# Cpush, divided against the gate's other capacitance: its output network's two 400 fF sense and
+# two 200 fF refresh capacitors, and the sink's own gate.
+PUSH_CAP = 400e-15
+PUSH_GATE_CAP = 1.2e-12
+
 # Bottom plate per side: met3 plate, wire, and the input, flip and zero switch junctions
 BOTTOM_PLATE_CAP = 60e-15
 
