@@ -201,6 +201,22 @@ CMFB convergence in the lead-in
    lead-in is 20 periods, two ripple periods, so that the drift check compares two converged points
    one ripple period apart.
 
+Drift check on a pattern locked to the input
+   The lead-in check compared each control node at two single samples one ripple period apart.
+   On a sine the output CMFB's control nodes carry a pattern that follows the held value's
+   square, about 2 mV peak to peak at ss_cold, and the two samples sit 34 degrees of the sine
+   apart, so the check read that pattern as drift (0.102 mV a period at ss_cold in the whole
+   sign-off run on commit 71d4b63). A push-pull stage does not remove the pattern, because the
+   sinks' balancing gate voltage depends on the held value's square in any class-A or push-pull
+   stage. The check now takes each control node's slope between two averages over one ripple
+   period each, from period 5 to 15 and from period 10 to 20 of the lead-in, and keeps its
+   0.1 mV a period and its 10 mV common-mode window. Whole ripple periods cancel the supply
+   ripple, the first five periods hold the start's transient, and what is left of the pattern in
+   each average is divided by the five periods between the windows. In the check's unit tests a
+   2 mV pattern with the ripple and a 4 mV start that loses a third each period reads at most
+   0.036 mV a period, and with 0.15 mV a period of drift under it at least 0.114. The lead-in
+   stays at 20 periods, and the check prints what it reads for each node.
+
 Noise in hold
    The input-referred noise row is missed after three recorded attempts, all at 125 C from the
    noise bench on the schematic:

@@ -172,15 +172,14 @@ def total_noise_uvrms(ota_vrms, cs, cp, temp_c):
     return 1e6 * math.sqrt(ota_vrms ** 2 + sampled_noise_v2(cs, cp, temp_c))
 
 
-# Power
+# Averages
 
-def mean_power(t, current, voltage, t0, t1):
-    """Average of voltage times current over [t0, t1], trapezoidal."""
+def mean_over(t, v, t0, t1):
+    """Average of v(t) over [t0, t1], trapezoidal."""
     t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if not (t.shape == current.shape == voltage.shape) or t.ndim != 1 or t.size < 2:
-        raise ValueError("t, current and voltage must be equal one-dimensional records")
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise ValueError("t and v must be equal one-dimensional records")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time must increase strictly")
     if not t[0] <= t0 < t1 <= t[-1]:
@@ -190,5 +189,15 @@ def mean_power(t, current, voltage, t0, t1):
     # Integrate over the window with its end points interpolated
     inside = (t > t0) & (t < t1)
     times = np.concatenate([[t0], t[inside], [t1]])
-    power = np.interp(times, t, current * voltage)
-    return float(np.sum((power[1:] + power[:-1]) * np.diff(times)) / 2 / (t1 - t0))
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (t1 - t0))
+
+
+def mean_power(t, current, voltage, t0, t1):
+    """Average of voltage times current over [t0, t1], trapezoidal."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if not (t.shape == current.shape == voltage.shape) or t.ndim != 1 or t.size < 2:
+        raise ValueError("t, current and voltage must be equal one-dimensional records")
+    return mean_over(t, current * voltage, t0, t1)

@@ -22,6 +22,11 @@ LEADIN_PERIODS = 20
 SETTLE_BAND = 5e-4
 SIZING = Path(__file__).with_name("ota_prediction.json")
 
+# Lead-in check: periods left to the start's transient, and between the two drift windows
+LEADIN_SKIP = 5
+LEADIN_SHIFT = 5
+CONTROL_NODES = ("v(xdut.ctl1)", "v(xdut.ctl2p)", "v(xdut.ctl2n)")
+
 CM_TOLERANCE = 10e-3
 CONTROL_DRIFT = 0.1e-3
 
@@ -38,27 +43,49 @@ def differential(data, positive="v(outp)", negative="v(outn)"):
     return data[positive] - data[negative]
 
 
-def check_leadin(data, periods=LEADIN_PERIODS, controls=("v(xdut.ctl1)", "v(xdut.ctl2p)", "v(xdut.ctl2n)")):
-    """Raise LeadInError unless both loops have converged by the last lead-in period."""
+def check_leadin(data, periods=LEADIN_PERIODS, controls=CONTROL_NODES):
+    """Raise LeadInError unless both loops have converged by the end of the lead-in.
+
+    Each control node's drift is the slope between its averages over two windows of one ripple
+    period, the later ending with the lead-in and the earlier LEADIN_SHIFT periods before it,
+    both after the start's first LEADIN_SKIP periods. Whole ripple periods cancel the supply
+    ripple. A pattern that follows the held samples, as the output CMFB's control nodes carry on
+    a sine, averages down over each window, and what is left of it is divided by the shift.
+    """
     cycles = int(round(RIPPLE_PERIOD / PERIOD))
-    if periods <= cycles:
-        raise ValueError(f"a lead-in of {periods} periods cannot span one ripple period")
+    if periods - cycles - LEADIN_SHIFT < LEADIN_SKIP:
+        raise ValueError(f"a lead-in of {periods} periods cannot hold two ripple periods "
+                         f"{LEADIN_SHIFT} periods apart after its first {LEADIN_SKIP}")
+    missing = [name for name in ("time", "v(outp)", "v(outn)", "v(vcm)", *controls)
+               if name not in data]
+    if missing:
+        raise ValueError(f"the record has no {', '.join(missing)}")
     t = data["time"]
+    end = periods * PERIOD
+    if t[-1] < end:
+        raise ValueError(f"the record ends at {t[-1] * 1e6:.3f} us, before the lead-in's "
+                         f"{end * 1e6:.3f} us")
     last = held_times(periods - 1, 1)
-    earlier = held_times(periods - 1 - cycles, 1)
 
     # Check the output common mode
     common = (measure.sample_at(t, data["v(outp)"], last)
               + measure.sample_at(t, data["v(outn)"], last)) / 2
     error = abs(common[0] - measure.sample_at(t, data["v(vcm)"], last)[0])
+    print(f"lead-in: output common mode {error * 1e3:.2f} mV from vcm")
     if error >= CM_TOLERANCE:
         raise LeadInError(
             f"output common mode {error * 1e3:.2f} mV from vcm after {periods} periods")
 
-    # Compare each control node one ripple period apart, at the same ripple phase
+    # Take each control node's slope between two ripple-period averages
+    late = (periods - cycles) * PERIOD
+    early = late - LEADIN_SHIFT * PERIOD
+    drifts = {}
     for node in controls:
-        drift = abs(measure.sample_at(t, data[node], last)[0]
-                    - measure.sample_at(t, data[node], earlier)[0]) / cycles
+        change = (measure.mean_over(t, data[node], late, late + RIPPLE_PERIOD)
+                  - measure.mean_over(t, data[node], early, early + RIPPLE_PERIOD))
+        drifts[node] = abs(change) / LEADIN_SHIFT
+        print(f"lead-in: {node} moves {drifts[node] * 1e3:.4f} mV a period")
+    for node, drift in drifts.items():
         if drift >= CONTROL_DRIFT:
             raise LeadInError(
                 f"{node} moves {drift * 1e3:.3f} mV a period after {periods} periods")

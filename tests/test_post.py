@@ -1,6 +1,7 @@
 """Bench figure tests"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -8,6 +9,7 @@ import pytest
 from lapwing import post
 
 VCM = 0.9
+SINE = 1.09375e6
 
 
 def record(differential, common=VCM, controls=(0.7, 0.8), drift=0.0, stop=3.1e-6, step=0.1e-9):
@@ -20,7 +22,8 @@ def record(differential, common=VCM, controls=(0.7, 0.8), drift=0.0, stop=3.1e-6
         "v(outn)": common - output / 2,
         "v(vcm)": np.full_like(t, VCM),
         "v(xdut.ctl1)": controls[0] + drift * t / post.PERIOD,
-        "v(xdut.ctl2)": controls[1] - drift * t / post.PERIOD,
+        "v(xdut.ctl2p)": controls[1] - drift * t / post.PERIOD,
+        "v(xdut.ctl2n)": controls[1] - drift * t / post.PERIOD,
     }
 
 
@@ -49,12 +52,79 @@ def test_leadin_rejects_moving_control_node(drift):
         post.check_leadin(record(flat, drift=drift))
 
 
-def test_leadin_compares_one_ripple_period_apart():
-    print("checking that a 1 MHz ripple on a settled control node passes")
+def test_leadin_averages_out_the_supply_ripple():
+    print("checking that a 1 MHz ripple on settled control nodes passes")
     data = record(flat)
     ripple = 5e-3 * np.sin(2 * np.pi * 1e6 * data["time"])
-    data["v(xdut.ctl2)"] = data["v(xdut.ctl2)"] + ripple
+    for node in post.CONTROL_NODES:
+        data[node] = data[node] + ripple
     post.check_leadin(data)
+
+
+def sine_pattern(data, phase, start, drift):
+    """Output CMFB control nodes with a sine's locked pattern, the ripple, the start's transient
+    and a drift after the start.
+
+    The pattern is 2 mV peak to peak at twice the sine's frequency, the ripple 10 mV peak to
+    peak at 1 MHz, and the start's transient loses a third of itself each period.
+    """
+    t = data["time"]
+    pattern = 1e-3 * np.sin(2 * np.pi * 2 * SINE * t + phase)
+    ripple = 5e-3 * np.sin(2 * np.pi * 1e6 * t)
+    transient = start * (2 / 3) ** np.floor(t / post.PERIOD)
+    ramp = drift * np.maximum(t - 3 * post.PERIOD, 0.0) / post.PERIOD
+    for node in ("v(xdut.ctl2p)", "v(xdut.ctl2n)"):
+        data[node] = data[node] + pattern + ripple + transient + ramp
+        pattern = -pattern
+    return data
+
+
+@pytest.mark.parametrize("start", [4e-3, -4e-3])
+@pytest.mark.parametrize("phase", [0.0, 1.6, 3.1, 4.7])
+def test_leadin_passes_a_pattern_locked_to_the_input(phase, start):
+    print(f"checking a 2 mV pattern at phase {phase} with a {start * 1e3:.0f} mV start")
+    post.check_leadin(sine_pattern(record(flat), phase, start, 0.0))
+
+
+@pytest.mark.parametrize("drift", [0.15e-3, -0.15e-3])
+@pytest.mark.parametrize("start", [4e-3, -4e-3])
+@pytest.mark.parametrize("phase", [0.0, 1.6, 3.1, 4.7])
+def test_leadin_rejects_drift_under_the_pattern(phase, start, drift):
+    print(f"checking the same pattern with {drift * 1e3:.2f} mV a period of drift")
+    with pytest.raises(post.LeadInError, match="moves"):
+        post.check_leadin(sine_pattern(record(flat), phase, start, drift))
+
+
+def test_leadin_reads_the_drift_between_ripple_averages():
+    print("checking the slope read from a pure drift on one node")
+    data = record(flat)
+    data["v(xdut.ctl2n)"] = data["v(xdut.ctl2n)"] + 0.06e-3 * data["time"] / post.PERIOD
+    post.check_leadin(data)
+    data["v(xdut.ctl2n)"] = data["v(xdut.ctl2n)"] + 0.06e-3 * data["time"] / post.PERIOD
+    with pytest.raises(post.LeadInError, match=r"v\(xdut.ctl2n\) moves 0.120 mV"):
+        post.check_leadin(data)
+
+
+@pytest.mark.parametrize("node", list(post.CONTROL_NODES) + ["v(vcm)"])
+def test_leadin_needs_every_node(node):
+    print(f"checking that a record without {node} fails")
+    data = record(flat)
+    del data[node]
+    with pytest.raises(ValueError, match=re.escape(node)):
+        post.check_leadin(data)
+
+
+@pytest.mark.parametrize("stop", [1.9e-6, 1.0e-6])
+def test_leadin_needs_the_whole_leadin(stop):
+    print(f"checking that a record ending at {stop * 1e6:.1f} us fails")
+    with pytest.raises(ValueError, match="record ends"):
+        post.check_leadin(record(flat, stop=stop))
+
+
+def test_leadin_windows_must_fit():
+    print("checking that a lead-in too short for both windows fails")
+    with pytest.raises(ValueError, match="cannot hold"):
+        post.check_leadin(record(flat), periods=19)
 
 
 # Settling of the stretched hold
