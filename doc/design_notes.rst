@@ -217,6 +217,15 @@ Drift check on a pattern locked to the input
    0.036 mV a period, and with 0.15 mV a period of drift under it at least 0.114. The lead-in
    stays at 20 periods, and the check prints what it reads for each node.
 
+   With the push-pull second stage the sine bench at ss_cold still stops at this check (schematic,
+   commit 2df5550): ctl1 reads 0.0035 mV a period, but ctl2p and ctl2n read 0.135. Each sink's gate
+   now follows its side's first-stage output, so the two gates carry 7.7 mV peak to peak at the
+   sine's own frequency, in opposite phase, and windows five periods apart sit half a sine period
+   apart. Their averages alternate by about 0.7 mV from window to window with no trend over the
+   8.4 us record, and the mean of the two gates reads 0.0001 mV a period. Windows nine periods
+   apart, about one sine period, read 0.023 and 0.015 mV a period on the same record, but after the
+   start's first five periods they need a lead-in of 24 periods. This is open.
+
 Noise in hold
    The input-referred noise row is missed after three recorded attempts, all at 125 C from the
    noise bench on the schematic:
