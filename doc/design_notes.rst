@@ -320,6 +320,15 @@ Push-pull second stage
    instead of 950 uA, because Cpush loads the first-stage output while the slewing estimate still
    takes the sink's quiescent current, as in a class-A stage.
 
+Output CMFB capacitors in the as-built record
+   The as-built record kept the output CMFB's sense capacitors at 198 fF after they were doubled
+   to 400 fF on commit 1fba9a1. Its test compared each capacitor with the netlist at pytest's
+   default absolute tolerance of 1e-12 F, which passes any capacitor of this size. With two output
+   networks each output carries 1.19 pF of sense and refresh capacitance in hold, not 0.40 pF.
+   The record now holds each output's total, the test compares relatively and counts the networks
+   in the top level, and the search takes 1.2 pF. The as-built prediction of the 0.1 V step moves
+   from 16.0 to 15.5 ns at 27 C, and the search chooses 1040 uA (model, ``make size predict``).
+
 Benches
 -------
 

@@ -47,6 +47,13 @@ def _mim(instance):
     return MIM_DENSITY * instance["w"] * instance["l"]
 
 
+def _copies(cell, top="lapwing_th"):
+    """How many times the top level instances a cell."""
+    lines = (CELLS / f"{top}.spice").read_text().splitlines()
+    return sum(1 for line in lines
+               if line.lower().startswith("x") and line.split(";")[0].split()[-1] == cell)
+
+
 def test_as_built_file_matches_the_netlists():
     record = json.loads(AS_BUILT_PATH.read_text())
     core = _instances("ota_core")
@@ -63,13 +70,18 @@ def test_as_built_file_matches_the_netlists():
     assert core["xccp"]["nodes"] == ["xp", "outp"]
     assert core["xccyp"]["nodes"] == ["yp", "outp"]
     assert core["xloadcapp"]["nodes"] == ["outp", "vss"]
-    assert record["cc_nmos_source"] == pytest.approx(_mim(core["xccp"]))
-    assert record["cc_pmos_source"] == pytest.approx(_mim(core["xccyp"]))
-    assert record["load_cap"] == pytest.approx(_mim(core["xloadcapp"]))
+    # Compare relatively, since the default absolute tolerance of 1e-12 passes any capacitor here
+    for name, instance in (("cc_nmos_source", "xccp"), ("cc_pmos_source", "xccyp"),
+                           ("load_cap", "xloadcapp")):
+        assert record[name] == pytest.approx(_mim(core[instance]), rel=1e-6, abs=0)
+
+    # Each sensed node carries one sense and one refresh capacitor from every network on it
+    assert _copies("cmfb_out") == 2 and _copies("cmfb") == 1
     for network, cell in (("output", "cmfb_out"), ("first", "cmfb")):
         instances = _instances(cell)
-        assert record[f"cmfb_{network}_sense_cap"] == pytest.approx(_mim(instances["xsensep"]))
-        assert record[f"cmfb_{network}_refresh_cap"] == pytest.approx(_mim(instances["xrefreshp"]))
+        for part, name in (("sense", "xsensep"), ("refresh", "xrefreshp")):
+            assert record[f"cmfb_{network}_{part}_cap"] == pytest.approx(
+                _copies(cell) * _mim(instances[name]), rel=1e-6, abs=0)
 
     # Cpush joins the side's first-stage output to the sink's gate, which also carries its output
     # network's two sense capacitors and, in hold, its two refresh capacitors

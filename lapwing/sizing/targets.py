@@ -50,9 +50,10 @@ PMOS_SOURCE_EXTRA = 5e-15
 OUTPUT_EXTRA = 15e-15
 
 # In hold each CMFB refresh capacitor sits beside its sense capacitor, from each output and each
-# first-stage output to a control node that carries no differential signal. The output network
-# uses 200 fF of each and the first-stage network 130 fF of each.
-OUTPUT_CMFB_CAP = 400e-15
+# first-stage output to a control node that carries no differential signal. Each output has a
+# 400 fF sense and a 200 fF refresh capacitor from both output networks, and each first-stage
+# output 130 fF of each from its one network.
+OUTPUT_CMFB_CAP = 1.2e-12
 FIRST_CMFB_CAP = 260e-15
 
 # Push-pull second stage. In hold each sink's gate follows its side's first-stage output through
