@@ -201,6 +201,31 @@ CMFB convergence in the lead-in
    lead-in is 20 periods, two ripple periods, so that the drift check compares two converged points
    one ripple period apart.
 
+Drift check on a pattern locked to the input
+   The lead-in check compared each control node at two single samples one ripple period apart.
+   On a sine the output CMFB's control nodes carry a pattern that follows the held value's
+   square, about 2 mV peak to peak at ss_cold, and the two samples sit 34 degrees of the sine
+   apart, so the check read that pattern as drift (0.102 mV a period at ss_cold in the whole
+   sign-off run on commit 71d4b63). A push-pull stage does not remove the pattern, because the
+   sinks' balancing gate voltage depends on the held value's square in any class-A or push-pull
+   stage. The check now takes each control node's slope between two averages over one ripple
+   period each, from period 5 to 15 and from period 10 to 20 of the lead-in, and keeps its
+   0.1 mV a period and its 10 mV common-mode window. Whole ripple periods cancel the supply
+   ripple, the first five periods hold the start's transient, and what is left of the pattern in
+   each average is divided by the five periods between the windows. In the check's unit tests a
+   2 mV pattern with the ripple and a 4 mV start that loses a third each period reads at most
+   0.036 mV a period, and with 0.15 mV a period of drift under it at least 0.114. The lead-in
+   stays at 20 periods, and the check prints what it reads for each node.
+
+   With the push-pull second stage the sine bench at ss_cold still stops at this check (schematic,
+   commit 2df5550): ctl1 reads 0.0035 mV a period, but ctl2p and ctl2n read 0.135. Each sink's gate
+   now follows its side's first-stage output, so the two gates carry 7.7 mV peak to peak at the
+   sine's own frequency, in opposite phase, and windows five periods apart sit half a sine period
+   apart. Their averages alternate by about 0.7 mV from window to window with no trend over the
+   8.4 us record, and the mean of the two gates reads 0.0001 mV a period. Windows nine periods
+   apart, about one sine period, read 0.023 and 0.015 mV a period on the same record, but after the
+   start's first five periods they need a lead-in of 24 periods. This is open.
+
 Noise in hold
    The input-referred noise row is missed after three recorded attempts, all at 125 C from the
    noise bench on the schematic:
@@ -326,6 +351,35 @@ Overflow of the fifth-order step
    exponential. Its states are now scaled by the mean pole magnitude. A numerator built as the
    difference of two determinants was off by up to 0.12 of the band and is now built from partial
    fractions.
+
+Targets looser than the goal
+   The search accepted 20 ns of linear settling and 3 ns of slewing at 27 C and 37 ns at 125 C,
+   so a chosen design could take 27.6 ns at tt within the sizing row's 20%, over the project goal
+   of 25 ns. It also counted 0.36 mA beside the OTA, from the first cut, where the datasheet's run
+   on commit c07ebfa draws 0.67 mA (3.566 mW at tt less the OTA's 1.31 mA), so its 4 mW ceiling
+   admitted about 4.6 mW. Slewing and linear settling now share 25 ns divided by 1.2, which is
+   20.8 ns, at 27 C and at 125 C, and the current beside the OTA is 0.67 mA. With these targets
+   and a class-A second stage, ``make size`` chooses 950 uA in the OTA instead of 780 uA, which
+   settles in 11.6 ns with 7.7 ns of slewing at 27 C (model).
+
+Push-pull second stage
+   With each sink's gate coupled to its side's first-stage output through Cpush, the hold network
+   takes the second stage's gm as the driver's plus k times the sink's, where k is Cpush over the
+   gate's whole capacitance in hold (Cpush, its network's two sense and two refresh capacitors and
+   the sink's gate). The first-stage output then carries Cpush in series with the rest, (1 - k)
+   Cpush. With the built 400 fF, k is 0.22 in the as-built core and the predicted 0.1 V step
+   falls from 16.5 to 16.0 ns at 27 C (model, ``make predict``). The search chooses 1050 uA
+   instead of 950 uA, because Cpush loads the first-stage output while the slewing estimate still
+   takes the sink's quiescent current, as in a class-A stage.
+
+Output CMFB capacitors in the as-built record
+   The as-built record kept the output CMFB's sense capacitors at 198 fF after they were doubled
+   to 400 fF on commit 1fba9a1. Its test compared each capacitor with the netlist at pytest's
+   default absolute tolerance of 1e-12 F, which passes any capacitor of this size. With two output
+   networks each output carries 1.19 pF of sense and refresh capacitance in hold, not 0.40 pF.
+   The record now holds each output's total, the test compares relatively and counts the networks
+   in the top level, and the search takes 1.2 pF. The as-built prediction of the 0.1 V step moves
+   from 16.0 to 15.5 ns at 27 C, and the search chooses 1040 uA (model, ``make size predict``).
 
 Benches
 -------
