@@ -83,7 +83,6 @@ module lapwing_ctrl_tb;
   bit         previous_reset;
   bit         in_reset_history [2];
   logic [1:0] pin_history [2];
-  int         run_late, run_early;
   logic       previous_track;
   bit         gap_valid;
   int         gap;
@@ -109,7 +108,7 @@ module lapwing_ctrl_tb;
     check_names[EDGE_ONLY]       = "levels change only at phi2 rising";
     check_names[LEGAL_LEVEL]     = "levels are ones that a mode gives";
     check_names[KNOWN_LEVEL]     = "no unknown level after the first edge in reset";
-    check_names[MODE_LEVELS]     = "levels follow the mode two or three edges after a pin change";
+    check_names[MODE_LEVELS]     = "levels follow the mode at the third edge after a pin change";
     check_names[RESET_LEVELS]    = "normal levels at each edge in reset";
     check_names[LONG_HOLD_START] = "a long-hold starts with its track period";
     check_names[LONG_HOLD_SPACE] = "one track period in every 64 of a long-hold";
@@ -376,20 +375,14 @@ module lapwing_ctrl_tb;
   // Advance the reference at each phi2 rising edge
   // The reference follows the pins, sampled at each phi2 rising edge, and the reset. The controller
   // is in reset at an edge when rst_n was low at any time since the edge before the last one (its
-  // two-flop reset synchroniser). Out of reset, the mode at an edge is the pin code of the second
-  // edge before it (three edges: two synchroniser flops and the level register), or of the edge
-  // before it (two edges), as a synchroniser may catch a change one edge early. A long-hold run
-  // counts the consecutive edges in that mode, and its first edge is a track period.
-  //
-  // The first change, 00 to 01, shows which of the two the controller takes, and every later edge
-  // is checked against that one. A long-hold entrance cannot decide it, since a controller that
-  // takes two edges and starts with its track period looks the same as one that takes three and
-  // starts without.
+  // two-flop reset synchroniser). Out of reset, the mode at an edge is the pin code sampled two
+  // edges before it, so a pin change reaches the levels at the third edge after it, as the
+  // datasheet's Modes section states: two synchroniser flops and the level register. A long-hold
+  // run counts the consecutive edges in that mode, and its first edge is a track period.
   bit         reset_now, in_reset;
-  logic [1:0] mode_late, mode_early, mode;
-  logic [1:0] expected_late, expected_early, expected;
+  logic [1:0] mode;
+  logic [1:0] expected;
   int         run;
-  int         latency;
 
   initial begin
     edge_index = -1;
@@ -400,9 +393,8 @@ module lapwing_ctrl_tb;
       in_reset_history[i] = 1'b1;
       pin_history[i] = NORMAL;
     end
-    run_late = 0;
-    run_early = 0;
-    latency = 0;
+    run = 0;
+    mode = NORMAL;
     previous_track = 1'b1;
     gap_valid = 1'b0;
     gap = 0;
@@ -426,18 +418,15 @@ module lapwing_ctrl_tb;
     reset_since_edge = (rst_n !== 1'b1);
     in_reset = reset_now || previous_reset;
     previous_reset = reset_now;
-    mode_late  = in_reset_history[1] ? NORMAL : pin_history[1];
-    mode_early = in_reset_history[0] ? NORMAL : pin_history[0];
+    mode = in_reset_history[1] ? NORMAL : pin_history[1];
     pin_history[1] = pin_history[0];
     pin_history[0] = test;
     in_reset_history[1] = in_reset_history[0];
     in_reset_history[0] = in_reset;
 
-    // Count the long-hold runs
-    run_late  = (!in_reset && mode_late == LONG_HOLD) ? run_late + 1 : 0;
-    run_early = (!in_reset && mode_early == LONG_HOLD) ? run_early + 1 : 0;
-    expected_late  = expected_levels(in_reset, mode_late, run_late);
-    expected_early = expected_levels(in_reset, mode_early, run_early);
+    // Count the long-hold run
+    run = (!in_reset && mode == LONG_HOLD) ? run + 1 : 0;
+    expected = expected_levels(in_reset, mode, run);
     if (reset_now)
       seen_edge_in_reset = 1'b1;
 
@@ -456,16 +445,6 @@ module lapwing_ctrl_tb;
           $sformatf("expected known levels, got %s", levels_text(track_en, zero_en)));
     check(LEGAL_LEVEL, levels !== 2'b01,
           $sformatf("expected (1, 0), (1, 1) or (0, 0), got %s", levels_text(track_en, zero_en)));
-
-    // Decide the latency at the first edge where the two references differ
-    if (latency == 0 && expected_late !== expected_early) begin
-      latency = (levels === expected_early) ? 2 : 3;
-      $display("%.1f ns: the controller takes %0d edges from a pin change to its levels",
-               $realtime, latency);
-    end
-    mode     = (latency == 2) ? mode_early : mode_late;
-    run      = (latency == 2) ? run_early : run_late;
-    expected = (latency == 2) ? expected_early : expected_late;
 
     // Compare with the reference
     if (in_reset)
@@ -497,7 +476,7 @@ module lapwing_ctrl_tb;
     previous_track = track_en;
 
     // Record the levels of a steady zero-input and of the first long-hold
-    if (!in_reset && mode_late == ZERO && mode_early == ZERO) begin
+    if (!in_reset && mode == ZERO) begin
       $fdisplay(record_file, "zero_input %0d %b %b", edge_index, track_en, zero_en);
       record_zero++;
     end
@@ -660,8 +639,7 @@ module lapwing_ctrl_tb;
     change_pins(NORMAL, 12, 46.9);
     wait_until(this_period() + 12, 0.5);
 
-    // Check that the latency was decided and the record is long enough
-    check(MODE_LEVELS, latency != 0, "expected a change that shows the latency, saw none");
+    // Check that the record is long enough
     check(RECORD, record_long_hold >= LONG_HOLD_PERIODS + 1,
           $sformatf("expected at least 65 long-hold edges, got %0d", record_long_hold));
     check(RECORD, record_zero >= 10,

@@ -12,9 +12,9 @@ LEVELS = {"zero_input_track": 1, "zero_input_zero": 1,
           "long_hold_track_periods": 1, "long_hold_periods": 64}
 
 BENCH_OUTPUT = """tolerances: 0.531 mV at full input, 0.498 mV in zero-input
-FAIL 1651.0 ns: levels follow the mode two or three edges after a pin change: expected (1, 1)
-check: levels follow the mode two or three edges after a pin change, 733 checks, 7 failures
-failed check: levels follow the mode two or three edges after a pin change, 7 of 733
+FAIL 1651.0 ns: levels follow the mode at the third edge after a pin change: expected (1, 1)
+check: levels follow the mode at the third edge after a pin change, 733 checks, 7 failures
+failed check: levels follow the mode at the third edge after a pin change, 7 of 733
 result: checks 3288 failures 7
 tb/lapwing_ctrl_tb.sv:672: $finish called at 78200500 (1ps)
 """
