@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from lapwing import measure, model, post, sizing
+from lapwing import measure, model, poles, post, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -22,6 +22,10 @@ INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 FIT_SPAN = 1.0
 FIT_RESIDUAL = 0.02
 FIT_STARTS = ((1.0, 0.7), (2.0, 0.5), (0.7, 1.0), (3.0, 0.9))
+
+# Sweeps that the hold poles deck writes
+POLE_FILES = tuple(f"poles_{name}_{tag}.dat" for name in poles.RESPONSES
+                   for tag in (poles.CIRCUIT,) + poles.SCALED)
 
 # Input range of each side for the switch's resistance
 RON_LOW = 0.65
@@ -226,6 +230,17 @@ def transistor_settling(folder, header, netlist):
     return figures["settle_ns"]
 
 
+def circuit_poles(folder, header, netlist):
+    """Slowest closed-loop poles of the hold circuit, differential and common mode."""
+    work = run_deck("poles", BENCHES / "hold_poles.sp", folder, header, netlist, POLE_FILES)
+    figures, slowest = poles.pole_figures(work)
+    if figures["rhp_poles"]:
+        raise RuntimeError(f"the hold circuit has {figures['rhp_poles']} poles in the right "
+                           f"half-plane; see {work}")
+    common = poles.slowest([slowest[name] for name in poles.COMMON_MODE])
+    return slowest["dm"], common
+
+
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
              "SIGNOFF_CORNER")
@@ -261,6 +276,13 @@ def main(argv):
     # Simulate the step on transistors
     transistor_ns = transistor_settling(folder, header, netlist)
 
+    # Compare the fit's slowest pole with the hold circuit's own
+    fitted = poles.slowest(poles.third_order_poles(values["alpha"], values["zeta"],
+                                                   values["omega_n"]))
+    circuit, common = circuit_poles(folder, header, netlist)
+    log(f"model: slowest pole {poles.pole_frequency_mhz(fitted):.1f} MHz in the fit, "
+        f"{poles.pole_frequency_mhz(circuit):.1f} MHz in the hold circuit")
+
     # Report the figures
     figures = {
         "settle_error_pct": settle_error_pct(model_ns, transistor_ns),
@@ -277,6 +299,12 @@ def main(argv):
         "beta": values["beta"],
         "cs_pf": values["cs"] * 1e12,
         "ktc_uvrms": 1e6 * math.sqrt(sizing.sampled_noise(values["cs"], values["cp"], temp_c)),
+        "fit_slowest_pole_mhz": poles.pole_frequency_mhz(fitted),
+        "fit_slowest_pole_damping": poles.damping(fitted),
+        "circuit_slowest_pole_mhz": poles.pole_frequency_mhz(circuit),
+        "circuit_slowest_pole_damping": poles.damping(circuit),
+        "circuit_slowest_cm_pole_mhz": poles.pole_frequency_mhz(common),
+        "circuit_slowest_cm_pole_damping": poles.damping(common),
     }
     return post.report(figures)
 
