@@ -398,6 +398,35 @@ Model against the transistors
    which no differential small-signal loop shows, is the likely cause. It was not simulated apart.
    The row stays in ``signoff/pending`` with these figures.
 
+Synchroniser latency learnt from the controller
+   The controller bench took the test pins' latency from the controller itself at the first mode
+   change, two or three phi2 edges, and checked every later change against it, so a synchroniser
+   of one flop passed with no failure. The bench now expects the levels at the third phi2 rising
+   edge after a pin change, as the datasheet states, and the planted fault ``sync_one_flop`` turns
+   the synchroniser into one flop. ``python3 -m lapwing.logic`` on commit a61c085 reads 0 failures
+   in 3239 checks, and on a copy with the fault 54 of 3244 checks fail (failures = 56 with the
+   levels record's two problems).
+
+Poles of the hold circuit
+   ngspice's pz analysis of the loop bench's hold circuit at tt (schematic, the files of commit
+   7ca2898) ran for two minutes and returned 1809 roots, 1578 of them on the positive real axis and
+   none in the left half-plane from 20 MHz to 1 GHz, where the loop's poles lie. On a two-section
+   RC ladder it gives the exact poles. The pole benches therefore fit the poles to closed-loop AC
+   responses from 1 kHz to 10 GHz, the sensitivities at the outputs, at both sinks' gates and at
+   ctl1 with every probe at 0, by vector fitting at the lowest order that leaves a relative rms
+   error of 1e-5. A pole's weight is |r/p| over the response's largest magnitude, its share of a
+   step of the response, and a pole of weight under 1e-4 is not taken as the slowest. Poles past
+   10 GHz only shape the response above the data and are not judged.
+
+   The bench's DC dividers and gate holds have poles of their own, near 14 to 190 kHz. Each sweep
+   is repeated with those resistors at twice and three times their values, and a pole that moves by
+   more than 10% is counted as the bench's. In trial runs a single factor of ten failed twice. In
+   the long-hold track phase at tt a bench pole that moved tenfold landed on another's place (0.19
+   to 0.019 MHz) and passed for a circuit pole, and at ss_hot leakage then moved the top plates by
+   8.8 mV and a flip switch's gate by 0.3 V. The slowest circuit pole at every corner is the real
+   pole of the replica's filtered tail gate. Halving the filter's 200 kOhm moved it from 0.90 to
+   1.75 MHz at tt.
+
 Noise spectrum plot
    The noise bench's first spectrum output stopped every noise run of the whole sign-off run on
    commit bbf2c1c with "no such plot named noise1". The deck runs an op before the noise analysis,

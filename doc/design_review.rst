@@ -257,12 +257,13 @@ Recorded runs
 -------------
 
 The runs below are too long for CI, so each has a make target that runs ``signoff sim`` outside it.
-Every figure comes from commit 5e7114c, read from the run's bench logs under ``build/records``. The
-OTA core is extracted from its layout (capacitance only) in every run except ``make margins`` and
-``make saturation``, which run on the schematic, and the other cells are schematic throughout. A
-run that misses a limit or stops at a check is recorded as a miss. The records configuration,
-``benches/records.toml``, includes the sign-off configuration and adds the stress, long-hold, ramp
-and saturation benches and the crossing corners, so CI runs none of them.
+Every figure comes from commit 5e7114c unless its row names another commit, read from the run's
+bench logs under ``build/records``. The OTA core is extracted from its layout (capacitance only) in
+every run except ``make margins``, ``make saturation`` and ``make poles``, which run on the
+schematic, and the other cells are schematic throughout. A run that misses a limit or stops at a
+check is recorded as a miss. The records configuration, ``benches/records.toml``, includes the
+sign-off configuration and adds the stress, long-hold, ramp, saturation and pole benches and the
+crossing corners, so CI runs none of them.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +328,21 @@ and saturation benches and the crossing corners, so CI runs none of them.
      - Every OTA device is saturated in the hold phase's operating point, with at least 68.6 mV
        of VDS over VDSAT at tt, 36.5 at ss_cold, 52.4 at ss_hot, 70.5 at ff_cold and 26.7 at
        ff_hot. The headroom check from the labelled nets reads 37.2 to 109.4 mV.
+   * - DR-35
+     - ``make poles`` (``hold_poles`` and ``hold_poles_long`` at every corner on the schematic,
+       commit 382d93b)
+     - Every pole of normal hold and of a long-hold's track phase lies in the left half-plane at
+       every corner, with the first-stage common-mode loop's positive path through Cs included. The
+       slowest pole everywhere is the real pole of the replica's filtered tail gate, at 0.78 to
+       1.05 MHz (151 to 204 ns), with a weight of 1.1e-3 to 3.8e-3 in the common-mode responses in
+       normal hold and 5.2e-3 to 1.7e-2 in the track phase (weights as Poles of the hold circuit in
+       the design notes defines them). The common-mode loops' dominant pair lies at 7.0 to 10.6 MHz
+       with damping 0.75 to 0.85 in normal hold, and at 4.4 to 6.7 MHz with damping 0.88 to 0.99 in
+       the track phase, where at ff_hot it splits into real poles at 3.9 and 6.0 MHz. The slowest
+       differential pole in normal hold is 66.2 MHz (damping 0.97) at tt, 111.5 MHz (0.95) at
+       ff_cold and 87.0 MHz (0.90) at ff_hot, and a real pole at 17.9 MHz (weight 2.9e-3) at
+       ss_cold and 27.3 MHz (weight 3.2e-2) at ss_hot. In the track phase it is a real pole at 53.3
+       to 98.1 MHz.
    * - Crossings
      - ``make crossings`` (the benches in the table below at three crossing corners)
      - At ff_hot_low_vdd the sine bench stops at the lead-in check with ctl2 moving 0.163 mV a

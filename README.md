@@ -159,8 +159,9 @@ make test
 
 `make gmid` sweeps the gm/ID tables and `make size` sizes the OTA from them. Both write generated
 files that are committed with their generators. `make layout` draws the OTA core into
-`build/gds/ota_core.gds`, which the sign-off configuration extracts, so run it before any bench
-that uses the core. `make layout-png` pictures it in `doc/`.
+`build/gds/ota_core.gds`, which the sign-off configuration extracts. Every target that simulates the
+extracted core, `make sim` and `make signoff` among them, draws it first when the file is missing or
+older than `layout/ota_core.py` or `spice/ota_core.spice`. `make layout-png` pictures it in `doc/`.
 
 The logic, the flow and the model have their own targets.
 
@@ -180,6 +181,7 @@ write under `build/records`, two simulations at once unless you set `JOBS`.
 |---|---|
 | `make margins` | the loop bench on the schematic at every corner |
 | `make saturation` | each OTA device's saturation on the schematic at every corner |
+| `make poles` | the hold circuit's closed-loop poles on the schematic at every corner, in normal hold and in a long-hold's track phase |
 | `make ron`, `make stress` | switch on-resistance at the cold corners, switch stress at ff_cold |
 | `make stress-circuit` | stress of every boosted device inside the whole circuit at ff_cold |
 | `make thd-seeds` | the sine bench with ten seeds at tt and ss_hot |

@@ -189,6 +189,10 @@ closed loop from the hold loop's return ratio (fitted up to its -3 dB frequency)
 resistance over 0.65 to 1.15 V, Cs and the feedback factor, and the hold-start delay. It writes the
 parameters, runs the model on a 1 V step and on a 4096-sample coherent sine (449 cycles, 1.096 MHz),
 and simulates the whole circuit's step on transistors with the extracted core for the comparison.
+It also fits the hold circuit's own closed-loop poles (`benches/hold_poles.sp`) and prints the
+fitted loop's slowest pole beside the circuit's slowest differential and common-mode poles, so that
+a slow pole that the fit up to the -3 dB frequency cannot see shows in the figures. The whole run
+named under Performance predates these figures, so the table below does not hold them.
 
 The parameters below come from the model bench at each corner in the whole run named under
 Performance, read from its command logs. The closed loop and the OTA's gain are simulated with the
@@ -231,7 +235,13 @@ the first phi2 rising edge in reset.
 The stock OpenROAD flow takes the controller to a routed sky130hd layout (`python3 -m lapwing.flow`).
 It times phi2 at 100 ns with a 5% derate at two Liberty corners, ss_100C_1v60 and ff_n40C_1v95.
 The kit's sky130hd Liberty reaches neither 125 C nor 1.98 V, so these are the slowest and fastest
-corners that can be timed. The 100 ns period leaves a wide margin for the difference.
+corners that can be timed. The 5% derate stands in for the difference. It makes every delay 5%
+longer in setup checks, for 125 C at the slow corner, and 5% shorter in hold checks, for 1.98 V at
+the fast corner, as an allowance and not a timed corner. Setup slack is most of the 100 ns period,
+but hold slack does not grow with the period, because a hold check compares the shortest path with
+the same phi2 edge. The 0.156 ns of hold slack at ff_n40C_1v95 in the whole run named under
+Performance is all the margin that 1.98 V has beyond the early derate and the 0.5 ns clock
+uncertainty.
 
 The flow run inside the whole run above reads:
 
