@@ -10,7 +10,7 @@ import numpy as np
 
 from lapwing import measure, post
 
-# Responses that the pole decks write, and the two sweeps of each
+# Responses that the pole decks write, and the sweeps of each
 RESPONSES = ("dm", "cm_out", "cm_first")
 COMMON_MODE = ("cm_out", "cm_first")
 CIRCUIT = "circuit"
