@@ -19,6 +19,9 @@ set devices = ( xtail.msky130_fd_pr__nfet_01v8
 let saturation_mv = 1e6
 foreach device $devices
   let margin = abs(@m.{$ota}.{$device}[vds]) - abs(@m.{$ota}.{$device}[vdsat])
+  let vdsat_mv = abs(@m.{$ota}.{$device}[vdsat]) * 1000
+  let margin_mv = margin * 1000
+  echo "device $device vdsat_mv $&vdsat_mv margin_mv $&margin_mv"
   let saturation_mv = min(saturation_mv, margin * 1000)
 end
 echo "saturation_margin_mv = $&saturation_mv"

@@ -1,8 +1,9 @@
 * bench's DC equivalents scaled for the pole fit
 
 * Scale each DC equivalent by pole_scale
-* Each divider keeps its ratio, so the operating point stays, which the check below confirms.
-foreach name rdc_topp rdc_topn rhold_topp rhold_topn rdc_ctl2pp rdc_ctl2pn rhold_ctl2p rdc_ctl2np rdc_ctl2nn rhold_ctl2n rdc_ctl1p rdc_ctl1n rhold_ctl1 rhold_flip_p rhold_flip_n rhold_next_p rhold_next_n rstart_ctl1 rstart_ctl2p rstart_ctl2n
+* Each divider keeps its ratio and each buffered hold its level, so the operating point stays,
+* which the check below confirms.
+foreach name rdc_topp rdc_topn rhold_topp rhold_topn rdc_ctl2p rdc_ctl2n rdc_ctl1 rhold_flip_p rhold_flip_n rhold_next_p rhold_next_n
   let value = 0
   let value = @{$name}[resistance] * $pole_scale
   if value = 0
