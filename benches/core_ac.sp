@@ -59,6 +59,9 @@ cwire_ctl1 ctl1 0 5f
 cwire_ctl2p ctl2p 0 10f
 cwire_ctl2n ctl2n 0 10f
 
+* temperature for the headroom floors
+btemp bench_temp 0 v = temper
+
 * DC equivalents of the loops, which are capacitive in hold
 * Each summing node is held at vcm through 10 MOhm, with the differential output fed back, so the
 * OTA's own offset cannot rail it. The common mode is not fed back, which leaves the operating point

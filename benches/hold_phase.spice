@@ -1,5 +1,8 @@
 * hold-phase operating point
 
+* temperature for the headroom floors
+btemp bench_temp 0 v = temper
+
 * DC equivalents of the hold phase's capacitive loops
 * Each capacitive loop gets a noiseless resistive divider in parallel, so that the operating point
 * has the transient's levels and the loops stay closed at DC. At the summing nodes the divider has

@@ -17,6 +17,9 @@ xcmfb_out_n outp outn ctl2n_cmfb o1n vcm vbn2 c_cm1 c_cm2 vdd 0 cmfb_out
 xcmfb_first o1p o1n ctl1_cmfb vrep vbp c_cm1 c_cm2 vdd 0 cmfb
 xbias iref vcm vtail vcasn vcasp vbp vbn2 vrep vdd 0 bias
 
+* temperature for the headroom floors
+btemp bench_temp 0 v = temper
+
 * wire estimates, as in the top
 cwire_botp botp 0 20f
 cwire_botn botn 0 20f
@@ -60,7 +63,7 @@ bstart_vbp start_vbp 0 v = v(vbp)
 bstart_vbn2 start_vbn2 0 v = v(vbn2)
 bstart_vrep start_vrep 0 v = v(vrep)
 vrelease release 0 pwl(0 1 144n 1 145n 0)
-.model release_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+.model release_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 sstart_ctl1 ctl1_cmfb start_vbp release 0 release_switch
 sstart_ctl2p ctl2p_cmfb start_vbn2 release 0 release_switch
 sstart_ctl2n ctl2n_cmfb start_vbn2 release 0 release_switch

@@ -13,7 +13,7 @@ bstart_vbp start_vbp 0 v = v(xdut.vbp)
 bstart_vbn2 start_vbn2 0 v = v(xdut.vbn2)
 bstart_vrep start_vrep 0 v = v(xdut.vrep)
 vrelease release 0 pwl(0 1 44n 1 45n 0)
-.model release_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+.model release_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 sstart_ctl1 xdut.ctl1 start_vbp release 0 release_switch
 sstart_ctl2p xdut.ctl2p start_vbn2 release 0 release_switch
 sstart_ctl2n xdut.ctl2n start_vbn2 release 0 release_switch

@@ -24,7 +24,7 @@ xdiodebp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=1 ad=22.62 as=22.62 
 * NMOS cascode gate
 * The lower device runs in triode, so the cascode source sits near 0.5 V and rises with temperature like the pair's source.
 xsourcecasn vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28 ; 10 uA at the loads' current per width
-xdiodecasn vcasn vcasn casn_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt like the cascodes, VGS tracks theirs
+xdiodecasn vcasn vcasn casn_source vss sky130_fd_pr__nfet_01v8_lvt w=7.7 l=0.35 ad=2.23 as=2.23 pd=15.98 ps=15.98 ; the cascodes' length and 1.3 uA/um, so its VGS is theirs
 xtriodecasn casn_source vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets the cascode source level, pair VDS near 0.3 V
 
 * PMOS cascode gate
@@ -39,7 +39,7 @@ xdioderep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.14 l=0.5 ad=1.49 as=
 * second-stage load gate
 * A copy of the drivers at the o1 level sets the sinks' gate. The sinks then carry the drivers'
 * current at the nominal o1 level, so the output CMFB has no replica error to pass on.
-xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.67 l=0.5 ad=5.41 as=5.41 pd=37.92 ps=37.92 ; three fifths of a driver, trimmed 6 mV up to centre the output common mode over the corners and seeds
+xdrivebn2 vbn2 vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.95 l=0.5 ad=5.5 as=5.5 pd=38.48 ps=38.48 ; three fifths of a driver, trimmed to centre the output common mode over the corners and seeds
 xdiodebn2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; three fifths of a sink, its VDS near the outputs' level
 
 .ends bias

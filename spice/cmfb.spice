@@ -26,16 +26,14 @@ xbiasnn controln clk1 bias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145
 xbiasnp controln clk1_b bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, on at mid-rail at ss_cold
 
 * Share with the sense capacitors on clk2
-* Keep these switches twice the minimum. Narrow ones put a pole-zero pair into the first stage's
-* common-mode loop, whose slow return reached the differential settling at ss_hot.
-xsharepn sensep clk2 inp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
-xsharepp sensep clk2_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
-xsharenn sensen clk2 inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
-xsharenp sensen clk2_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
-xctlpn controlp clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
-xctlpp controlp clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
-xctlnn controln clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
-xctlnp controln clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
+xsharepn sensep clk2 inp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge injection
+xsharepp sensep clk2_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, on at mid-rail at ss_cold
+xsharenn sensen clk2 inn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge injection
+xsharenp sensen clk2_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, on at mid-rail at ss_cold
+xctlpn controlp clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge injection
+xctlpp controlp clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, on at mid-rail at ss_cold
+xctlnn controln clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge injection
+xctlnp controln clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, on at mid-rail at ss_cold
 
 * wire loads inside the cell
 cwire_sensep sensep vss 2f ; wire estimate

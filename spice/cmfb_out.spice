@@ -31,19 +31,19 @@ xbiasnp controln clk1_b bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 
 * Keep these switches wide. The refresh capacitors join the gate node through them in hold, and
 * narrow ones put a pole-zero pair near 100 MHz into the push-pull path, which left a slow tail
 * on the differential settling.
-xsharepn sensep clk2 inp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
-xsharepp sensep clk2_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quick sharing in hold
-xsharenn sensen clk2 inn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
-xsharenp sensen clk2_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quick sharing in hold
-xctlpn controlp clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
-xctlpp controlp clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quick sharing in hold
-xctlnn controln clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
-xctlnp controln clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quick sharing in hold
+xsharepn sensep clk2 inp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
+xsharepp sensep clk2_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
+xsharenn sensen clk2 inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
+xsharenp sensen clk2_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
+xctlpn controlp clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
+xctlpp controlp clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
+xctlnn controln clk2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
+xctlnp controln clk2_b ctl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
 
 * push-pull coupling
 * Couple the side's first-stage output onto the sink's gate. The sink then pulls as its driver
 * lets go, while the sense capacitors still set the whole gate's level.
-xpush drive ctl sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 ; 400 fF, met3 plate on ctl keeps the o1 load low
+xpush drive ctl sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, met3 plate on ctl keeps the o1 load low
 
 * wire loads inside the cell
 cwire_sensep sensep vss 2f ; wire estimate
