@@ -140,7 +140,7 @@ def test_as_built_prediction_without_cpush_is_the_class_a_one(tmp_path):
 
     # The committed prediction couples the sink through the built Cpush
     built = predict_as_built(AS_BUILT_PATH)
-    assert 0.15 < built["push_share"] < 0.3
+    assert 0.1 < built["push_share"] < 0.2
     assert built["gm2"] > 1.1 * class_a["gm2"]
 
 
