@@ -23,10 +23,10 @@ vbase_topp base_topp 0 6.2
 vbase_topn base_topn 0 6.2
 bhold_topp hold_topp 0 v = v(base_topp) - 6.7 * (v(xdut.botp) + v(xdut.botn)) / 2
 bhold_topn hold_topn 0 v = v(base_topn) - 6.7 * (v(xdut.botp) + v(xdut.botn)) / 2
-bdc_ctl2p dc_ctl2p 0 v = (v(outp) + v(outn) + v(hold_ctl2p)) / 3
+bdc_ctl2p dc_ctl2p 0 v = 0.375 * (v(outp) + v(outn)) + 0.25 * v(hold_ctl2p)
 rdc_ctl2p xdut.ctl2p dc_ctl2p 1e15 noisy=0
 vhold_ctl2p hold_ctl2p 0 0.6
-bdc_ctl2n dc_ctl2n 0 v = (v(outp) + v(outn) + v(hold_ctl2n)) / 3
+bdc_ctl2n dc_ctl2n 0 v = 0.375 * (v(outp) + v(outn)) + 0.25 * v(hold_ctl2n)
 rdc_ctl2n xdut.ctl2n dc_ctl2n 1e15 noisy=0
 vhold_ctl2n hold_ctl2n 0 0.6
 bdc_ctl1 dc_ctl1 0 v = (v(xdut.o1p) + v(xdut.o1n)) / 4 + v(hold_ctl1) / 2

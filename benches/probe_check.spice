@@ -40,9 +40,9 @@ let level = 7.7 * $level_topp - 6.7 * ($level_botp - $level_botn) / 2
 set hold_topp = "$&level"
 let level = 7.7 * $level_topn - 6.7 * ($level_botn - $level_botp) / 2
 set hold_topn = "$&level"
-let level = 3 * $level_ctl2p - $level_outp - $level_outn
+let level = 4 * $level_ctl2p - 1.5 * ($level_outp + $level_outn)
 set hold_ctl2p = "$&level"
-let level = 3 * $level_ctl2n - $level_outp - $level_outn
+let level = 4 * $level_ctl2n - 1.5 * ($level_outp + $level_outn)
 set hold_ctl2n = "$&level"
 let level = 2 * $level_ctl1 - ($level_o1p + $level_o1n) / 2
 set hold_ctl1 = "$&level"
@@ -50,16 +50,17 @@ alter rdc_topp = 10meg
 alter rdc_topn = 10meg
 alter rhold_topp = 67meg
 alter rhold_topn = 67meg
-* Hold each control node through 100 kOhm at the level that its Castello network keeps, the
-* sensed common mode times the node's capacitive ratio plus the stored difference. Each sink
-* gate's ratio is that of its capacitors in hold: 600 fF of sense and refresh capacitance to each
-* output against about 590 fF to the push-pull capacitor and the sink's gate (170 fF of Cgg at
-* tt), so the output loop's gain read at 1 kHz is the gain that it has within a hold. A buffered
-* level loads no output, and is stiff enough that the sharing switches' leakage at 125 C moves
-* no node by more than a fraction of a mV.
-alter rdc_ctl2p = 100k
-alter rdc_ctl2n = 100k
-alter rdc_ctl1 = 100k
+* Hold each control node from a buffered level, the sensed common mode times the node's
+* capacitive ratio in hold plus the stored difference, which loads no output. Each sink gate
+* has 1.2 pF of sense and refresh capacitance to the outputs against about 390 fF to the push-pull
+* capacitor, the sink's gate (170 fF of Cgg at tt) and wiring, a ratio of 0.75, so the output
+* loop's gain read at 1 kHz is the gain that it has within a hold. The first-stage node keeps the
+* ratio of 0.5 of the earlier dividers. The series resistors put each hold's corner a decade or
+* more below its loop's crossover, and keep the sharing switches' leakage at 125 C to a fraction
+* of a mV.
+alter rdc_ctl2p = 1meg
+alter rdc_ctl2n = 1meg
+alter rdc_ctl1 = 2.5meg
 alter rhold_flip_p = 10meg
 alter rhold_flip_n = 10meg
 alter rhold_next_p = 10meg

@@ -16,6 +16,7 @@ HOLD_START = 50e-9
 HOLD_READ = 97e-9
 SAMPLE_EDGE = 47e-9
 KICK_SPAN = 5e-9
+RESIDUE_TIME = 20e-9
 LONG_HOLD_PERIODS = 64
 RIPPLE_PERIOD = 1e-6
 LEADIN_PERIODS = 20
@@ -172,7 +173,22 @@ def settle_figures(data, step=1e-11):
     settle = measure.settling_time(grid, error, start, 0.0, band)
     figures = {"settle_ns": settle * 1e9, "final_v": final}
     figures.update(hold_kick_figures(data))
+    figures["hold_cm_residue_mv"] = common_residue(data, start)
     return figures
+
+
+def common_residue(data, start, delay=RESIDUE_TIME):
+    """Distance of the output common mode from its final level a fixed time into a stretched hold.
+
+    The final level is the common mode one ripple period later, at the same ripple phase, as for
+    the differential step.
+    """
+    t = data["time"]
+    when = np.array([start + delay, start + delay + RIPPLE_PERIOD])
+    if when[-1] > t[-1]:
+        raise ValueError("the record ends before the common mode's final level")
+    common = (measure.sample_at(t, data["v(outp)"], when) + measure.sample_at(t, data["v(outn)"], when)) / 2
+    return abs(float(common[0] - common[1])) * 1e3
 
 
 def hold_kick_figures(data, period=LEADIN_PERIODS):

@@ -597,3 +597,23 @@ def test_output_control_is_the_mean_of_the_sink_gates():
     assert "v(xdut.ctl2)" not in data
     single = {"time": np.arange(3.0), "v(xdut.ctl2p)": np.ones(3)}
     assert "v(xdut.ctl2)" not in post.with_output_control(single)
+
+
+@pytest.mark.parametrize("level", [3e-3, -3e-3])
+def test_common_residue_reads_the_common_mode_20_ns_into_the_hold(level):
+    print(f"checking a common mode {level * 1e3:.0f} mV off its final level at 20 ns")
+    start = post.LEADIN_PERIODS * post.PERIOD + post.HOLD_START
+    data = record(flat)
+    t = data["time"]
+    offset = np.where(t < start + 30e-9, level * np.exp(-(t - start) / 10e-9) * (t >= start), 0.0)
+    data["v(outp)"] = data["v(outp)"] + offset
+    data["v(outn)"] = data["v(outn)"] + offset
+    expected = abs(level) * math.exp(-2.0) * 1e3
+    assert post.common_residue(data, start) == pytest.approx(expected, rel=1e-3)
+
+
+def test_common_residue_needs_the_final_level():
+    print("checking that a record without the final level fails")
+    data = record(flat, stop=2.5e-6)
+    with pytest.raises(ValueError, match="final level"):
+        post.common_residue(data, post.LEADIN_PERIODS * post.PERIOD + post.HOLD_START)
