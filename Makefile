@@ -10,10 +10,11 @@ CROSSINGS = ff_hot_low_vdd,ss_hot_fast_passives,ff_cold_slow_passives
 CROSSING_BENCHES = switch_ron switch_stress ota_ac loop settle startup sine
 OUT = build/records
 JOBS ?= 2
+INPUT_CM_RANGE = 0.8,1.0
 GDS = build/gds/ota_core.gds
 
 .PHONY: all test gmid size predict sim signoff ron stress settle-seeds records layout layout-png
-.PHONY: stress-probes stress-circuit thd-seeds crossings long-hold settle-ramp margins saturation poles
+.PHONY: stress-probes stress-circuit thd-seeds crossings long-hold settle-ramp margins saturation poles input-cm
 .PHONY: logic levels flow model model-params plots
 
 all: test
@@ -78,7 +79,7 @@ plots:
 sim: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Run every configuration as CI does
+# Run the whole sign-off of one configuration, as CI does for each
 signoff: $(GDS)
 	signoff run $(CONFIG)
 
@@ -115,11 +116,14 @@ long-hold: $(GDS)
 settle-ramp: $(GDS)
 	signoff sim $(RECORDS) settle_ramp --corner $(CORNERS) -j $(JOBS) --out $(OUT)/settle-ramp
 
+# Record the sine bench at both ends of the input common-mode range
+input-cm: $(GDS)
+	signoff sim $(CONFIG) sine --corner $(CORNERS) --samples 0 --at input_cm=$(INPUT_CM_RANGE) -j $(JOBS) --out $(OUT)/input-cm
+
 # Record settling and the hold-start kick with seeded mismatch at every corner
 settle-seeds: $(GDS)
 	signoff sim $(CONFIG) settle --corner $(CORNERS) --samples 10 -j $(JOBS) --out $(OUT)/settle-seeds
 
-# Run the recorded design-review checks
 # Record the schematic's loop margins at every corner
 margins:
 	signoff sim $(CONFIG) loop --schematic --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(OUT)/margins
@@ -132,4 +136,4 @@ saturation:
 poles:
 	signoff sim $(RECORDS) hold_poles hold_poles_long --schematic --corner $(CORNERS) -j $(JOBS) --out $(OUT)/poles
 
-records: margins saturation poles ron stress stress-circuit thd-seeds crossings long-hold settle-ramp settle-seeds
+records: margins saturation poles ron stress stress-circuit thd-seeds crossings long-hold settle-ramp settle-seeds input-cm

@@ -10,9 +10,10 @@ xdut inp inn outp outn vcm iref phi1 phi1e phi2 track_en zero_en vdd 0 lapwing_t
 .include lead_in.spice
 
 * 1 Vpp differential sine, 7 cycles in 64 samples
-.param frequency=1.09375meg
-vinp inp_source 0 dc 0.9 sin(0.9 0.25 {frequency})
-vinn inn_source 0 dc 0.9 sin(0.9 -0.25 {frequency})
+* The input common mode is 0.9 V unless make input-cm sets it with --at input_cm.
+.param frequency=1.09375meg input_cm=0.9
+vinp inp_source 0 dc {input_cm} sin({input_cm} 0.25 {frequency})
+vinn inn_source 0 dc {input_cm} sin({input_cm} -0.25 {frequency})
 
 .save v(outp) v(outn) v(inp_source) v(inn_source) v(vcm) v(xdut.ctl1) v(xdut.ctl2p) v(xdut.ctl2n) v(supply) i(vsupply)
 

@@ -191,6 +191,10 @@ Common-mode pull of the sine
    stays on the pending list, and a class-AB output stage or a faster common-mode loop in hold
    would remove the cause.
 
+   The push-pull stage (Push-pull second stage) and the check's averages over whole ripple periods
+   (Drift check on a pattern locked to the input) closed it. The sine bench passes its lead-in at
+   every corner in the whole sign-off run on commit f477906.
+
 CMFB convergence in the lead-in
    The first-stage control node carries about 0.5 pF of load gates against 50 fF refresh
    capacitors, so the CMFB settles over many periods from an arbitrary start. The first operating
@@ -199,7 +203,8 @@ CMFB convergence in the lead-in
    each control node, through 10 GOhm, at the level its network holds in steady state (the sensed
    common mode plus the difference of its two references), and each summing node at vcm. The
    lead-in is 20 periods, two ripple periods, so that the drift check compares two converged points
-   one ripple period apart.
+   one ripple period apart. The start resistors were later replaced by bench switches that open in
+   the first track phase (Start of the lead-in).
 
 Drift check on a pattern locked to the input
    The lead-in check compared each control node at two single samples one ripple period apart.
@@ -217,14 +222,111 @@ Drift check on a pattern locked to the input
    0.036 mV a period, and with 0.15 mV a period of drift under it at least 0.114. The lead-in
    stays at 20 periods, and the check prints what it reads for each node.
 
-   With the push-pull second stage the sine bench at ss_cold still stops at this check (schematic,
-   commit 2df5550): ctl1 reads 0.0035 mV a period, but ctl2p and ctl2n read 0.135. Each sink's gate
-   now follows its side's first-stage output, so the two gates carry 7.7 mV peak to peak at the
-   sine's own frequency, in opposite phase, and windows five periods apart sit half a sine period
-   apart. Their averages alternate by about 0.7 mV from window to window with no trend over the
-   8.4 us record, and the mean of the two gates reads 0.0001 mV a period. Windows nine periods
-   apart, about one sine period, read 0.023 and 0.015 mV a period on the same record, but after the
-   start's first five periods they need a lead-in of 24 periods. This is open.
+   With the push-pull second stage the sine bench at ss_cold still stopped at this check
+   (schematic, commit 2df5550): ctl1 read 0.0035 mV a period, but ctl2p and ctl2n read 0.135. Each
+   sink's gate follows its side's first-stage output, so the two gates carry 7.7 mV peak to peak at
+   the sine's own frequency in opposite phase, and windows five periods apart sit half a sine period
+   apart. That differential part is set by the differential loop, not by the common-mode loop whose
+   convergence the check judges, and the mean of the two gates reads 0.0001 mV a period on the same
+   record. The check now reads the output loop's control node as that mean.
+
+Push-pull second stage
+   In the whole sign-off run on commit 20afd53 the step at ss_hot settled in 31.3 ns. At each hold
+   start the class-A second stage lifted the output common mode by 25 to 28 mV, because the
+   falling output had only the sinks' quiescent 0.36 mA, and the common-mode loops brought it back
+   with a time constant near 21 ns, which the differential error followed at about -38 dB. Each
+   sink now has its own gate and its own copy of the output CMFB network, which senses both
+   outputs, and a 200 fF MIM couples the side's first-stage output onto that gate. The sink of
+   the falling output then pulls harder as its driver lets go, and the sense capacitors still set
+   the whole gate's level, so the output loop keeps a continuous path to the outputs in hold. The
+   lead-in check reads the output loop's control node as the mean of the two gates, since each
+   gate also carries its side's differential drive.
+
+   1. With 400 fF and the sharing switches as they were, the step at tt took 20.3 ns instead of
+      15.2 ns, with a 0.04% overshoot that halved only every 2.4 ns (schematic, commit 7ca2898).
+      The refresh capacitors join each gate through the sharing switches in hold, about 7 kOhm
+      against 200 fF, and that pole-zero pair now sat in the differential path. Switches four
+      times as wide gave 16.7 ns at tt and 18.7 ns at ss_hot, against 32.8 ns at ss_hot with the
+      split networks and no push-pull capacitor (schematic copies of commit 7ca2898).
+   2. In the whole circuit at every corner (extracted core, commit 61039ef, no mismatch) the
+      start-up bench read 4.90 us at ss_cold against 5. The output common mode swung between 1.6
+      and 10.2 mV with the supply ripple there, where it swings 0.4 mV without the push-pull
+      capacitor. The first-stage outputs follow vdd by design, and the push-pull capacitors put
+      that ripple on the sinks' gates, which are referred to vss. The swing was 4.3, 3.3 and
+      2.3 mV peak for 400, 300 and 200 fF, while settling at ss_hot read 20.9, 20.3 and 20.6 ns,
+      so the wide sharing switches had done most of the work. The capacitor is 200 fF and the
+      sharing switches twice the minimum, and start-up reads 0.50 to 1.00 us.
+
+Settling at ss_hot against the 25 ns goal
+   With the push-pull stage the step at ss_hot settles in about 30 ns against the project's goal
+   of 25 ns (extracted core). The output common mode is back within 3.4 mV by 20 ns, and the
+   differential error crosses zero at 21 ns, overshoots by 0.045% at 24 ns and then decays with a
+   time constant of about 8 ns. The first-stage CMFB's refresh capacitors (130 fF) join each
+   first-stage output through two minimum sharing switches in hold, about 20 kOhm at ss_hot, which
+   puts a slow pole-zero pair on the Ahuja node. Default tolerances, reltol 1e-5 with vntol 1e-7
+   and abstol 1e-13, and the same under Gear integration read 30.09, 30.04 and 30.05 ns (settle
+   bench at ss_hot, commit f477906), so the tail is the circuit's. The attempts:
+
+   1. First-stage sharing switches four times and then twice the minimum: 18.8 and 17.3 ns at
+      ss_hot (schematic). The switches' leakage and charge at 125 C then moved the hold phase's
+      operating point at ff_hot by 5 to 8 mV from the transient, over the AC decks' 5 mV check,
+      and the output common mode moved 11 mV between ss_cold and ss_hot instead of 7. In the
+      seeded ripple and offset benches at ss_cold and ss_hot (10 seeds each, with the output
+      common mode trimmed as well as these switches allowed) one seed ended the lead-in 10.83 mV
+      from vcm, which would fail the supply rejection row.
+   2. Switches one and a half times the minimum: 26.0 ns at ss_hot, with a 9.2 mV split between
+      ss_cold and ss_hot (copies of the same runs).
+   3. Minimum switches and refresh capacitors of 65 fF, half the sense capacitors: 22.0 ns at
+      ss_hot and a 7.1 mV split, but the first-stage loop then refreshes a third of its error a
+      period instead of half. The ripple bench's lead-in at ss_cold and ff_cold read the output
+      loop's control node moving 0.127 and 0.104 mV a period, from a start 40 mV off that takes
+      the first hold's shift of the first-stage common mode.
+
+   The first-stage network is built as it was, and the settling goal at ss_hot is open in
+   ``signoff/pending`` with its figure. A lead-in of 24 periods would take the third attempt, at
+   the cost of every transient bench's time.
+
+Start of the lead-in
+   With the push-pull capacitors the transient benches' start took five periods or more to
+   settle at the hot corners, and the output loop's control node still drifted by 1 to 2 mV a
+   period in the lead-in at ss_hot and ff_hot. The 10 GOhm start resistors could not hold the
+   control and summing nodes against the sharing switches' leakage at 125 C, so the first
+   operating point had the first stage railed at vdd, and the push-pull and sense capacitors
+   started with charges hundreds of mV from their steady state. Each control node, summing node,
+   output and first-stage output is now held at its replica or vcm level, from buffered copies so
+   that no reference node is loaded, through a 10 Ohm bench switch that opens at 45 ns, within the
+   first track phase. A 1 kOhm switch left the outputs 28 mV high against the OTA. The AC decks
+   start the same way and open the switches before their operating point.
+
+Output common mode over the corners and seeds
+   The replica copy of the drivers (xdrivebn2) sets the sinks' gate level, and the Castello
+   networks pass its error one for one to the output common mode. With the push-pull stage the
+   common mode at the end of the lead-in ran from -7.4 to 9.0 mV over the 100 seeded ripple and
+   offset runs with the copy at 18.85 um. It is now 18.95 um, which moves it by about -0.9 mV.
+
+Saturation margin at each corner
+   The headroom check took each device's smallest VDSAT over the five corners as its floor, so a
+   device in triode at its own corner could pass. It now takes each corner's own VDSAT, from the
+   saturation bench on the schematic, and the project's goal asks for 50 mV over it. The NMOS
+   cascode bias diode ran at 5 uA/um with a 0.5 um length against the cascodes' 1.3 uA/um at
+   0.35 um. The margin stays under 50 mV after three attempts, each from ``make saturation`` on the
+   schematic at every corner:
+
+   1. The diode at the cascodes' length and current density (7.7/0.35 um at 10 uA): 67.1 mV at
+      tt, 36.7 at ss_cold (the PMOS loads), 48.1 at ss_hot (the tail), 70.6 at ff_cold and 27.1 at
+      ff_hot (the PMOS cascodes). This is built.
+   2. The PMOS cascode bias's triode device as a pfet_01v8_lvt like the loads, at lengths of 1 to
+      4 um: the loads reach 42 to 61 mV at ss_cold, but the PMOS cascodes leave saturation at
+      ff_hot at every length, because the bias then tracks the loads' threshold and not the
+      cascodes'.
+   3. PMOS cascodes of 300 um instead of 216 um: the loads reach 55 mV at ss_cold, but the
+      cascodes' margin at ff_hot falls to 20.8 mV, since their bias diode copies their current
+      density and moves their source with it.
+
+   The loads at ss_cold and the PMOS cascodes at ff_hot share the room between vdd and the
+   first-stage output, whose level follows the drivers' VSG. Both have 120 mV or more in total at
+   their corners, so a bias that gives each its share at every corner is the next step. The goal
+   is open in ``signoff/pending`` with its figures.
 
 Noise in hold
    The input-referred noise row is missed after three recorded attempts, all at 125 C from the
@@ -362,15 +464,17 @@ Targets looser than the goal
    and a class-A second stage, ``make size`` chooses 950 uA in the OTA instead of 780 uA, which
    settles in 11.6 ns with 7.7 ns of slewing at 27 C (model).
 
-Push-pull second stage
+Push-pull term of the hold network
    With each sink's gate coupled to its side's first-stage output through Cpush, the hold network
    takes the second stage's gm as the driver's plus k times the sink's, where k is Cpush over the
    gate's whole capacitance in hold (Cpush, its network's two sense and two refresh capacitors and
    the sink's gate). The first-stage output then carries Cpush in series with the rest, (1 - k)
-   Cpush. With the built 400 fF, k is 0.22 in the as-built core and the predicted 0.1 V step
-   falls from 16.5 to 16.0 ns at 27 C (model, ``make predict``). The search chooses 1050 uA
-   instead of 950 uA, because Cpush loads the first-stage output while the slewing estimate still
-   takes the sink's quiescent current, as in a class-A stage.
+   Cpush. With 400 fF, k was 0.22 in the as-built core and the predicted 0.1 V step fell from
+   16.5 to 16.0 ns at 27 C (model, ``make predict``). The search chose 1050 uA instead of 950 uA,
+   because Cpush loads the first-stage output while the slewing estimate still takes the sink's
+   quiescent current, as in a class-A stage. The built capacitor is now 200 fF, k is 0.127, and
+   the committed prediction is 15.74 ns at 27 C and 18.02 ns at 125 C (model, ``make predict`` on
+   commit f477906).
 
 Output CMFB capacitors in the as-built record
    The as-built record kept the output CMFB's sense capacitors at 198 fF after they were doubled
@@ -429,6 +533,29 @@ Leakage at 125 C in the operating point
    and 67 MOhm at the summing nodes (the ratio of Cs to Cp) and 10 MOhm and 5 MOhm at the CMFB
    control nodes. They stay open during the lead-in, where they would upset the CMFB levels, and
    take their values before the operating point.
+
+Operating point of the hold phase at ff_hot
+   With the wider sharing switches of the push-pull stage, the loop, gain and noise decks at
+   ff_hot stopped at their operating-point check, 5.0 to 6.6 mV from the transient against 5. Two
+   causes were found. The resistive dividers of the control nodes carried the switches' leakage at
+   125 C, and the transient ended 40 ns into a hold, where the output common mode was still
+   returning from the hold start's kick at ff_hot. Each control node is now held through 100 kOhm
+   from a buffered level, the sensed common mode times the node's capacitive ratio plus the
+   stored difference, which loads no output or first-stage output, and the transient ends 1 ns
+   before phi2 falls, where a held value is read. The check then reads 0.3 to 1.2 mV at every
+   corner (loop, gain and noise benches on the extracted core, commit 1e05148).
+
+Output loop gain in the loop bench
+   The output loop's gain read at 1 kHz comes from the DC holds, not from the capacitors. Each
+   sink gate's hold now has the capacitive ratio of its node in hold, 1.2 pF of sense and refresh
+   capacitance to the outputs against about 390 fF to the push-pull capacitor, the sink's gate
+   (170 fF of Cgg at tt) and wiring, so the figure is the gain that the loop has within a hold.
+   With the earlier divider, whose ratio was 0.5, it read 17.9 dB at ss_hot (schematic, with the
+   400 fF push-pull capacitors of that time), and with the ratio of 0.75 it reads 21.9 dB
+   (extracted core, commit 1e05148). The holds' series resistors, 1 MOhm at the sinks' gates and
+   2.5 MOhm at the first-stage node, put their corners a decade or more below the loops'
+   crossovers. With 100 kOhm the first-stage loop's phase margin read 82 degrees instead of 71 to
+   76, because the hold then shaped the loop near its crossover.
 
 Model and controller
 --------------------

@@ -253,6 +253,119 @@ further reading of the plan and of the work that followed it.
        benches and their faults (commit 2edb9b3), with each bench's runs and time printed at its
        end.
 
+Review of the drawn core, the model and the controller
+------------------------------------------------------
+
+The drawn core, the model, the controller and the datasheet were read again, and the settle bench
+at ss_hot was run at three solver settings with its waveforms plotted. DR-30 to DR-38 are its
+findings. DR-39 to DR-43 come from a further reading of the plan and the work that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-30
+     - high
+     - At ss_hot the step settled in 31.3 ns. The class-A second stage lifted the output common
+       mode 25 to 28 mV at each hold start, and its 21 ns return reached the differential error at
+       about -38 dB. The linear model settled 15 to 33% first for the same reason.
+     - A push-pull second stage: each sink's gate has its own output CMFB network and a 200 fF
+       capacitor from its side's first-stage output. The sharing switches of the output networks
+       are twice the minimum, so that the refresh capacitors put no slow pair into the
+       differential path. A project goal of 25 ns on settling.
+     - The settle bench at every corner, with the kick and the common mode's residue 20 ns into
+       the hold printed, and the settling goal; the loop bench prints each loop's crossover and
+       DC gain; model_agreement. The goal is open at ss_hot (Settling at ss_hot against the
+       25 ns goal, in the design notes).
+   * - DR-31
+     - high
+     - The lead-in check compared two single samples one ripple period apart and read the output
+       CMFB's pattern locked to the sine as drift, which stopped the sine bench at ss_cold.
+     - The check takes the slope between averages over whole ripple periods after the start's
+       first five periods, and reads the output loop's control node as the mean of the two sinks'
+       gates.
+     - The check's unit tests (pattern, ripple and start with and without drift); the sine bench
+       at every corner; ``make thd-seeds`` and ``make crossings``.
+   * - DR-32
+     - high
+     - The second stage's ground return ran through one via1 and one via2 cut and 0.41 um met1
+       bands, about 25 mV for 0.73 mA, and vss was labelled on one band only.
+     - Supply rails over each row with cut arrays sized for their currents, labelled on every
+       rail, with a hand estimate of at most 0.56 mV beside the drawing code.
+     - The core's DRC and LVS in ``signoff/ota_core.toml``; the seeded ripple and offset runs.
+   * - DR-33
+     - medium
+     - The headroom floors were each device's smallest VDSAT over the corners, and the NMOS
+       cascode bias diode did not match the cascodes' length and density.
+     - Floors at each corner's own VDSAT, a goal of 50 mV over them, and the diode at 0.35 um and
+       1.3 uA/um.
+     - The loop bench's headroom at every corner and ``make saturation``. The goal is open, with
+       three attempts in the design notes.
+   * - DR-34
+     - medium
+     - The controller bench learnt the synchroniser's latency from the controller, so a one-flop
+       synchroniser passed.
+     - The bench expects the documented three phi2 edges.
+     - logic_bench and the planted fault ``tests/faults/sync_one_flop.patch``.
+   * - DR-35
+     - medium
+     - The first-stage common-mode loop has a positive path of its own, so its phase margin does
+       not show stability, and long-hold removes the track-phase reset.
+     - Closed-loop poles of the hold phase and of a long-hold's track phase, fitted to
+       closed-loop responses, since ngspice's pz analysis fails on this circuit.
+     - ``make poles`` at every corner, recorded below.
+   * - DR-36
+     - medium
+     - The model's closed-loop fit could hide a slow pole-zero pair.
+     - The model bench prints its fitted slowest pole beside the hold circuit's own.
+     - The model bench at every corner.
+   * - DR-37
+     - low
+     - ``make sim`` failed on a fresh clone, because nothing built the core's GDS.
+     - Every target that simulates the extracted core depends on the GDS.
+     - ``.ci/run`` on a clean clone.
+   * - DR-38
+     - low
+     - The datasheet said the period leaves margin for the flow's untimed corners, but hold slack
+       does not depend on the period.
+     - The datasheet says what the 5% derate stands for.
+     - The datasheet.
+   * - DR-39
+     - medium
+     - A goal on the common-mode loops' crossovers would cost about 1.1 mA a side.
+     - Crossovers are printed, and the goal is on settling.
+     - The loop bench's printed crossovers.
+   * - DR-40
+     - low
+     - A goal on the hold-start kick would count the corners' static spread and the switches'
+       charge within their gate rise.
+     - The kick is printed, not gated.
+     - The settle bench's printed kick.
+   * - DR-41
+     - high
+     - Moving part of each sink off the output loop would cut its DC gain to about 12 dB and add a
+       reference passed one for one.
+     - Each sink's whole gate is set by its own output network, and the push-pull path is a
+       capacitor.
+     - The loop bench's DC gain of the output loop (at least 18 dB at ss_hot); the 100 seeded
+       ripple and offset runs.
+   * - DR-42
+     - medium
+     - A done-when that let any row fall open after three attempts could lose rows met today.
+     - Only the named rows may stay open.
+     - ``signoff/pending``.
+   * - DR-43
+     - medium
+     - The sizing code's settling targets and its current beside the OTA were looser than the
+       goal and the measured bias.
+     - Targets from 25 ns with the sizing row's 20%, and 0.67 mA beside the OTA.
+     - The sizing code's tests and the sizing row.
+
 Recorded runs
 -------------
 

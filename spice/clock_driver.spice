@@ -77,11 +77,11 @@ Xshortbufn c_short short_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 
 * Buffer the common-mode feedback clocks
 Xcm1invp cm1_n phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small input load
 Xcm1invn cm1_n phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; small input load
-Xcm1bufp c_cm1 cm1_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two feedback networks and wire
-Xcm1bufn c_cm1 cm1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two feedback networks and wire
+Xcm1bufp c_cm1 cm1_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; three feedback networks and wire
+Xcm1bufn c_cm1 cm1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three feedback networks and wire
 Xcm2invp cm2_n phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small input load
 Xcm2invn cm2_n phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; small input load
-Xcm2bufp c_cm2 cm2_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two feedback networks and wire
-Xcm2bufn c_cm2 cm2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two feedback networks and wire
+Xcm2bufp c_cm2 cm2_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; three feedback networks and wire
+Xcm2bufn c_cm2 cm2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three feedback networks and wire
 
 .ends clock_driver
