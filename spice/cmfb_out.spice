@@ -30,8 +30,8 @@ xbiasnp controln clk1_b bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 
 * Share with the sense capacitors on clk2
 * Keep these switches at twice the minimum. The refresh capacitors join the gate node through
 * them in hold, and minimum ones put a pole-zero pair near 100 MHz into the push-pull path, which
-* left a slow tail on the differential settling. Four times the minimum moved the output common
-* mode more between the corners.
+* left a slow tail on the differential settling. Four times the minimum settled no faster at
+* ss_hot.
 xsharepn sensep clk2 inp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
 xsharepp sensep clk2_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quick sharing in hold
 xsharenn sensen clk2 inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick sharing in hold
