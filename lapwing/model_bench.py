@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
+from scipy import linalg, optimize
 
 from lapwing import measure, model, poles, post, sizing
 
@@ -18,10 +18,28 @@ TOP = ROOT / "spice" / "lapwing_th.spice"
 HARNESS = BENCHES / "harness.spice"
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 
-# Fit band of the closed loop, in multiples of its -3 dB frequency
-FIT_SPAN = 1.0
-FIT_RESIDUAL = 0.02
-FIT_STARTS = ((1.0, 0.7), (2.0, 0.5), (0.7, 1.0), (3.0, 0.9))
+# Closed-loop fit
+# The third-order loop is fitted to the step of the closed loop, computed from a rational fit of the
+# whole AC sweep. Each point's error counts relative to the step error's envelope, so the tail,
+# where the slowest pole sets the 0.05% settling time, weighs as much as the first nanoseconds.
+# The window ends where the envelope falls under half the band.
+RATIONAL_ERROR = 1e-4
+WINDOW_FLOOR = 0.5
+WINDOW_POINTS = 400
+
+# Span of the closed loop's step, in time constants of its slowest pole
+LONG_SPAN = 60
+LONG_POINTS = 20000
+
+# Acceptance, in envelopes of rms error and against the closed loop's own settling
+FIT_RESIDUAL = 0.3
+SETTLE_AGREEMENT = 0.05
+
+# Starts of the fit, with omega_n in multiples of the slowest pole
+FIT_ALPHAS = (0.3, 1.0, 3.0)
+FIT_ZETAS = (0.5, 0.8, 1.2)
+FIT_SPEEDS = (1.0, 3.0)
+FIT_EVALUATIONS = 300
 
 # Sweeps that the hold poles deck writes
 POLE_FILES = tuple(f"poles_{name}_{tag}.dat" for name in poles.RESPONSES
@@ -119,46 +137,148 @@ def closed_loop(loop_magnitude, loop_phase_deg):
     return loop / (1 + loop)
 
 
-def fit_closed_loop(frequency, response):
-    """Fit alpha, zeta and omega_n to a closed-loop response, normalised to its DC value."""
+def third_order_step(alpha, zeta, omega_n, times):
+    """Unit step of the third-order loop on a uniform grid of times from 0, exact at each point."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 2 or times[0] != 0:
+        raise ValueError("the step needs a uniform grid of times from 0")
+    interval = times[1] - times[0]
+    if not np.allclose(np.diff(times), interval, rtol=1e-6, atol=0):
+        raise ValueError("the step needs a uniform grid of times from 0")
+
+    # Step the companion form in time normalised to omega_n, with the input as a fourth state
+    matrix = np.zeros((4, 4))
+    matrix[0, 1] = matrix[1, 2] = 1.0
+    matrix[2, :3] = [-alpha, -(1 + 2 * zeta * alpha), -(alpha + 2 * zeta)]
+    matrix[2, 3] = 1.0
+    transition = linalg.expm(matrix * interval * omega_n)
+    state = np.array([0.0, 0.0, 0.0, 1.0])
+    values = np.zeros(times.size)
+    for index in range(1, times.size):
+        state = transition @ state
+        values[index] = alpha * state[0]
+    return values
+
+
+def last_exit(times, error, band=model.SETTLE_BAND):
+    """Time of the last exit of an error record from +-band, interpolated (0 if never outside)."""
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == error.size - 1:
+        raise ValueError("the error is still outside the band at the end of the record")
+    fraction = (abs(error[last]) - band) / (abs(error[last]) - abs(error[last + 1]))
+    return float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
+def check_response(frequency, response):
+    """Checked closed-loop sweep, normalised to its first point, and its -3 dB frequency."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if frequency.size < 10 or frequency.size != response.size:
+    if frequency.ndim != 1 or frequency.size < 20 or frequency.size != response.size:
         raise ValueError("too few points for the fit")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
         raise ValueError("non-finite point in the closed-loop response")
+    if response[0] == 0:
+        raise ValueError("the closed-loop response is zero at its first frequency")
     normal = response / response[0]
-
-    # Find the band from the -3 dB frequency
     below = np.nonzero(np.abs(normal) < 1 / math.sqrt(2))[0]
     if below.size == 0:
         raise ValueError("the closed loop never falls 3 dB within the sweep")
-    corner = frequency[below[0]]
-    keep = frequency <= FIT_SPAN * corner
-    if np.count_nonzero(keep) < 10:
-        raise ValueError("too few points below the fit's upper frequency")
-    f_fit, h_fit = frequency[keep], normal[keep]
+    return frequency, normal, float(frequency[below[0]])
 
-    # Fit in log parameters from a few starting points
+
+def closed_loop_step(frequency, response):
+    """Unit step of a closed-loop response, through a rational fit of the whole sweep.
+
+    Returns the step's error on a window of times that ends where the error's envelope falls
+    under half the band, that envelope, the settling time and the slowest pole of step weight
+    1e-4 or more.
+    """
+    frequency, normal, _ = check_response(frequency, response)
+
+    # Fit poles and residues to the whole sweep
+    rational = poles.fit_response(frequency, normal, target=RATIONAL_ERROR)
+    found, residues = rational["poles"], rational["residues"]
+    heavy = np.abs(residues / found) / rational["scale"] >= poles.WEIGHT
+    unstable = heavy & (found.real >= 0)
+    if np.any(unstable):
+        raise RuntimeError(f"the closed loop has {np.count_nonzero(unstable)} poles of step "
+                           f"weight {poles.WEIGHT:g} or more in the right half-plane")
+    if not np.any(heavy):
+        raise ValueError(f"the closed loop has no pole of step weight {poles.WEIGHT:g} or more")
+    slowest = poles.slowest(found[heavy])
+
+    # Take the final value at the end of the span, past which only the bench's slow poles move
+    def value(times):
+        steps = np.exp(np.outer(times, found)) - 1
+        return (rational["constant"] + steps @ (residues / found)).real
+
+    span = LONG_SPAN / abs(slowest.real)
+    final = value(np.array([span]))[0]
+    if not final > 0:
+        raise RuntimeError("the closed loop's step does not settle to a positive value")
+
+    def error(times):
+        return value(times) / final - 1
+
+    # Find where the error's envelope falls under half the band
+    long_times = np.linspace(0, span, LONG_POINTS)
+    long_error = error(long_times)
+    envelope = np.maximum.accumulate(np.abs(long_error)[::-1])[::-1]
+    floor = WINDOW_FLOOR * model.SETTLE_BAND
+    inside = np.nonzero(envelope <= floor)[0]
+    if inside.size == 0:
+        raise RuntimeError(f"the closed loop's step stays outside half the band for "
+                           f"{span * 1e9:.3g} ns")
+
+    # Sample the window for the fit
+    times = np.linspace(0, long_times[inside[0]], WINDOW_POINTS)
+    return {"times": times, "error": error(times),
+            "envelope": np.maximum(np.interp(times, long_times, envelope), floor),
+            "settle": last_exit(long_times, long_error), "slowest": slowest}
+
+
+def fit_closed_loop(frequency, response):
+    """Fit alpha, zeta and omega_n to the step of a closed-loop response, normalised to DC.
+
+    Three real poles are not unique: two sets of parameters can give the same poles.
+    """
+    _, _, corner = check_response(frequency, response)
+    step = closed_loop_step(frequency, response)
+    times, target, envelope = step["times"], step["error"], step["envelope"]
+
+    # Fit in log parameters from starts around the slowest pole
     def residual(x):
-        error = third_order(f_fit, math.exp(x[0]), x[1], math.exp(x[2])) - h_fit
-        return np.concatenate([error.real, error.imag])
+        value = third_order_step(math.exp(x[0]), x[1], math.exp(x[2]), times)
+        return (value - 1 - target) / envelope
 
     best = None
-    for alpha, zeta in FIT_STARTS:
-        start = [math.log(alpha), zeta, math.log(2 * np.pi * corner)]
-        result = optimize.least_squares(residual, start, bounds=([-5, 0.05, 10], [5, 5, 30]),
-                                        max_nfev=2000)
-        if result.success and (best is None or result.cost < best.cost):
-            best = result
-    if best is None:
-        raise RuntimeError("the closed-loop fit did not converge")
-    rms = math.sqrt(2 * best.cost / f_fit.size)
+    for alpha in FIT_ALPHAS:
+        for zeta in FIT_ZETAS:
+            for speed in FIT_SPEEDS:
+                start = [math.log(alpha), zeta, math.log(speed * abs(step["slowest"]))]
+                result = optimize.least_squares(residual, start,
+                                                bounds=([-5, 0.05, 10], [5, 5, 30]),
+                                                max_nfev=FIT_EVALUATIONS)
+                if best is None or result.cost < best.cost:
+                    best = result
+    rms = math.sqrt(2 * best.cost / times.size)
     if rms > FIT_RESIDUAL:
-        raise RuntimeError(f"the closed-loop fit leaves an rms error of {rms:.3g}")
+        raise RuntimeError(f"the closed-loop fit leaves an rms error of {rms:.3g} of the step "
+                           "error's envelope")
     alpha, zeta, omega_n = math.exp(best.x[0]), best.x[1], math.exp(best.x[2])
+
+    # Check the fitted loop's settling against the closed loop's own
+    fine = np.linspace(0, times[-1], 10 * WINDOW_POINTS)
+    settle = last_exit(fine, third_order_step(alpha, zeta, omega_n, fine) - 1)
+    if abs(settle - step["settle"]) > SETTLE_AGREEMENT * step["settle"]:
+        raise RuntimeError(f"the fitted loop settles in {settle * 1e9:.3g} ns against "
+                           f"{step['settle'] * 1e9:.3g} ns for the closed loop's step")
     return {"alpha": alpha, "zeta": zeta, "omega_n": omega_n, "fit_rms": rms,
-            "bandwidth_hz": corner}
+            "bandwidth_hz": corner, "settle": settle, "loop_settle": step["settle"],
+            "loop_slowest": step["slowest"]}
 
 
 def fit_resistance(voltage, resistance, vcm, low=RON_LOW, high=RON_HIGH):
@@ -203,7 +323,11 @@ def block_parameters(folder, header, netlist, temp_c):
     data = measure.read_wrdata(work / "loop.dat")
     fit = fit_closed_loop(data["frequency"], closed_loop(data["dm_mag"], data["dm_phase"]))
     log(f"model: fit alpha {fit['alpha']:.3f}, zeta {fit['zeta']:.3f}, "
-        f"omega_n {fit['omega_n'] / 2 / math.pi / 1e6:.1f} MHz, rms error {fit['fit_rms']:.2g}")
+        f"omega_n {fit['omega_n'] / 2 / math.pi / 1e6:.1f} MHz, rms error {fit['fit_rms']:.2g} "
+        f"of the step error's envelope")
+    log(f"model: the fitted loop settles in {fit['settle'] * 1e9:.2f} ns and the closed loop's "
+        f"step in {fit['loop_settle'] * 1e9:.2f} ns; slowest pole of the closed loop "
+        f"{poles.pole_frequency_mhz(fit['loop_slowest']):.1f} MHz")
     values.update({name: fit[name] for name in ("alpha", "zeta", "omega_n")})
 
     # Input switch over the input range
@@ -219,7 +343,8 @@ def block_parameters(folder, header, netlist, temp_c):
                                                         ("hold_delay_ns",))["hold_delay_ns"]
 
     values["temp_k"] = temp_c + sizing.ZERO_CELSIUS
-    extras = {"fit_rms": fit["fit_rms"], "ron_max": ron["ron_max"]}
+    extras = {"fit_rms": fit["fit_rms"], "ron_max": ron["ron_max"], "fit_settle": fit["settle"],
+              "loop_settle": fit["loop_settle"]}
     return values, extras
 
 
@@ -294,6 +419,8 @@ def main(argv):
         "zeta": values["zeta"],
         "fn_mhz": values["omega_n"] / 2 / math.pi / 1e6,
         "fit_rms": extras["fit_rms"],
+        "fit_settle_ns": extras["fit_settle"] * 1e9,
+        "closed_loop_settle_ns": extras["loop_settle"] * 1e9,
         "ron_max_ohm": extras["ron_max"],
         "hold_delay_ns": values["hold_delay"] * 1e9,
         "beta": values["beta"],

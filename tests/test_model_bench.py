@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from lapwing import model_bench, sizing
+from lapwing import model_bench, poles, sizing
 
 
 # Closed-loop fit
@@ -41,9 +41,69 @@ def test_fit_of_overdamped_loop_keeps_its_settling():
 
 def test_fit_ignores_dc_gain():
     frequency = np.logspace(3, 10, 141)
-    closed = 0.999 * model_bench.third_order(frequency, 2.0, 1.0, 1e9)
+    closed = 0.999 * model_bench.third_order(frequency, 2.0, 0.7, 1e9)
     fit = model_bench.fit_closed_loop(frequency, closed)
     assert fit["omega_n"] == pytest.approx(1e9, rel=1e-3)
+
+
+def four_pole_loop(frequency, slow_hz, pair_hz, pair_zeta, fast_hz):
+    """All-pole closed loop of unit DC gain: a slow real pole, a pair and a fast real pole."""
+    s = 2j * math.pi * np.asarray(frequency)
+    slow, fast, pair = (2 * math.pi * value for value in (slow_hz, fast_hz, pair_hz))
+    return (slow * fast * pair**2 / ((s + slow) * (s + fast)
+                                     * (s**2 + 2 * pair_zeta * pair * s + pair**2)))
+
+
+def test_fit_follows_a_known_slow_pole():
+    # A fit up to the -3 dB frequency puts this loop's slowest pole near 93 MHz
+    frequency = np.logspace(3, 10, 141)
+    closed = four_pole_loop(frequency, 80e6, 270e6, 0.55, 2e9)
+    fit = model_bench.fit_closed_loop(frequency, closed)
+    found = poles.slowest(poles.third_order_poles(fit["alpha"], fit["zeta"], fit["omega_n"]))
+    print(f"fit {fit}: slowest pole {poles.pole_frequency_mhz(found):.2f} MHz")
+    assert poles.pole_frequency_mhz(fit["loop_slowest"]) == pytest.approx(80, rel=1e-3)
+    assert poles.pole_frequency_mhz(found) == pytest.approx(80, rel=0.02)
+    assert fit["settle"] == pytest.approx(fit["loop_settle"], rel=0.01)
+
+
+def test_closed_loop_step_of_a_known_loop():
+    frequency = np.logspace(3, 10, 141)
+    omega_n = 2 * math.pi * 150e6
+    step = model_bench.closed_loop_step(frequency, model_bench.third_order(
+        frequency, 0.8, 0.6, omega_n))
+    exact = model_bench.third_order_step(0.8, 0.6, omega_n, step["times"]) - 1
+    expected = sizing.settling_time(np.array([1.0]), sizing.standard_denominator(0.8, 0.6, omega_n))
+    print(f"step of a known loop: settles in {step['settle'] * 1e9:.4f} ns, "
+          f"{expected * 1e9:.4f} ns expected")
+    assert np.max(np.abs(step["error"] - exact)) < 1e-5
+    assert step["settle"] == pytest.approx(expected, rel=1e-3)
+    assert np.all(np.diff(step["envelope"]) <= 0)
+
+
+def test_closed_loop_step_refuses_bad_responses():
+    frequency = np.logspace(3, 10, 141)
+    s = 2j * math.pi * frequency
+
+    # A pole in the right half-plane
+    unstable = model_bench.third_order(frequency, 2.0, 0.7, 1e9) * 1e8 / (s - 1e8)
+    with pytest.raises(RuntimeError):
+        model_bench.closed_loop_step(frequency, -unstable)
+
+    # A sweep cut off before the closed loop falls 3 dB, and a garbled point
+    with pytest.raises(ValueError):
+        model_bench.closed_loop_step(frequency[:60], model_bench.third_order(
+            frequency[:60], 2.0, 0.7, 1e9))
+    garbled = model_bench.third_order(frequency, 2.0, 0.7, 1e9)
+    garbled[70] = np.inf
+    with pytest.raises(ValueError):
+        model_bench.closed_loop_step(frequency, garbled)
+
+
+def test_third_order_step_refuses_uneven_times():
+    with pytest.raises(ValueError):
+        model_bench.third_order_step(1.0, 0.7, 1e9, np.array([0.0, 1e-9, 3e-9]))
+    with pytest.raises(ValueError):
+        model_bench.third_order_step(1.0, 0.7, 1e9, np.array([1e-9, 2e-9, 3e-9]))
 
 
 def test_closed_loop_from_return_ratio():
