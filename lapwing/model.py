@@ -17,8 +17,9 @@ BENCHES = {"step": Path("tb/lapwing_th_step_tb.sv"), "sine": Path("tb/lapwing_th
 
 # Parameter file, in the model's order, with the lowest value each may take
 PARAMETERS = ("vcm", "gain_db", "beta", "alpha", "zeta", "omega_n", "rsource", "ron0", "ron1",
-              "ron2", "cs", "cp", "temp_k", "hold_delay")
-ABOVE_ZERO = ("vcm", "gain_db", "beta", "alpha", "zeta", "omega_n", "ron0", "cs", "cp", "temp_k")
+              "ron2", "cs", "cp", "temp_k", "hold_delay", "slew_rate")
+ABOVE_ZERO = ("vcm", "gain_db", "beta", "alpha", "zeta", "omega_n", "ron0", "cs", "cp", "temp_k",
+              "slew_rate")
 NOT_NEGATIVE = ("rsource", "hold_delay")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 LINE = re.compile(rf"([A-Za-z_]\w*)\s*=\s*({NUMBER})")

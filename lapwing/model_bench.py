@@ -41,6 +41,13 @@ FIT_ZETAS = (0.5, 0.8, 1.2)
 FIT_SPEEDS = (1.0, 3.0)
 FIT_EVALUATIONS = 300
 
+# Slew deck: the summing nodes are forced apart at 20 ns, which drives the output up in the first
+# run and down in the second. The rate is taken over the middle of the settle bench's 0.5 V step.
+SLEW_FILES = {"model_slew_up.dat": 1.0, "model_slew_down.dat": -1.0}
+SLEW_START = 20e-9
+SLEW_LOW = 0.1
+SLEW_HIGH = 0.4
+
 # Sweeps that the hold poles deck writes
 POLE_FILES = tuple(f"poles_{name}_{tag}.dat" for name in poles.RESPONSES
                    for tag in (poles.CIRCUIT,) + poles.SCALED)
@@ -295,6 +302,35 @@ def fit_resistance(voltage, resistance, vcm, low=RON_LOW, high=RON_HIGH):
             "ron_max": float(resistance[keep].max())}
 
 
+def slew_rate(data, sign, start=SLEW_START, low=SLEW_LOW, high=SLEW_HIGH):
+    """Mean rate of the differential output while it moves from low to high volts after start.
+
+    sign is +1 for an output driven up and -1 for one driven down.
+    """
+    missing = [name for name in ("time", "v(outp)", "v(outn)") if name not in data]
+    if missing:
+        raise ValueError(f"the slew record has no {', '.join(missing)}")
+    t = data["time"]
+    swing = sign * (data["v(outp)"] - data["v(outn)"])
+    before = np.nonzero(t <= start)[0]
+    if before.size == 0:
+        raise ValueError(f"the slew record starts after the step at {start * 1e9:g} ns")
+    swing = swing - swing[before[-1]]
+
+    # Interpolate each level's first crossing after the step
+    def crossing(level):
+        index = np.nonzero((t > start) & (swing >= level))[0]
+        if index.size == 0:
+            raise ValueError(f"the output never moves {level:g} V after the step")
+        i = int(index[0])
+        return t[i - 1] + (level - swing[i - 1]) * (t[i] - t[i - 1]) / (swing[i] - swing[i - 1])
+
+    span = crossing(high) - crossing(low)
+    if not span > 0:
+        raise ValueError("the output does not move from the low level to the high one")
+    return (high - low) / span
+
+
 def settle_error_pct(model_ns, transistor_ns):
     if transistor_ns <= 0 or model_ns <= 0:
         raise ValueError("settling times must be positive")
@@ -341,6 +377,12 @@ def block_parameters(folder, header, netlist, temp_c):
     work = run_deck("delay", BENCHES / "model_delay.sp", folder, header, netlist)
     values["hold_delay"] = 1e-9 * post.read_log_figures(work / "run.log",
                                                         ("hold_delay_ns",))["hold_delay_ns"]
+
+    # Slew rate of the OTA in its hold network, with its input overdriven
+    work = run_deck("slew", BENCHES / "model_slew.sp", folder, header, netlist, tuple(SLEW_FILES))
+    rates = [slew_rate(measure.read_wrdata(work / name), sign) for name, sign in SLEW_FILES.items()]
+    values["slew_rate"] = sum(rates) / len(rates)
+    log(f"model: slew rate {rates[0] * 1e-6:.1f} V/us up and {rates[1] * 1e-6:.1f} V/us down")
 
     values["temp_k"] = temp_c + sizing.ZERO_CELSIUS
     extras = {"fit_rms": fit["fit_rms"], "ron_max": ron["ron_max"], "fit_settle": fit["settle"],
@@ -423,6 +465,7 @@ def main(argv):
         "closed_loop_settle_ns": extras["loop_settle"] * 1e9,
         "ron_max_ohm": extras["ron_max"],
         "hold_delay_ns": values["hold_delay"] * 1e9,
+        "slew_rate_v_per_us": values["slew_rate"] * 1e-6,
         "beta": values["beta"],
         "cs_pf": values["cs"] * 1e12,
         "ktc_uvrms": 1e6 * math.sqrt(sizing.sampled_noise(values["cs"], values["cp"], temp_c)),

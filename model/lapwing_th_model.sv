@@ -19,7 +19,7 @@ module lapwing_th_model #(
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real NANOSECOND = 1.0e-9;
-  localparam integer PARAMETER_COUNT = 14;
+  localparam integer PARAMETER_COUNT = 15;
 
   // The partial fractions of the step response lose about 2e-16 / |d| where the real pole
   // meets the pair (d near 0). There the response splits an overdamped pair into its two real
@@ -30,9 +30,15 @@ module lapwing_th_model #(
   // Normalized time after which the step response equals 1 to double precision
   localparam real SETTLED_RATES = 60.0;
 
+  // Slewing loop: largest normalized Runge-Kutta step, terms of the exact maps' series, and the
+  // relative difference at which a span counts as one output step
+  localparam real SLEW_STEP = 0.01;
+  localparam integer TAYLOR_TERMS = 20;
+  localparam real GRID_TOLERANCE = 1.0e-6;
+
   // Parameters
   real vcm, gain_db, beta, alpha, zeta, omega_n, rsource, ron0, ron1, ron2, cs, cp, temp_k;
-  real hold_delay;
+  real hold_delay, slew_rate;
   real values [PARAMETER_COUNT];
   bit [PARAMETER_COUNT - 1:0] found;
   bit ready = 0;
@@ -41,6 +47,12 @@ module lapwing_th_model #(
   // Derived constants
   real closed_gain, noise_rms, horizon;
   real q, k, d, h;
+  real integrator_gain, inner_square, inner_damping, slew_limit, grid_step;
+  real free_map [12], clipped_map [12];
+
+  // Slewing loop state: integrator, output and its slope, at a normalized time
+  real slew_x, slew_y, slew_slope, slew_time, slew_horizon;
+  bit slewing = 0;
 
   // Track and hold state
   real xp, xn, inp_level, inn_level;
@@ -66,6 +78,7 @@ module lapwing_th_model #(
       11: return "cp";
       12: return "temp_k";
       13: return "hold_delay";
+      14: return "slew_rate";
       default: return "";
     endcase
   endfunction
@@ -144,6 +157,7 @@ module lapwing_th_model #(
     cp = values[11];
     temp_k = values[12];
     hold_delay = values[13];
+    slew_rate = values[14];
   endtask
 
   task automatic check_parameters;
@@ -159,6 +173,7 @@ module lapwing_th_model #(
     if (!(cp > 0.0))       $fatal(1, "cp %g F is not above 0", cp);
     if (!(temp_k > 0.0))   $fatal(1, "temp_k %g K is not above 0", temp_k);
     if (!(hold_delay >= 0.0)) $fatal(1, "hold_delay %g s is negative", hold_delay);
+    if (!(slew_rate > 0.0)) $fatal(1, "slew_rate %g V/s is not above 0", slew_rate);
   endtask
 
   // Closed-loop step response
@@ -248,6 +263,216 @@ module lapwing_th_model #(
     if (alpha < slowest)
       slowest = alpha;
     horizon = SETTLED_RATES / slowest;
+
+    // Split the loop into an integrator and the second-order section that follows it
+    inner_square = 1.0 + 2.0 * zeta * alpha;
+    inner_damping = alpha + 2.0 * zeta;
+    integrator_gain = alpha / inner_square;
+    slew_limit = slew_rate / omega_n;
+    prepare_maps;
+  endtask
+
+  // Slewing loop
+
+  // The integrator stands for the Miller integrator of the OTA, whose input current is limited
+  // by the first stage's tail, so its rate is clipped at the slew rate. The second-order section
+  // after it gives the loop the fitted closed-loop response while the rate is not clipped.
+  function automatic real integrator_rate(input real y);
+    real rate;
+    rate = integrator_gain * (target - y);
+    if (rate > slew_limit)
+      return slew_limit;
+    if (rate < -slew_limit)
+      return -slew_limit;
+    return rate;
+  endfunction
+
+  function automatic real output_acceleration(input real x, input real y, input real slope);
+    return inner_square * (x - y) - inner_damping * slope;
+  endfunction
+
+  // Integration regime at the present state: 0 free, +1 or -1 clipped
+  function automatic integer regime;
+    real rate;
+    rate = integrator_gain * (target - slew_y);
+    if (rate > slew_limit)
+      return 1;
+    if (rate < -slew_limit)
+      return -1;
+    return 0;
+  endfunction
+
+  // Advance the state by one fourth-order Runge-Kutta step
+  task automatic runge_kutta(input real step);
+    real x1, y1, s1, x2, y2, s2, x3, y3, s3, x4, y4, s4;
+    x1 = integrator_rate(slew_y);
+    y1 = slew_slope;
+    s1 = output_acceleration(slew_x, slew_y, slew_slope);
+    x2 = integrator_rate(slew_y + step / 2.0 * y1);
+    y2 = slew_slope + step / 2.0 * s1;
+    s2 = output_acceleration(slew_x + step / 2.0 * x1, slew_y + step / 2.0 * y1,
+                             slew_slope + step / 2.0 * s1);
+    x3 = integrator_rate(slew_y + step / 2.0 * y2);
+    y3 = slew_slope + step / 2.0 * s2;
+    s3 = output_acceleration(slew_x + step / 2.0 * x2, slew_y + step / 2.0 * y2,
+                             slew_slope + step / 2.0 * s2);
+    x4 = integrator_rate(slew_y + step * y3);
+    y4 = slew_slope + step * s3;
+    s4 = output_acceleration(slew_x + step * x3, slew_y + step * y3, slew_slope + step * s3);
+    slew_x += step / 6.0 * (x1 + 2.0 * x2 + 2.0 * x3 + x4);
+    slew_y += step / 6.0 * (y1 + 2.0 * y2 + 2.0 * y3 + y4);
+    slew_slope += step / 6.0 * (s1 + 2.0 * s2 + 2.0 * s3 + s4);
+  endtask
+
+  // Cover a span by Runge-Kutta steps of at most SLEW_STEP
+  task automatic runge_kutta_span(input real span);
+    integer count, index;
+    count = $rtoi(span / SLEW_STEP) + 1;
+    for (index = 0; index < count; index++)
+      runge_kutta(span / count);
+  endtask
+
+  // Advance the state by one output step with the exact map of its regime
+  task automatic map_step(input integer mode);
+    real x, y, slope, drive;
+    x = slew_x;
+    y = slew_y;
+    slope = slew_slope;
+    if (mode == 0) begin
+      slew_x = free_map[0] * x + free_map[1] * y + free_map[2] * slope + free_map[3] * target;
+      slew_y = free_map[4] * x + free_map[5] * y + free_map[6] * slope + free_map[7] * target;
+      slew_slope = free_map[8] * x + free_map[9] * y + free_map[10] * slope
+                   + free_map[11] * target;
+    end else begin
+      drive = mode * slew_limit;
+      slew_x = clipped_map[0] * x + clipped_map[1] * y + clipped_map[2] * slope
+               + clipped_map[3] * drive;
+      slew_y = clipped_map[4] * x + clipped_map[5] * y + clipped_map[6] * slope
+               + clipped_map[7] * drive;
+      slew_slope = clipped_map[8] * x + clipped_map[9] * y + clipped_map[10] * slope
+                   + clipped_map[11] * drive;
+    end
+  endtask
+
+  // Advance the state to a normalized time
+  // Whole output steps take the exact map of their regime. A step whose regime changes within it,
+  // and any part of a step, are taken by Runge-Kutta steps instead.
+  task automatic slew_to(input real t);
+    real x, y, slope;
+    integer mode;
+    while (slew_time < t) begin
+      if (t - slew_time >= grid_step * (1.0 - GRID_TOLERANCE)) begin
+        x = slew_x;
+        y = slew_y;
+        slope = slew_slope;
+        mode = regime();
+        map_step(mode);
+        if (regime() != mode) begin
+          slew_x = x;
+          slew_y = y;
+          slew_slope = slope;
+          runge_kutta_span(grid_step);
+        end
+        slew_time += grid_step;
+        if (magnitude(t - slew_time) < GRID_TOLERANCE * grid_step)
+          slew_time = t;
+      end else begin
+        runge_kutta_span(t - slew_time);
+        slew_time = t;
+      end
+    end
+  endtask
+
+  // Exact maps
+
+  // e^(M h) of a 4 x 4 matrix in map_matrix, into map_result: a Taylor series after halving h
+  // until the matrix's norm is below one half, then squaring back
+  real map_matrix [16], map_result [16], map_term [16], map_product [16];
+
+  task automatic matrix_exponential(input real h);
+    integer row, column, inner, order, halvings;
+    real norm, sum, step;
+    norm = 0.0;
+    for (row = 0; row < 4; row++) begin
+      sum = 0.0;
+      for (column = 0; column < 4; column++)
+        sum += magnitude(map_matrix[4 * row + column] * h);
+      if (sum > norm)
+        norm = sum;
+    end
+    halvings = 0;
+    step = h;
+    while (norm > 0.5) begin
+      norm /= 2.0;
+      step /= 2.0;
+      halvings++;
+    end
+
+    // Sum the series
+    for (row = 0; row < 16; row++) begin
+      map_result[row] = (row % 5 == 0) ? 1.0 : 0.0;
+      map_term[row] = map_result[row];
+    end
+    for (order = 1; order <= TAYLOR_TERMS; order++) begin
+      for (row = 0; row < 4; row++)
+        for (column = 0; column < 4; column++) begin
+          sum = 0.0;
+          for (inner = 0; inner < 4; inner++)
+            sum += map_term[4 * row + inner] * map_matrix[4 * inner + column] * step;
+          map_product[4 * row + column] = sum / order;
+        end
+      for (row = 0; row < 16; row++) begin
+        map_term[row] = map_product[row];
+        map_result[row] += map_term[row];
+      end
+    end
+
+    // Square back
+    repeat (halvings) begin
+      for (row = 0; row < 4; row++)
+        for (column = 0; column < 4; column++) begin
+          sum = 0.0;
+          for (inner = 0; inner < 4; inner++)
+            sum += map_result[4 * row + inner] * map_result[4 * inner + column];
+          map_product[4 * row + column] = sum;
+        end
+      for (row = 0; row < 16; row++)
+        map_result[row] = map_product[row];
+    end
+  endtask
+
+  // Fill the maps of the free and the clipped loop over one output step
+  // The state is the integrator, the output and its slope, with the drive as a fourth state:
+  // the target for the free loop, the clipped rate for the other.
+  task automatic prepare_maps;
+    integer index;
+    grid_step = OUTPUT_STEP * NANOSECOND * omega_n;
+    for (index = 0; index < 16; index++)
+      map_matrix[index] = 0.0;
+    map_matrix[1] = -integrator_gain;
+    map_matrix[3] = integrator_gain;
+    map_matrix[6] = 1.0;
+    map_matrix[8] = inner_square;
+    map_matrix[9] = -inner_square;
+    map_matrix[10] = -inner_damping;
+    matrix_exponential(grid_step);
+    for (index = 0; index < 12; index++)
+      free_map[index] = map_result[index];
+    map_matrix[1] = 0.0;
+    map_matrix[3] = 1.0;
+    matrix_exponential(grid_step);
+    for (index = 0; index < 12; index++)
+      clipped_map[index] = map_result[index];
+  endtask
+
+  // Start a hold from rest, in closed form unless the integrator's rate would clip
+  task automatic start_response;
+    slewing = integrator_gain * magnitude(target) > slew_limit;
+    slew_x = 0.0;
+    slew_y = 0.0;
+    slew_slope = 0.0;
+    slew_time = 0.0;
+    slew_horizon = horizon + magnitude(target) / slew_limit;
   endtask
 
   // Track
@@ -284,9 +509,12 @@ module lapwing_th_model #(
       elapsed = (($realtime - hold_start) * NANOSECOND - hold_delay) * omega_n;
       if (elapsed <= 0.0) begin
         difference = 0.0;
-      end else if (elapsed >= horizon) begin
+      end else if (elapsed >= (slewing ? slew_horizon : horizon)) begin
         difference = target;
         moving = 0;
+      end else if (slewing) begin
+        slew_to(elapsed);
+        difference = slew_y;
       end else begin
         difference = target * unit_step(elapsed);
       end
@@ -365,6 +593,7 @@ module lapwing_th_model #(
   always @(posedge phi2) begin
     if (ready && (sampled || shorted)) begin
       target = sampled ? closed_gain * sample : 0.0;
+      start_response;
       hold_start = $realtime;
       sampled = 0;
       shorted = 0;

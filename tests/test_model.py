@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
 
 from lapwing import model, sizing
 
@@ -63,6 +64,44 @@ def test_step_follows_the_closed_loop_response(name, tmp_path):
     # Settling from the record against the sizing code's exact last exit
     settle = model.settling_time(times, differential)
     assert settle == pytest.approx(sizing.settling_time([1.0], denominator), abs=2e-12)
+
+
+def slewing_step(values, target, times):
+    """The slewing loop integrated apart: an integrator clipped at the slew rate, then the
+    second-order section that gives the fitted closed loop."""
+    alpha, zeta, omega_n = values["alpha"], values["zeta"], values["omega_n"]
+    inner_square = 1 + 2 * zeta * alpha
+    inner_damping = alpha + 2 * zeta
+    limit = values["slew_rate"] / omega_n
+
+    def rates(_, state):
+        x, y, slope = state
+        clipped = np.clip(alpha / inner_square * (target - y), -limit, limit)
+        return [omega_n * clipped, omega_n * slope,
+                omega_n * (inner_square * (x - y) - inner_damping * slope)]
+
+    solution = solve_ivp(rates, (0, times[-1]), [0.0, 0.0, 0.0], method="DOP853", rtol=1e-11,
+                         atol=1e-14, t_eval=times, max_step=2e-11)
+    return solution.y[1]
+
+
+def test_slewing_step_follows_the_clipped_loop(tmp_path):
+    values = parameters("slewing")
+    print(f"step of the underdamped loop slewing at {values['slew_rate'] * 1e-6:g} V/us")
+    times, differential = model.run_step(CASES / "model_slewing.params", tmp_path)
+    target = HALF_SCALE * closed_gain(values)
+    expected = slewing_step(values, target, times[::10])
+    assert np.max(np.abs(differential[::10] - expected)) < 1e-7
+
+    # Read the slew rate back from the middle of the swing
+    middle = (differential > 0.3 * target) & (differential < 0.7 * target)
+    slope = np.polyfit(times[middle], differential[middle], 1)[0]
+    print(f"slope over the middle of the swing {slope * 1e-6:.4f} V/us")
+    assert slope == pytest.approx(values["slew_rate"], rel=2e-3)
+
+    # Slewing makes the step settle later than the linear loop
+    denominator = sizing.standard_denominator(values["alpha"], values["zeta"], values["omega_n"])
+    assert model.settling_time(times, differential) > 1.2 * sizing.settling_time([1.0], denominator)
 
 
 def test_step_gain_error_follows_a0_and_beta(tmp_path):
@@ -214,6 +253,7 @@ GARBLED = {
     "unknown": ("unknown parameter gain", "unknown parameter gain"),
     "omega_zero": ("omega_n = 0 is not above 0", "omega_n 0 rad/s is not above 0"),
     "cs_negative": ("cs = -1e-12 is not above 0", "cs -1e-12 F is not above 0"),
+    "slew_zero": ("slew_rate = 0 is not above 0", "slew_rate 0 V/s is not above 0"),
 }
 
 

@@ -136,6 +136,38 @@ def test_fit_refuses_other_shapes():
         model_bench.fit_closed_loop(frequency, closed)
 
 
+# Slew rate
+
+def slew_record(rate, sign, delay=1e-9, start=model_bench.SLEW_START):
+    """Outputs at rest until start, then moving apart as a ramp after a delay."""
+    times = np.linspace(0, 60e-9, 6001)
+    difference = sign * rate * np.clip(times - start - delay, 0, None)
+    return {"time": times, "v(outp)": 0.9 + difference / 2, "v(outn)": 0.9 - difference / 2}
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_slew_rate_of_a_known_ramp(sign):
+    rate = model_bench.slew_rate(slew_record(80e6, sign), sign)
+    print(f"slew rate of an 80 V/us ramp, sign {sign:+g}: {rate * 1e-6:.4f} V/us")
+    assert rate == pytest.approx(80e6, rel=1e-6)
+
+
+def test_slew_rate_refuses_bad_records():
+    # Driven the wrong way, too slowly to cover the swing, cut off, or garbled
+    with pytest.raises(ValueError):
+        model_bench.slew_rate(slew_record(80e6, 1.0), -1.0)
+    with pytest.raises(ValueError):
+        model_bench.slew_rate(slew_record(5e6, 1.0), 1.0)
+    late = slew_record(80e6, 1.0)
+    late["time"] = late["time"] + 30e-9
+    with pytest.raises(ValueError):
+        model_bench.slew_rate(late, 1.0)
+    missing = slew_record(80e6, 1.0)
+    del missing["v(outn)"]
+    with pytest.raises(ValueError):
+        model_bench.slew_rate(missing, 1.0)
+
+
 # Switch resistance
 
 def test_resistance_quadratic():
