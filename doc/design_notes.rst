@@ -440,7 +440,8 @@ Closed-loop fit above the bandwidth
    flattens on the Ahuja shelf, so the closed loop has a shelf near -5 dB that no third-order
    response has. The fit now runs up to the -3 dB frequency, where it leaves 0.6 to 0.9% at every
    corner in the whole run on commit c07ebfa. A fit of three real poles (zeta above 1) is not unique
-   in that band, but its settling time is, within 1% in the unit test.
+   in that band, but its settling time is, within 1% in the unit test. The fit has since moved to
+   the closed loop's step (Model against the transistors).
 
 Switch resistance from an open switch
    The first resistance fit read ron0 = -5e7 Ohm in the first model run at every corner (``signoff
@@ -449,8 +450,9 @@ Switch resistance from an open switch
 
 Model against the transistors
    The model_agreement row compares the 0.05% settling time of the model's 1 V step with the
-   transistor step of the settle bench (extracted core) at the same corner. The model settles
-   first at every corner. The figures are |model - transistors| / transistors.
+   transistor step of the settle bench (extracted core) at the same corner. With the class-A second
+   stage the model settled first at every corner. The figures are |model - transistors| /
+   transistors.
 
    .. list-table::
       :header-rows: 1
@@ -502,7 +504,144 @@ Model against the transistors
    small-signal loop does not explain the tail. The class-A output stage moves the output common
    mode at each hold start (Common-mode pull of the sine), and the recovery of the output CMFB,
    which no differential small-signal loop shows, is the likely cause. It was not simulated apart.
-   The row stays in ``signoff/pending`` with these figures.
+   The row stayed in ``signoff/pending`` with these figures.
+
+   With the push-pull second stage the model still settled first at every corner. The model bench
+   on the files of commit 5530729 (``signoff sim signoff/lapwing.toml model`` at every corner,
+   extracted core) was traced against the closed loop's own step, which is computed from the loop
+   bench's AC response through a rational fit of the whole sweep and started after the same
+   hold-start delay.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - 0.05% settling (ns)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - model, fit up to the -3 dB frequency
+        - 12.47
+        - 15.14
+        - 17.11
+        - 11.13
+        - 12.44
+      * - closed loop's own step
+        - 15.97
+        - 14.93
+        - 19.32
+        - 12.00
+        - 12.36
+      * - transistors
+        - 18.19
+        - 18.79
+        - 20.87
+        - 13.96
+        - 14.99
+
+   Two causes share the gap. The first is the fit. Up to the -3 dB frequency (112 MHz at tt) it
+   leaves an rms error of 1.2%, but above it the closed loop falls more slowly (0.60 against 0.45 at
+   158 MHz, 0.35 against 0.15 at 316 MHz), and the fit's poles sit at 115 MHz and two at 280 MHz.
+   The closed loop's own poles are a real pole at 81.6 MHz, which carries 1.38 of the step, real
+   poles at 130 and 231 MHz and a pair at 277 MHz of damping 0.59. The hold poles deck reads the
+   same slowest pole, 81.7 MHz. At ss_hot the fit's poles are 85 MHz and two at 191 MHz, against a
+   pair at 62 MHz of damping 0.97, a real pole at 165 MHz and a pair at 203 MHz. This costs 3.5 ns
+   at tt, 2.2 ns at ss_hot and 0.9 ns at ff_cold, and none at ss_cold and ff_hot, where the fit
+   settled within 0.2 ns of the closed loop.
+
+   The second cause is slewing in the first nanoseconds. From 2 to 5 ns at tt the transistor step's
+   differential output rises at 75 to 95 V/us (outp rising at 33 to 70 V/us, outn falling at 25 to
+   43), where the linear loop rises at up to twice that, and at ss_hot at 57 to 66 V/us from 3 to
+   7 ns. Its tail then decays as the linear loop's does (by 2.72 and 2.78 times every 2 ns at tt),
+   but about three times as large at tt and two and a half times at ss_hot. Against the closed
+   loop's step, slewing costs the transistors 2.2 ns at tt, 1.6 ns at ss_hot, 3.9 ns at ss_cold,
+   2.0 ns at ff_cold and 2.6 ns at ff_hot. The differential tail shows no common-mode recovery.
+
+   Two attempts followed, each run with ``signoff sim signoff/lapwing.toml model --corner
+   tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - 4, loop fitted to the tail of the closed loop's step (commit fabeec4)
+        - 12.1%
+        - 19.1%
+        - 6.4%
+        - 14.3%
+        - 18.0%
+      * - 5, with the integrator clipped at the OTA's slew rate (commit e765ecb)
+        - 3.4%
+        - 5.6%
+        - 4.2%
+        - 4.6%
+        - 7.3%
+
+   Attempt 4 fits alpha, zeta and omega_n to the closed loop's unit step, with each point's error
+   taken relative to the step error's envelope down to half the band, and stops unless the fit
+   settles within 5% of that step. The model then settles within 2% of the closed loop at every
+   corner (15.47 against 15.44 ns at tt, without the delay), which leaves the slewing.
+
+   Attempt 5 is the model as built. It splits the fitted loop into an integrator, for the OTA's
+   Miller integrator, and the second-order section after it, and clips the integrator's rate at the
+   OTA's slew rate. The rate comes from a deck of its own (``benches/model_slew.sp``), the OTA in
+   its hold network as in the ota_ac bench with its summing nodes forced 0.6 V apart through 1 Ohm
+   switches, read over 0.1 to 0.4 V of the differential output. It reads 88.9, 70.7, 64.8, 112.5 and
+   101.0 V/us at tt, ss_cold, ss_hot, ff_cold and ff_hot, close to the tail current over Cc (0.55 mA
+   over 6.6 pF a side, 83 V/us at tt). In trial runs of the deck at tt on the files of commit
+   5530729 the rate rose from 87.5 to 92.2 V/us as the forced levels went from 0.25 to 0.5 V a side,
+   so it is not quite flat. The settle bench's waveform is not used in any parameter. Unlike attempt
+   3, the linear part now settles with the closed loop, so the slew limit closes the gap.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt 5
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - model's settling (ns)
+        - 17.58
+        - 17.74
+        - 21.74
+        - 13.31
+        - 13.90
+      * - transistors' settling (ns)
+        - 18.19
+        - 18.79
+        - 20.87
+        - 13.96
+        - 14.99
+      * - fit's slowest pole (MHz)
+        - 80.8
+        - 101.1
+        - 74.4
+        - 107.6
+        - 129.7
+      * - hold circuit's slowest pole (MHz)
+        - 81.7
+        - 69.5
+        - 62.1
+        - 105.4
+        - 129.4
+
+   The fit follows the circuit's slowest pole within 2% at tt, ff_cold and ff_hot. At ss_cold and
+   ss_hot that pole is a pair of damping 0.97 that carries 0.71 of the step at ss_hot, and a
+   third-order loop with a pair at that damping puts a much larger share of its step there. The
+   pair's slow turn (15 MHz at ss_hot) also brings the tail toward zero near the band, so within the
+   settling window the tail decays faster than the pair's real part says. The fit follows that
+   window instead, with its real pole moved out of the band (alpha at its bound), and settles within
+   1.1% (ss_hot) and 2.0% (ss_cold) of the closed loop's step. A zero in the model would be needed
+   to place that pair with its share. The row is met at every corner and left ``signoff/pending``.
+   The whole sign-off run was not repeated.
 
 Synchroniser latency learnt from the controller
    The controller bench took the test pins' latency from the controller itself at the first mode

@@ -466,6 +466,7 @@ module lapwing_th_model #(
   endtask
 
   // Start a hold from rest, in closed form unless the integrator's rate would clip
+  // Its rate is largest at the start, unless the loop overshoots by more than the step.
   task automatic start_response;
     slewing = integrator_gain * magnitude(target) > slew_limit;
     slew_x = 0.0;

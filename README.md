@@ -125,10 +125,12 @@ tried in `doc/design_notes.rst`. At the end of the lead-in the output common mod
 -9.5 and 9.3 mV from vcm over the 100 seeded ripple and offset runs, against the 10 mV that the
 check allows.
 
-The real-number model settles before the transistors at every corner. It agrees within the 15% of
-its row at tt and ss_cold, and misses at ss_hot, ff_cold and ff_hot, where the transistor step has
-a slower tail than the third-order loop fitted at the output common mode. That row is open in
-`signoff/pending`, with three attempts in `doc/design_notes.rst`.
+In the whole run above, with the class-A second stage, the real-number model settles before the
+transistors at every corner and misses the 15% of its row at ss_hot, ff_cold and ff_hot. With the
+push-pull second stage the model now follows the tail of the closed loop's step and slews at the
+OTA's slew rate from a deck of its own. The model bench alone at the five corners on commit e765ecb
+(extracted OTA core) agrees within 3.4 to 7.3%, so that row is no longer in `signoff/pending`. The
+whole run was not repeated, and the design notes give each attempt (Model against the transistors).
 
 The OTA core's own configuration passes DRC in KLayout and Magic, LVS and extraction. Its DC gain,
 with the extracted core alone and its bias and CMFB networks as schematic, reads 83.3 dB at tt and

@@ -184,21 +184,29 @@ current.
 voutp, voutn out) and the same clock and mode pins as the circuit. Each side tracks its input
 through a first-order lag whose time constant is (100 Ohm + ron(v)) Cs, where ron is a quadratic in
 the input voltage. At phi1e falling it samples the differential value plus a kT/C draw of variance
-2kT(Cs + Cp)/Cs^2 from a seeded generator. In hold the output follows the step response of the
-closed loop H(s) = alpha wn^3 / ((s + alpha wn)(s^2 + 2 zeta wn s + wn^2)), in closed form, toward
-the sample times 1/(1 + 1/(a0 beta)). The response starts after the hold-start delay of the clock
-path.
+2kT(Cs + Cp)/Cs^2 from a seeded generator. In hold the output settles toward the sample times
+1/(1 + 1/(a0 beta)) through the closed loop H(s) = alpha wn^3 / ((s + alpha wn)(s^2 + 2 zeta wn s +
+wn^2)), starting after the hold-start delay of the clock path. The model splits that loop into an
+integrator, which stands for the OTA's Miller integrator, and the second-order section after it.
+The integrator's rate is clipped at the OTA's slew rate, so a large step first ramps and then
+settles linearly. A step too small to reach the slew rate follows the closed loop's step response in
+closed form, and a larger one is stepped by the exact maps of the free and the clipped loop over
+each output step.
 
 The model bench (`python3 -m lapwing.model_bench`, bench `model`) simulates the blocks at each
 corner through the sign-off's models and netlists: the OTA's DC gain in its hold network, the
-closed loop from the hold loop's return ratio (fitted up to its -3 dB frequency), the input switch's
-resistance over 0.65 to 1.15 V, Cs and the feedback factor, and the hold-start delay. It writes the
+closed loop from the hold loop's return ratio, the input switch's resistance over 0.65 to 1.15 V, Cs
+and the feedback factor, the hold-start delay, and the OTA's slew rate in its hold network with its
+summing nodes forced 0.6 V apart (`benches/model_slew.sp`, read over 0.1 to 0.4 V of the
+differential output). The closed loop's unit step is computed from a rational fit of the whole AC
+sweep, and alpha, zeta and wn are fitted to that step with each point's error taken relative to the
+error's envelope, so that the fit follows the tail that sets the 0.05% settling time. It writes the
 parameters, runs the model on a 1 V step and on a 4096-sample coherent sine (449 cycles, 1.096 MHz),
 and simulates the whole circuit's step on transistors with the extracted core for the comparison.
 It also fits the hold circuit's own closed-loop poles (`benches/hold_poles.sp`) and prints the
-fitted loop's slowest pole beside the circuit's slowest differential and common-mode poles, so that
-a slow pole that the fit up to the -3 dB frequency cannot see shows in the figures. The whole run
-named under Performance predates these figures, so the table below does not hold them.
+fitted loop's slowest pole beside the circuit's slowest differential and common-mode poles. The
+whole run named under Performance predates these figures and the fit and slew rate above, so the
+table below does not hold them.
 
 The parameters below come from the model bench at each corner in the whole run named under
 Performance, read from its command logs. The closed loop and the OTA's gain are simulated with the
@@ -223,12 +231,27 @@ extracted OTA core, and the other blocks as schematic.
 
 The model's SNDR is set by the sampled kT/C noise, and its distortion lies below the noise floor.
 
-The model settles before the transistors at every corner, and it misses the 15% agreement at
-ss_hot, ff_cold and ff_hot. The transistor step has a slower tail than the third-order loop that is
-fitted at the output common mode, and at ss_hot it overshoots by 0.1% at 25 ns and decays slowly
-(the settling plot above). Three attempts are recorded in the design notes, and the row is open in
-`signoff/pending`. Use the model for long records such as the 4096-sample SNDR, and take the
-settling time from the transistor figures above.
+In that whole run, with the class-A second stage, the model settles before the transistors at
+every corner and misses the 15% agreement at ss_hot, ff_cold and ff_hot.
+
+With the push-pull second stage, the fit to the step's tail and the slew rate, the model bench run
+alone at the five corners (`signoff sim signoff/lapwing.toml model` on commit e765ecb, extracted OTA
+core) reads as follows. The whole run was not repeated.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OTA slew rate in its hold network (V/us) | 88.9 | 70.7 | 64.8 | 112.5 | 101.0 |
+| fitted loop's slowest pole (MHz) | 80.8 | 101.1 | 74.4 | 107.6 | 129.7 |
+| hold circuit's slowest pole (MHz) | 81.7 | 69.5 | 62.1 | 105.4 | 129.4 |
+| model's 0.05% settling (ns) | 17.58 | 17.74 | 21.74 | 13.31 | 13.90 |
+| transistors' 0.05% settling (ns) | 18.19 | 18.79 | 20.87 | 13.96 | 14.99 |
+| model against transistors (limit 15%) | 3.4% | 5.6% | 4.2% | 4.6% | 7.3% |
+
+At ss_cold and ss_hot the hold circuit's slowest pole is a pair of damping 0.97, which a third-order
+loop cannot give with its small share of the step, so the fit's slowest pole lies higher there and
+its settling follows the closed loop's own step within 2%. The design notes give the trace and each
+attempt (Model against the transistors). Use the model for long records such as the 4096-sample
+SNDR, and take the settling time from the transistor figures.
 
 ## Controller implementation
 
