@@ -8,7 +8,10 @@ supply, from 1.62 to 1.98 V and -40 to 125 C.
 Each side samples its input on a 1 pF MIM capacitor through a constant-VGS bootstrapped switch, with
 bottom-plate sampling. In hold the same capacitors are flipped around a two-stage OTA with cascode
 (Ahuja) compensation, so the held output equals the sampled input with no capacitor ratio in the
-gain. Full scale is 1 Vpp differential around a 0.9 V common mode.
+gain. Full scale is 1 Vpp differential around a 0.9 V common mode. The second stage is push-pull:
+each sink's gate has its own switched-capacitor CMFB network, which sets the whole gate's level,
+and a 200 fF capacitor from its side's first-stage output, so a falling output is not limited to
+the sinks' quiescent current.
 
 ```
             phi1                Cs 1 pF
@@ -22,7 +25,8 @@ gain. Full scale is 1 Vpp differential around a 0.9 V common mode.
   S_in, S_flip, S_next: bootstrapped NMOS switches (S_flip and S_next on phi2)
   topp, topn: joined and tied to vcm on phi1e by boosted NMOS (gate_booster)
   outputs and first-stage outputs shorted from phi1 to phi2 (latch in clock_driver)
-  cmfb twice (Castello, output and first stage), bias from iref
+  output CMFB once for each sink's gate, with the side's o1 coupled in (push-pull);
+  first-stage CMFB on the PMOS loads; bias from iref
 ```
 
 ## Operation

@@ -8,7 +8,10 @@ disturb a shared 1.8 V supply, from 1.62 to 1.98 V and from -40 to 125 C.
 Each side samples its input on a 1 pF MIM capacitor through a constant-VGS bootstrapped NMOS switch,
 with bottom-plate sampling. In hold the same capacitors are flipped around a two-stage OTA with
 cascode (Ahuja) compensation, so the held output equals the sampled input with no capacitor ratio in
-the gain. Two switched-capacitor CMFB loops set the output and first-stage common modes, and a
+the gain. The OTA's second stage is push-pull: each NMOS sink's gate has its own switched-capacitor
+CMFB network, which senses both outputs and sets the whole gate's level, and a 200 fF capacitor
+couples the same side's first-stage output onto it, so the sink of a falling output pulls harder as
+its driver lets go. A third switched-capacitor network sets the first stage's common mode, and a
 cascode bias network runs from a 10 uA reference current. A small controller, `lapwing_ctrl`,
 selects the production test modes from two tester pins.
 
@@ -28,7 +31,8 @@ selects the production test modes from two tester pins.
   S_in, S_flip: bootstrapped NMOS switches (S_flip on phi2); S_next is the next stage's
   topp, topn: joined and tied to vcm on phi1e by boosted NMOS switches
   outputs and first-stage outputs shorted from phi1 to phi2
-  cmfb twice (output and first stage), bias from iref
+  output CMFB once for each sink's gate, with the side's o1 coupled in (push-pull);
+  first-stage CMFB on the PMOS loads; bias from iref
 ```
 
 ## Pins
