@@ -370,13 +370,13 @@ Recorded runs
 -------------
 
 The runs below are too long for CI, so each has a make target that runs ``signoff sim`` outside it.
-Every figure comes from commit 5e7114c unless its row names another commit, read from the run's
-bench logs under ``build/records``. The OTA core is extracted from its layout (capacitance only) in
-every run except ``make margins``, ``make saturation`` and ``make poles``, which run on the
-schematic, and the other cells are schematic throughout. A run that misses a limit or stops at a
-check is recorded as a miss. The records configuration, ``benches/records.toml``, includes the
-sign-off configuration and adds the stress, long-hold, ramp, saturation and pole benches and the
-crossing corners, so CI runs none of them.
+Unless its row names another commit, each run was made on commit b79dda1 (the push-pull design) and
+read from its bench logs under ``build/records``. The OTA core is extracted from its layout
+(capacitance only) in every run except ``make margins``, ``make saturation`` and ``make poles``,
+which run on the schematic, and the other cells are schematic throughout. A run that misses a limit
+or stops at a check is recorded as a miss. The records configuration, ``benches/records.toml``,
+includes the sign-off configuration and adds the stress, long-hold, ramp, saturation and pole
+benches and the crossing corners, so CI runs none of them.
 
 .. list-table::
    :header-rows: 1
@@ -386,160 +386,84 @@ crossing corners, so CI runs none of them.
      - Run
      - Result
    * - DR-1
-     - ``make ron`` (``switch_ron`` at ss_cold and ff_cold)
+     - ``make ron`` (``switch_ron`` at ss_cold and ff_cold, commit 5e7114c; the switch cells have
+       not changed since)
      - Largest on-resistance over each switch's terminal range, ss_cold then ff_cold: input
        switch 94 and 43 Ohm, flip switch 94 and 43 Ohm, one top-plate switch 240 and 144 Ohm,
        top plates differentially 118 and 63 Ohm, first-stage short 587 and 254 Ohm, output short
        488 and 295 Ohm. The smallest bootstrapped VGS is 1.41 V (0.87 vdd) and 1.65 V (0.83 vdd).
    * - DR-6
      - ``make settle-seeds`` (``settle`` at every corner, 10 seeds each)
-     - Settling to 0.05% over the seeds: 15.5 to 18.1 ns at tt, 16.5 to 19.6 at ss_cold, 30.6 to
-       31.7 at ss_hot, 12.7 to 14.7 at ff_cold and 16.7 to 17.9 at ff_hot, against 17.4, 18.8,
-       31.3, 14.1 and 17.5 ns without mismatch. The differential kick at the hold start grows from
-       0.31 to 0.97 mV without mismatch to at most 3.3 mV with it, which is the second stage's
-       offset before the shorts open. The common-mode kick moves by at most 6 mV from its figure
-       without mismatch at each corner (39.6 to 52.6 mV against 46.4 mV at tt). Miss: seed 6 at
-       ss_hot stops at the lead-in check with the output common mode 10.6 mV from vcm.
+     - Settling to 0.05% over the seeds: 15.4 to 18.4 ns at tt, 17.7 to 22.7 at ss_cold, 29.4 to
+       30.3 at ss_hot, 12.5 to 14.8 at ff_cold and 17.0 to 18.3 at ff_hot, against 16.9, 17.8,
+       30.1, 13.7 and 17.4 ns without mismatch. The differential kick at the hold start reaches
+       5.0 mV, the second stage's offset before the shorts open. The common-mode kick stays within
+       about 6 mV of its figure without mismatch (13.4 to 85.2 mV over the corners). Miss: seed 2 at
+       ss_hot stops at the lead-in check with the output common mode 10.35 mV from vcm, where this
+       bench holds a full-scale -0.5 V sample through its lead-in.
    * - DR-6
      - ``make settle-ramp`` (``settle_ramp`` at every corner)
      - The input ramps through the track phase at twice the full-scale sine's largest slope.
-       Settling to 0.05% takes 15.5 ns at tt, 16.0 at ss_cold, 19.7 at ss_hot, 12.1 at ff_cold and
-       15.3 at ff_hot. The held value lies 0.09 to 1.04 mV from the input at phi1e falling.
+       Settling to 0.05% takes 14.6 ns at tt, 21.8 at ss_cold, 27.1 at ss_hot, 11.6 at ff_cold and
+       15.5 at ff_hot. The held value lies 0.17 to 1.03 mV from the input at phi1e falling.
    * - DR-12
-     - ``make stress`` (``switch_stress`` at ff_cold)
+     - ``make stress`` (``switch_stress`` at ff_cold, commit 5e7114c; the switch cells have not
+       changed since)
      - Largest VGS, VGD and VDS 2.032 V, which is 52 mV over the 1.98 V supply, on the switch
        cells' own inverters. It is listed in ``signoff/pending``.
    * - DR-14
      - ``make margins`` (``loop`` at every corner on the schematic)
-     - Differential phase margin 68.0 to 77.8 degrees and gain margin 11.0 to 12.0 dB. The lower
-       CMFB loop's phase margin is 69.5 to 74.2 degrees, and both CMFB loops' gain margins are
-       31.6 dB or more. On the extracted core the whole sign-off run reads 68.3 to 78.7 degrees,
-       10.1 to 11.3 dB, 70.1 to 74.2 degrees and 34.2 dB or more, so extraction costs about 1 dB of
-       gain margin.
+     - Differential phase margin 66.9 to 76.7 degrees and gain margin 11.1 to 12.3 dB. The lower
+       common-mode loop's phase margin is 71.2 to 75.7 degrees, and the common-mode loops' gain
+       margins are 34.1 dB or more. The output loop crosses unity at 7.2 to 12.2 MHz with 22.0 to
+       25.6 dB of DC gain.
    * - DR-17
      - ``make long-hold`` (``long_hold`` at ff_hot)
      - One sample held for 64 periods, with track_en low for 63 of them and the full-scale sine
-       still at the input. The held differential output droops by 0.067 mV over the long hold
-       (0.009 mV/us), the sample lies 0.18 mV from the input at its sampling edge, and the output
-       common mode stays within 4.6 mV of vcm.
+       still at the input. The held differential output droops by 0.095 mV over the long hold
+       (0.015 mV/us), the sample lies 0.19 mV from the input at its sampling edge, and the output
+       common mode stays within 6.2 mV of vcm.
    * - DR-22
-     - ``make stress-circuit`` (``stress_sine`` and ``stress_settle`` at ff_cold)
-     - Both benches read the same largest figures on any device: VGS 2.074 V, VGD 2.072 V and
-       VDS 2.074 V, 95 mV over the supply at that instant, on the top booster's delay inverter. On
-       boosted devices the largest are VGS 2.013 V, VGD 2.013 V and VDS 1.999 V, at most 29 mV over
-       the supply. It is listed in ``signoff/pending``.
+     - ``make stress-circuit`` (``stress_sine`` and ``stress_settle`` at ff_cold, commit 5e7114c)
+     - Not run again on the push-pull design. On the class-A design both benches read VGS
+       2.074 V, VGD 2.072 V and VDS 2.074 V, 95 mV over the supply, on the top booster's delay
+       inverter, and at most 29 mV over it on boosted devices. It is listed in ``signoff/pending``.
    * - DR-24
      - ``make thd-seeds`` (``sine`` at tt and ss_hot, 10 seeds each)
-     - THD from -106.9 to -96.1 dBc over 10 seeds at tt and from -94.5 to -90.2 dBc over 8 seeds
-       at ss_hot, against -106.8 and -93.3 dBc without mismatch. The held error reaches 0.29 to
-       4.46 mV at tt and 0.56 to 4.77 mV at ss_hot, against 0.24 and 0.50 mV without mismatch,
-       because the seeded offset appears in it. Seed 10, whose offset bench reads 4.2 mV at tt and
-       4.3 mV at ss_hot, misses the 3 mV of the held error at both corners. Seeds 2 and 3 at
-       ss_hot stop at the lead-in check with ctl2 moving 0.103 and 0.105 mV a period.
-   * - DR-26
-     - ``make saturation`` (``saturation`` at every corner on the schematic)
-     - Every OTA device is saturated in the hold phase's operating point, with at least 68.6 mV
-       of VDS over VDSAT at tt, 36.5 at ss_cold, 52.4 at ss_hot, 70.5 at ff_cold and 26.7 at
-       ff_hot. The headroom check from the labelled nets reads 37.2 to 109.4 mV.
+     - Every seed passes the lead-in check. THD from -108.5 to -96.3 dBc at tt and from -98.8 to
+       -93.7 dBc at ss_hot, against -106.1 and -96.2 dBc without mismatch. The held error reaches
+       0.30 to 4.54 mV at tt and 0.57 to 4.86 mV at ss_hot, because the seeded offset appears in
+       it. Miss: seed 10, whose offset is the largest of the seeds (4.2 to 4.3 mV in the offset
+       bench), is over the 3 mV of the held error at both corners.
+   * - DR-26, DR-33
+     - ``make saturation`` (``saturation`` at every corner on the schematic, commit 685d9ff)
+     - Every OTA device is saturated in the hold phase's operating point, with at least 67.1 mV of
+       VDS over its own VDSAT at tt, 36.7 at ss_cold (PMOS loads), 48.1 at ss_hot (tail), 70.6 at
+       ff_cold and 27.1 at ff_hot (PMOS cascodes). The headroom check from the labelled nets, with
+       each corner's own floors, reads 38.2 to 71.6 mV. The 50 mV goal is open.
+   * - DR-31
+     - ``make crossings`` (each block's bench at ff_hot_low_vdd, ss_hot_fast_passives and
+       ff_cold_slow_passives)
+     - Every bench runs and passes its lead-in check, the settle bench at ff_hot_low_vdd included.
+       Settling 21.5, 23.9 and 16.5 ns; held error 0.41, 0.33 and 0.22 mV; THD -100.3, -97.9 and
+       -102.6 dBc; gain 72.7, 77.1 and 84.1 dB; differential phase margin 68.7, 74.0 and 76.0
+       degrees with gain margin 10.8, 10.4 and 11.1 dB; start-up 0.90, 0.90 and 0.98 us. Miss: the
+       input switch's on-resistance reads 157.5 Ohm at ss_hot_fast_passives against its 150 Ohm
+       budget (135.2 and 41.7 Ohm at the other two). The switch cells' stress reads 2.032 V at
+       ff_cold_slow_passives, as at ff_cold.
    * - DR-35
-     - ``make poles`` (``hold_poles`` and ``hold_poles_long`` at every corner on the schematic,
-       commit 382d93b)
-     - Every pole of normal hold and of a long-hold's track phase lies in the left half-plane at
-       every corner, with the first-stage common-mode loop's positive path through Cs included. The
+     - ``make poles`` (``hold_poles`` and ``hold_poles_long`` at every corner on the schematic)
+     - No pole of normal hold or of a long-hold's track phase lies in the right half-plane at any
+       corner, with the first-stage common-mode loop's positive path through Cs included. The
        slowest pole everywhere is the real pole of the replica's filtered tail gate, at 0.78 to
-       1.05 MHz (151 to 204 ns), with a weight of 1.1e-3 to 3.8e-3 in the common-mode responses in
-       normal hold and 5.2e-3 to 1.7e-2 in the track phase (weights as Poles of the hold circuit in
-       the design notes defines them). The common-mode loops' dominant pair lies at 7.0 to 10.6 MHz
-       with damping 0.75 to 0.85 in normal hold, and at 4.4 to 6.7 MHz with damping 0.88 to 0.99 in
-       the track phase, where at ff_hot it splits into real poles at 3.9 and 6.0 MHz. The slowest
-       differential pole in normal hold is 66.2 MHz (damping 0.97) at tt, 111.5 MHz (0.95) at
-       ff_cold and 87.0 MHz (0.90) at ff_hot, and a real pole at 17.9 MHz (weight 2.9e-3) at
-       ss_cold and 27.3 MHz (weight 3.2e-2) at ss_hot. In the track phase it is a real pole at 53.3
-       to 98.1 MHz.
-   * - Crossings
-     - ``make crossings`` (the benches in the table below at three crossing corners)
-     - At ff_hot_low_vdd the sine bench stops at the lead-in check with ctl2 moving 0.163 mV a
-       period, and the settle bench with 0.111 mV a period. Every other row holds at the three
-       crossings. The smallest bootstrapped VGS at ff_hot_low_vdd is 1.29 V, 0.80 vdd, on the
-       budget's edge.
+       1.04 MHz. The slowest differential pole in normal hold is 73.2 MHz (damping 0.96) at tt,
+       118.1 MHz (0.97) at ff_cold, 96.2 MHz (0.90) at ff_hot, 46.0 MHz (0.98) at ss_hot and a real
+       pole at 35.4 MHz at ss_cold. In the track phase it is a real pole at 52.3 to 96.7 MHz, and at
+       ff_hot the output common-mode loop's slowest pair lies at 5.5 MHz with damping 0.88.
 
 The crossing corners combine the ends of the specification's ranges that the locked corners leave
 out. ff_hot_low_vdd is fast transistors at 1.62 V and 125 C with low resistance and capacitance,
 ss_hot_fast_passives is slow transistors at 1.62 V and 125 C with low resistance and capacitance,
 and ff_cold_slow_passives is fast transistors at 1.98 V and -40 C with high resistance and
-capacitance. The noise bench and the seeded ripple and offset benches were not run there.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 18 18 18
-
-   * - Figure
-     - Limit
-     - ff_hot_low_vdd
-     - ss_hot_fast_passives
-     - ff_cold_slow_passives
-   * - held error of the sine (mV)
-     - at most 3
-     - miss: lead-in check
-     - 0.32
-     - 0.22
-   * - THD of the sine (dBc)
-     - at most -64
-     - miss: lead-in check
-     - -95.4
-     - -99.1
-   * - power (mW)
-     - at most 4 at tt
-     - miss: lead-in check
-     - 2.99
-     - 4.26
-   * - settling of a 1 V step (ns)
-     - at most 40
-     - miss: lead-in check
-     - 24.9
-     - 17.1
-   * - OTA DC gain (dB)
-     - at least 66
-     - 73.1
-     - 77.6
-     - 84.8
-   * - phase margin, differential (deg)
-     - at least 55
-     - 69.8
-     - 75.2
-     - 78.3
-   * - phase margin, lower CMFB loop (deg)
-     - at least 55
-     - 77.2
-     - 66.4
-     - 76.8
-   * - gain margin, differential (dB)
-     - goal, at least 10
-     - 10.36
-     - 10.03
-     - 10.37
-   * - start-up (us)
-     - at most 5
-     - 0.40
-     - 0.50
-     - 0.68
-   * - input switch on-resistance (Ohm)
-     - budget 150 at ss_cold
-     - 135
-     - 157
-     - 42
-   * - top plates differentially (Ohm)
-     - budget 150 at ss_cold
-     - 161
-     - 184
-     - 63
-   * - smallest bootstrapped VGS (V)
-     - budget 0.8 vdd
-     - 1.29
-     - 1.33
-     - 1.71
-   * - switch cells alone, largest stress (V)
-     - vdd
-     - 1.715
-     - 1.794
-     - 2.032
+capacitance. The smallest bootstrapped VGS at ff_hot_low_vdd is 1.29 V, 0.80 vdd, on its budget's
+edge. The noise bench and the seeded ripple and offset benches were not run at the crossings.

@@ -35,6 +35,13 @@ LONG_POINTS = 20000
 FIT_RESIDUAL = 0.3
 SETTLE_AGREEMENT = 0.05
 
+# Fallback fit of the closed-loop response itself, up to its -3 dB frequency, where the step fit
+# cannot follow the circuit's step with three poles
+BAND_SPAN = 1.0
+BAND_RESIDUAL = 0.02
+BAND_STARTS = ((1.0, 0.7), (2.0, 0.5), (0.7, 1.0), (3.0, 0.9))
+BAND_WINDOW = 200e-9
+
 # Starts of the fit, with omega_n in multiples of the slowest pole
 FIT_ALPHAS = (0.3, 1.0, 3.0)
 FIT_ZETAS = (0.5, 0.8, 1.2)
@@ -288,6 +295,40 @@ def fit_closed_loop(frequency, response):
             "loop_slowest": step["slowest"]}
 
 
+def fit_closed_loop_band(frequency, response):
+    """Fit alpha, zeta and omega_n to the closed-loop response up to its -3 dB frequency."""
+    frequency, normal, corner = check_response(frequency, response)
+    keep = frequency <= BAND_SPAN * corner
+    if np.count_nonzero(keep) < 10:
+        raise ValueError("too few points below the fit's upper frequency")
+    f_fit, h_fit = frequency[keep], normal[keep]
+
+    # Fit in log parameters from a few starting points
+    def residual(x):
+        error = third_order(f_fit, math.exp(x[0]), x[1], math.exp(x[2])) - h_fit
+        return np.concatenate([error.real, error.imag])
+
+    best = None
+    for alpha, zeta in BAND_STARTS:
+        start = [math.log(alpha), zeta, math.log(2 * np.pi * corner)]
+        result = optimize.least_squares(residual, start, bounds=([-5, 0.05, 10], [5, 5, 30]),
+                                        max_nfev=2000)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise RuntimeError("the closed-loop fit did not converge")
+    rms = math.sqrt(2 * best.cost / f_fit.size)
+    if rms > BAND_RESIDUAL:
+        raise RuntimeError(f"the closed-loop fit leaves an rms error of {rms:.3g}")
+    alpha, zeta, omega_n = math.exp(best.x[0]), best.x[1], math.exp(best.x[2])
+
+    # Settle the fitted loop for the report
+    times = np.linspace(0, BAND_WINDOW, 10 * WINDOW_POINTS)
+    settle = last_exit(times, third_order_step(alpha, zeta, omega_n, times) - 1)
+    return {"alpha": alpha, "zeta": zeta, "omega_n": omega_n, "fit_rms": rms,
+            "bandwidth_hz": corner, "settle": settle}
+
+
 def fit_resistance(voltage, resistance, vcm, low=RON_LOW, high=RON_HIGH):
     """Quadratic in (v - vcm) through the switch's resistance over the input range."""
     voltage = np.asarray(voltage, dtype=float)
@@ -357,13 +398,28 @@ def block_parameters(folder, header, netlist, temp_c):
     # Closed loop of the hold configuration
     work = run_deck("loop", BENCHES / "loop.sp", folder, header, netlist, ("loop.dat",))
     data = measure.read_wrdata(work / "loop.dat")
-    fit = fit_closed_loop(data["frequency"], closed_loop(data["dm_mag"], data["dm_phase"]))
-    log(f"model: fit alpha {fit['alpha']:.3f}, zeta {fit['zeta']:.3f}, "
-        f"omega_n {fit['omega_n'] / 2 / math.pi / 1e6:.1f} MHz, rms error {fit['fit_rms']:.2g} "
-        f"of the step error's envelope")
-    log(f"model: the fitted loop settles in {fit['settle'] * 1e9:.2f} ns and the closed loop's "
-        f"step in {fit['loop_settle'] * 1e9:.2f} ns; slowest pole of the closed loop "
-        f"{poles.pole_frequency_mhz(fit['loop_slowest']):.1f} MHz")
+    response = closed_loop(data["dm_mag"], data["dm_phase"])
+
+    # Fit the closed loop's step, or its response up to the -3 dB frequency where three poles
+    # cannot follow the step
+    try:
+        fit = fit_closed_loop(data["frequency"], response)
+        fit["from_step"] = 1
+        log(f"model: fit alpha {fit['alpha']:.3f}, zeta {fit['zeta']:.3f}, "
+            f"omega_n {fit['omega_n'] / 2 / math.pi / 1e6:.1f} MHz, rms error "
+            f"{fit['fit_rms']:.2g} of the step error's envelope")
+        log(f"model: the fitted loop settles in {fit['settle'] * 1e9:.2f} ns and the closed "
+            f"loop's step in {fit['loop_settle'] * 1e9:.2f} ns; slowest pole of the closed loop "
+            f"{poles.pole_frequency_mhz(fit['loop_slowest']):.1f} MHz")
+    except RuntimeError as problem:
+        log(f"model: the step fit failed ({problem}), so the response is fitted up to its "
+            "-3 dB frequency instead")
+        fit = fit_closed_loop_band(data["frequency"], response)
+        fit["from_step"] = 0
+        log(f"model: fit alpha {fit['alpha']:.3f}, zeta {fit['zeta']:.3f}, "
+            f"omega_n {fit['omega_n'] / 2 / math.pi / 1e6:.1f} MHz, rms error "
+            f"{fit['fit_rms']:.2g} of the response; the fitted loop settles in "
+            f"{fit['settle'] * 1e9:.2f} ns")
     values.update({name: fit[name] for name in ("alpha", "zeta", "omega_n")})
 
     # Input switch over the input range
@@ -386,7 +442,7 @@ def block_parameters(folder, header, netlist, temp_c):
 
     values["temp_k"] = temp_c + sizing.ZERO_CELSIUS
     extras = {"fit_rms": fit["fit_rms"], "ron_max": ron["ron_max"], "fit_settle": fit["settle"],
-              "loop_settle": fit["loop_settle"]}
+              "loop_settle": fit.get("loop_settle"), "fit_from_step": fit["from_step"]}
     return values, extras
 
 
@@ -462,7 +518,7 @@ def main(argv):
         "fn_mhz": values["omega_n"] / 2 / math.pi / 1e6,
         "fit_rms": extras["fit_rms"],
         "fit_settle_ns": extras["fit_settle"] * 1e9,
-        "closed_loop_settle_ns": extras["loop_settle"] * 1e9,
+        "fit_from_step": extras["fit_from_step"],
         "ron_max_ohm": extras["ron_max"],
         "hold_delay_ns": values["hold_delay"] * 1e9,
         "slew_rate_v_per_us": values["slew_rate"] * 1e-6,
@@ -476,6 +532,8 @@ def main(argv):
         "circuit_slowest_cm_pole_mhz": poles.pole_frequency_mhz(common),
         "circuit_slowest_cm_pole_damping": poles.damping(common),
     }
+    if extras["loop_settle"] is not None:
+        figures["closed_loop_settle_ns"] = extras["loop_settle"] * 1e9
     return post.report(figures)
 
 

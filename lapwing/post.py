@@ -273,8 +273,13 @@ def startup_figures(data, vdd, threshold=1.62):
     final = float(np.mean(held[-cycles:]))
     good = (np.abs(common - reference) < CM_TOLERANCE) & (
         np.abs(held - final) <= SETTLE_BAND * abs(final))
+
+    # Give the record's length from the ramp as a lower bound when the output never starts
     if not good[-1]:
-        raise ValueError("the output has not started by the end of the record")
+        bound = (t[-1] - start) * 1e6
+        print(f"note: the output has not started by the end of the record, so start-up takes "
+              f"more than {bound:.3g} us")
+        return {"startup_us": bound}
     bad = np.flatnonzero(~good)
     ready = reads[bad[-1] + 1] if bad.size else reads[0]
     return {"startup_us": max(0.0, ready - start) * 1e6}

@@ -223,3 +223,23 @@ def test_harness_values(tmp_path):
     broken.write_text("* no sources here\n")
     with pytest.raises(ValueError):
         model_bench.harness_values(broken)
+
+
+def test_band_fit_recovers_a_known_loop():
+    print("fitting a known third-order response up to its -3 dB frequency")
+    frequency = np.logspace(3, 10, 281)
+    response = model_bench.third_order(frequency, 1.7, 0.8, 2 * np.pi * 150e6)
+    fit = model_bench.fit_closed_loop_band(frequency, response)
+    assert fit["alpha"] == pytest.approx(1.7, rel=1e-3)
+    assert fit["zeta"] == pytest.approx(0.8, rel=1e-3)
+    assert fit["omega_n"] == pytest.approx(2 * np.pi * 150e6, rel=1e-3)
+    assert 5e-9 < fit["settle"] < 100e-9
+
+
+def test_band_fit_refuses_a_garbled_response():
+    print("checking that a garbled response fails the band fit")
+    frequency = np.logspace(3, 10, 281)
+    response = model_bench.third_order(frequency, 1.7, 0.8, 2 * np.pi * 150e6)
+    response[40] = np.nan
+    with pytest.raises(ValueError):
+        model_bench.fit_closed_loop_band(frequency, response)

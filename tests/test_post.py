@@ -617,3 +617,37 @@ def test_common_residue_needs_the_final_level():
     data = record(flat, stop=2.5e-6)
     with pytest.raises(ValueError, match="final level"):
         post.common_residue(data, post.LEADIN_PERIODS * post.PERIOD + post.HOLD_START)
+
+
+def startup_record(ready, stop=6e-6, step=1e-9):
+    """A start-up record whose output is at its held value from a given time on."""
+    t = np.arange(0.0, stop + step / 2, step)
+    held = np.where(t >= ready, 0.25, 0.0)
+    common = np.where(t >= ready, VCM, 0.3)
+    return {"time": t, "v(ramp)": np.minimum(t / 1e-6, 1.0) * 1.8,
+            "v(outp)": common + held / 2, "v(outn)": common - held / 2,
+            "v(vcm)": np.full_like(t, VCM)}
+
+
+@pytest.mark.parametrize("ready", [1.5e-6, 3.2e-6])
+def test_startup_reads_the_first_ready_period(ready):
+    print(f"checking a start-up whose output is ready at {ready * 1e6:.1f} us")
+    figures = post.startup_figures(startup_record(ready), vdd=1.8)
+    first = post.held_times(0, 60)
+    expected = first[first >= ready][0] - 0.9e-6
+    assert figures["startup_us"] == pytest.approx(expected * 1e6, abs=2e-3)
+
+
+def test_startup_bounds_an_output_that_never_starts():
+    print("checking that an output that never starts reads the record's length as a lower bound")
+    figures = post.startup_figures(startup_record(7e-6), vdd=1.8)
+    assert figures["startup_us"] == pytest.approx(6.0 - 0.9, abs=2e-3)
+    assert figures["startup_us"] > 5
+
+
+def test_startup_needs_the_ramp_to_reach_its_target():
+    print("checking that a ramp that never reaches 1.62 V fails")
+    data = startup_record(1.5e-6)
+    data["v(ramp)"] = data["v(ramp)"] * 0.5
+    with pytest.raises(ValueError, match="never reaches"):
+        post.startup_figures(data, vdd=1.8)
