@@ -767,8 +767,22 @@ Model against the transistors
    settling window the tail decays faster than the pair's real part says. The fit follows that
    window instead, with its real pole moved out of the band (alpha at its bound), and settles within
    1.1% (ss_hot) and 2.0% (ss_cold) of the closed loop's step. A zero in the model would be needed
-   to place that pair with its share. The row is met at every corner and left ``signoff/pending``.
-   The whole sign-off run was not repeated.
+   to place that pair with its share. On that circuit the row was met at every corner.
+
+   Attempts 4 and 5 ran on the files of commit 5530729, whose first-stage CMFB had sharing switches
+   twice the minimum. With that network restored (Settling at ss_hot against the 25 ns goal), the
+   closed loop's step at ss_cold, ss_hot and ff_hot has the first stage's slow tail, which three
+   poles cannot follow within the fit's 0.3 envelopes (0.57 at ss_cold and 0.52 at ss_hot), and at
+   ff_cold the rational fit of the sweep gave a step that does not settle to a positive value. The
+   whole sign-off run on commit b79dda1 therefore stopped the model bench at four corners.
+
+   6. The bench falls back to attempt 2's fit of the closed-loop response up to its -3 dB frequency
+      wherever the step fit stops, says so in its log and prints ``fit_from_step`` as 0 there, and
+      keeps the slew limit. On commit 4d5dbf8 (``signoff sim`` of the model bench at every corner,
+      extracted core) the model agrees within 2.9% at tt (step fit), 5.6% at ss_cold and 14.3% at
+      ff_cold, and misses at ss_hot (22.6 against 30.1 ns, 24.8%) and ff_hot (14.7 against 17.4
+      ns, 15.8%), where the transistor step carries the first stage's slow tail. SNDR reads 69.1
+      to 72.4 dB. The row is open in ``signoff/pending`` with these figures.
 
 Synchroniser latency learnt from the controller
    The controller bench took the test pins' latency from the controller itself at the first mode
