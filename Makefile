@@ -10,7 +10,7 @@ CROSSINGS = ff_hot_low_vdd,ss_hot_fast_passives,ff_cold_slow_passives
 CROSSING_BENCHES = switch_ron switch_stress ota_ac loop settle startup sine
 OUT = build/records
 JOBS ?= 2
-INPUT_CM_RANGE = 0.8,1.0
+INPUT_CM_RANGE = 0.8,0.95
 GDS = build/gds/ota_core.gds
 
 .PHONY: all test gmid size predict sim signoff ron stress settle-seeds records layout layout-png

@@ -778,7 +778,7 @@ Model against the transistors
 
    6. The bench falls back to attempt 2's fit of the closed-loop response up to its -3 dB frequency
       wherever the step fit stops, says so in its log and prints ``fit_from_step`` as 0 there, and
-      keeps the slew limit. On commit 4d5dbf8 (``signoff sim`` of the model bench at every corner,
+      keeps the slew limit. On commit fa0d663 (``signoff sim`` of the model bench at every corner,
       extracted core) the model agrees within 2.9% at tt (step fit), 5.6% at ss_cold and 14.3% at
       ff_cold, and misses at ss_hot (22.6 against 30.1 ns, 24.8%) and ff_hot (14.7 against 17.4
       ns, 15.8%), where the transistor step carries the first stage's slow tail. SNDR reads 69.1

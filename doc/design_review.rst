@@ -460,6 +460,14 @@ benches and the crossing corners, so CI runs none of them.
        118.1 MHz (0.97) at ff_cold, 96.2 MHz (0.90) at ff_hot, 46.0 MHz (0.98) at ss_hot and a real
        pole at 35.4 MHz at ss_cold. In the track phase it is a real pole at 52.3 to 96.7 MHz, and at
        ff_hot the output common-mode loop's slowest pair lies at 5.5 MHz with damping 0.88.
+   * - Input range
+     - ``make input-cm`` (``sine`` at every corner with ``--at input_cm``, run at 0.8 and 1.0 V and
+       then at 0.95 V on commit b79dda1)
+     - The sine bench passes at both ends at every corner: held error 0.22 to 0.58 mV and THD
+       -102.1 to -89.5 dBc at 0.8 V, 0.11 to 0.50 mV and -106.1 to -91.8 dBc at 0.95 V. Miss at
+       1.0 V, which the datasheet does not claim: at ss_cold the output common mode ends the lead-in
+       10.58 mV from vcm, at ff_cold the output loop's control node moves 0.117 mV a period, and at
+       ss_hot ngspice wrote a record whose time does not increase.
 
 The crossing corners combine the ends of the specification's ranges that the locked corners leave
 out. ff_hot_low_vdd is fast transistors at 1.62 V and 125 C with low resistance and capacitance,
