@@ -75,80 +75,83 @@ already closed.
 
 The OTA core is drawn, and every row below is judged with its extracted layout (capacitance only)
 inside the whole circuit, with the other cells as schematic. The figures come from one run of
-`signoff run signoff/lapwing.toml` on commit c07ebfa, read from its `spec/values.csv` and bench
-logs. The datasheet, `doc/datasheet.md`, gives every row at every corner, the modes and how a
-tester uses them, and the main plots. The seeded column gives the range over 10 seeds at each of the five corners from the same
-run, or, where marked, from `make thd-seeds` (10 seeds at tt and at ss_hot) and
-`make settle-seeds` (10 seeds at each corner) on commit 5e7114c, whose circuits and sine and
-settle benches are those of c07ebfa. Noise is the .noise estimate of the hold phase plus the sampled kT/C term, at
-125 C at each corner, so the two ss corners and the two ff corners read the same.
+`signoff run signoff/lapwing.toml` on commit b79dda1, read from its `spec/values.csv` and bench
+logs, except the model's two rows, which come from the model bench at every corner on commit
+fa0d663 (`signoff sim signoff/lapwing.toml model`), after its fit was given a fallback. The
+datasheet, `doc/datasheet.md`, gives every row at every corner, the modes and how a tester uses
+them, and the main plots. The seeded column gives the range over 10 seeds at each of the five
+corners from the same run. Noise is the .noise estimate of the hold phase plus the sampled kT/C
+term, at 125 C at each corner, so the two ss corners and the two ff corners read the same.
 
 | figure | limit | tt | corner range | seeded range | status |
 |---|---|---|---|---|---|
-| held error of a 1 Vpp sine (mV) | at most 3 | 0.238 | 0.113 to 0.499, ss_cold stopped | 0.29 to 4.77 at tt and ss_hot, thd-seeds | open at ss_cold |
-| THD, 64-sample coherent record (dBc) | at most -64, stretch -70 | -106.8 | -110.4 to -93.3, ss_cold stopped | -106.9 to -96.1 at tt, -94.5 to -90.2 at ss_hot, thd-seeds | open at ss_cold |
-| settling of a 1 V step to 0.05% (ns) | at most 40 | 17.4 | 14.1 to 31.3 | 12.7 to 31.7, settle-seeds | met |
-| OTA DC gain (dB) | at least 66 | 84.1 | 75.2 to 85.0 | | met |
-| hold-loop phase margin, differential (deg) | at least 55 | 77.7 | 68.3 to 78.7 | | met |
-| hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 71.7 | 70.1 to 74.2 | | met |
-| hold-loop gain margin, differential (dB) | goal, at least 10 | 10.12 | 10.10 to 11.34 | | met |
-| hold-loop gain margin, lower CMFB loop (dB) | goal, at least 10 | 34.8 | 34.2 to 36.7 | | met |
-| held ripple for 20 mVpp at 1 MHz on vdd (mVpp) | at most 0.2 | | | 0.0009 to 0.037 | met |
-| input-referred noise at 125 C (uVrms) | at most 200 | 167.8 | 160.0 to 174.8 | | met |
+| held error of a 1 Vpp sine (mV) | at most 3 | 0.240 | 0.116 to 0.497 | | met |
+| THD, 64-sample coherent record (dBc) | at most -64, stretch -70 | -106.1 | -106.1 to -96.2 | | met |
+| settling of a 1 V step to 0.05% (ns) | at most 40 | 16.9 | 13.7 to 30.1 | | met |
+| settling, project goal (ns) | at most 25 | 16.9 | 13.7 to 30.1 | | open at ss_hot |
+| OTA DC gain (dB) | at least 66 | 83.3 | 75.0 to 84.2 | | met |
+| hold-loop phase margin, differential (deg) | at least 55 | 75.7 | 67.3 to 77.5 | | met |
+| hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 74.9 | 71.3 to 75.6 | | met |
+| hold-loop gain margin, differential (dB) | goal, at least 10 | 10.70 | 10.41 to 11.75 | | met |
+| hold-loop gain margin, lower CMFB loop (dB) | goal, at least 10 | 38.6 | 37.0 to 40.0 | | met |
+| held ripple for 20 mVpp at 1 MHz on vdd (mVpp) | at most 0.2 | | | 0.0017 to 0.029 | met |
+| input-referred noise at 125 C (uVrms) | at most 200 | 164.1 | 156.3 to 172.5 | | met |
 | power at 10 MS/s (mW) | at most 4 at tt | 3.57 | | | met |
-| zero-input offset, magnitude (mV) | stretch, within 5 | | | 0.008 to 4.26 | met |
-| start-up from vdd at 1.62 V (us) | at most 5 | 0.50 | 0.50 to 0.70 | | met |
-| sizing prediction error of the OTA step (%) | at most 20 | 6.3 | | | met |
-| model against transistors, 0.05% settling (%) | at most 15 | 10.4 | 10.4 to 33.0 | | open at ss_hot, ff_cold, ff_hot |
-| model SNDR, 4096 samples (dB) | at least 61.44 | 70.8 | 69.1 to 72.3 | | met |
+| zero-input offset, magnitude (mV) | stretch, within 5 | | | 0.001 to 4.34 | met |
+| start-up from vdd at 1.62 V (us) | at most 5 | 0.90 | 0.50 to 1.08 | | met |
+| sizing prediction error of the OTA step (%) | at most 20 | 7.9 | | | met |
+| model against transistors, 0.05% settling (%) | at most 15 | 2.9 | 2.9 to 24.8 | | open at ss_hot, ff_hot |
+| model SNDR, 4096 samples (dB) | at least 61.44 | 70.9 | 69.1 to 72.4 | | met |
 | controller bench failures and unknowns after reset | 0 each | 0 and 0 | | | met |
 | controller setup and hold slack (ns), routing violations | at least 0, 0 | 77.63, 0.156, 0 | | | met |
 | input switch on-resistance over 0.65 to 1.15 V (Ohm) | at most 150 | 85.8 | 43.4 to 145.1 | | met |
+| smallest saturation margin over the device's own VDSAT (mV) | goal, at least 50 | 69.7 | 20.8 to 72.7 | | open at ss_cold, ff_hot |
+
+The bench figures that are printed and not gated read as follows at tt and over the corners. The
+hold start lifts the output common mode by 30.2 mV at tt (14.6 to 82.8 mV), and 20 ns into the
+stretched hold the common mode lies 11.0 mV (7.2 to 13.0 mV) from its level one ripple period
+later, most of which is the held value's own common-mode shift while the CMFB does not refresh.
+The output common-mode loop crosses unity at 9.0 MHz (6.8 to 11.5 MHz) with 24.5 dB of DC gain
+(21.9 to 25.5 dB), the first-stage loop at 12.3 MHz (9.4 to 14.5 MHz) and the differential loop at
+60.5 MHz (43.0 to 83.9 MHz). Over the 100 seeded ripple and offset runs the output common mode ends
+the lead-in between -8.5 and 8.2 mV from vcm.
+
+The push-pull second stage took the common-mode tail out of the differential settling, but at
+ss_hot the step still settles in 30.1 ns against the project's 25 ns goal, with a slow tail from the
+first-stage CMFB's refresh capacitors on the Ahuja node, and the model misses its 15% there and at
+ff_hot for the same reason. The headroom goal is missed by the PMOS loads at ss_cold and the PMOS
+cascodes at ff_hot. These, the switch stress and one planted fault that no row catches any more are
+open in `signoff/pending`, with their attempts in `doc/design_notes.rst`.
 
 The seeded runs of the records have their own misses. In `make thd-seeds` seed 10, whose offset
-is the largest of the seeds (4.2 mV at tt), misses the 3 mV of the held error, and two seeds at
-ss_hot stop at the lead-in check. In `make settle-seeds` one seed at ss_hot stops with the output
-common mode 10.6 mV from vcm. `doc/design_review.rst` records these runs and the crossings of the
-ranges.
+is the largest of the seeds (4.2 to 4.3 mV), misses the 3 mV of the held error at tt and ss_hot. In
+`make settle-seeds` one seed at ss_hot stops with the output common mode 10.35 mV from vcm. At the
+ss_hot_fast_passives crossing the input switch reads 157.5 Ohm against its 150 Ohm budget.
+`doc/design_review.rst` records these runs, the crossings of the ranges and the input
+common-mode range.
 
-The loop figures on the schematic (`make margins` on commit 5e7114c) sit beside the extracted ones
-below. Extraction costs about 1 dB of differential gain margin.
+The loop figures on the schematic (`make margins` on commit b79dda1) sit beside the extracted ones.
 
 | figure | schematic, every corner | extracted, every corner |
 |---|---|---|
-| phase margin, differential (deg) | 68.0 to 77.8 | 68.3 to 78.7 |
-| gain margin, differential (dB) | 11.0 to 12.0 | 10.10 to 11.34 |
-| phase margin, lower CMFB loop (deg) | 69.5 to 74.2 | 70.1 to 74.2 |
-| gain margin, lower CMFB loop (dB) | 31.6 or more | 34.2 or more |
-
-The sine bench at ss_cold stops at the lead-in check, because ctl2 moves 0.102 mV a period
-against the 0.1 that the check allows. The class-A output stage pulls the output common mode at
-each hold start by an amount that follows the sample, and the check, which compares ctl2 one
-ripple period apart, reads that pattern as drift. It is open in `signoff/pending`, with what was
-tried in `doc/design_notes.rst`. At the end of the lead-in the output common mode lies between
--9.5 and 9.3 mV from vcm over the 100 seeded ripple and offset runs, against the 10 mV that the
-check allows.
-
-In the whole run above, with the class-A second stage, the real-number model settles before the
-transistors at every corner and misses the 15% of its row at ss_hot, ff_cold and ff_hot. With the
-push-pull second stage the model now follows the tail of the closed loop's step and slews at the
-OTA's slew rate from a deck of its own. The model bench alone at the five corners on commit e765ecb
-(extracted OTA core) agrees within 3.4 to 7.3%, so that row is no longer in `signoff/pending`. The
-whole run was not repeated, and the design notes give each attempt (Model against the transistors).
+| phase margin, differential (deg) | 66.9 to 76.7 | 67.3 to 77.5 |
+| gain margin, differential (dB) | 11.1 to 12.3 | 10.41 to 11.75 |
+| phase margin, lower CMFB loop (deg) | 71.2 to 75.7 | 71.3 to 75.6 |
+| gain margin, lower CMFB loop (dB) | 34.1 or more | 37.0 or more |
 
 The OTA core's own configuration passes DRC in KLayout and Magic, LVS and extraction. Its DC gain,
-with the extracted core alone and its bias and CMFB networks as schematic, reads 83.3 dB at tt and
-75.3 to 83.9 dB over the corners against at least 66 (`signoff run signoff/ota_core.toml` on
-commit 42be4d8, SIGNOFF PASS). The core measures 160 by 130 um. Each row with a supply source has
+with the extracted core alone and its bias and CMFB networks as schematic, reads 82.4 dB at tt and
+74.8 to 83.3 dB over the corners against at least 66 (`signoff run signoff/ota_core.toml` on
+commit 73d203b with the docs of the next commits, SIGNOFF PASS). The core measures 160 by 130 um. Each row with a supply source has
 a met3 rail labelled vss or vdd, so connect the supplies to every rail. The design notes give each
 rail's hand estimate of its drop, at most 0.56 mV (Layout of the OTA core, Supply return of the
 second stage).
 
 ![OTA core layout](doc/ota_core_layout.png)
 
-The whole `signoff run signoff/lapwing.toml` on commit c07ebfa took 20.5 minutes of wall time on 8
-cores. The 100 seeded ripple and offset runs take 62% of its simulation time and the model bench 11%.
-`.ci/run` on a clean clone of commit 2edb9b3, with an empty HOME, took 19 minutes in all.
+The whole `signoff run signoff/lapwing.toml` on commit b79dda1 took 32 minutes of wall time on 8
+cores while the records ran beside it, so it is not a measure of CI's time. `.ci/run` prints its
+own time at its end.
 
 ## Running it
 
@@ -198,6 +201,7 @@ write under `build/records`, two simulations at once unless you set `JOBS`.
 | `make crossings` | each block's bench at the three crossings of the ranges |
 | `make long-hold` | one sample held for 64 periods at ff_hot |
 | `make settle-ramp` | settling with the input ramping at the sampling edge |
+| `make input-cm` | the sine bench at both ends of the input common-mode range, 0.8 and 0.95 V, at every corner |
 
 ## Sign-off
 

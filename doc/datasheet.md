@@ -60,8 +60,9 @@ selects the production test modes from two tester pins.
 | reference current | 10 uA |
 | load | the next stage's bootstrapped switch and 0.5 pF per side, reset to vcm during phi1 |
 
-The rows below hold with the inputs at a 0.9 V common mode. The benches do not sweep the input
-common mode, so keep it at vcm within a few tens of mV.
+The rows below are measured with the inputs at a 0.9 V common mode, and the sine bench also passes
+with it at 0.8 and 0.95 V at every corner (Common mode, under Performance). Keep the inputs' common
+mode within 0.8 to 0.95 V.
 
 ## Timing
 
@@ -109,54 +110,83 @@ low for at least one phi2 rising edge.
 
 ## Performance
 
-Every figure below comes from one run of `signoff run signoff/lapwing.toml` on commit c07ebfa
-(verdict SIGNOFF OPEN), read from its `spec/values.csv` and bench logs. Transistor figures are
-simulated with the OTA core's extracted layout (capacitance only) inside the whole circuit, and the
-other cells as schematic with junction areas and estimated wire loads. The corners are tt (1.80 V,
-27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot
-(1.98 V, 125 C), with high resistors and capacitors at the slow corners and low ones at the fast
-corners. Every transient bench carries 20 mVpp of 1 MHz ripple on vdd through 1 Ohm.
+Every figure below comes from one run of `signoff run signoff/lapwing.toml` on commit b79dda1,
+read from its `spec/values.csv` and bench logs, except the model's two rows, which come from the
+model bench at every corner on commit fa0d663 (`signoff sim signoff/lapwing.toml model`).
+Transistor figures are simulated with the OTA core's extracted layout (capacitance only) inside the
+whole circuit, and the other cells as schematic with junction areas and estimated wire loads. The
+corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V,
+-40 C) and ff_hot (1.98 V, 125 C), with high resistors and capacitors at the slow corners and low
+ones at the fast corners. Every transient bench carries 20 mVpp of 1 MHz ripple on vdd through
+1 Ohm.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| held error of a 1 Vpp sine (mV) | at most 3 | 0.238 | stopped | 0.499 | 0.113 | 0.379 | transistors, extracted core |
-| settling of a 1 V step to 0.05% (ns) | at most 40 | 17.36 | 18.82 | 31.34 | 14.06 | 17.51 | transistors, extracted core |
-| OTA DC gain (dB) | at least 66 | 84.09 | 80.01 | 77.59 | 84.98 | 75.22 | extracted core |
-| hold-loop phase margin, differential (deg) | at least 55 | 77.66 | 78.70 | 76.91 | 76.93 | 68.27 | extracted core |
-| hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 71.74 | 70.08 | 71.92 | 71.52 | 74.21 | extracted core |
-| THD, 64-sample coherent record (dBc) | at most -64 | -106.8 | stopped | -93.3 | -110.4 | -97.1 | transistors, extracted core |
-| held ripple, worst of 10 seeds (mVpp) | at most 0.2 | 0.0102 | 0.0368 | 0.0116 | 0.0129 | 0.0058 | transistors, extracted core, mismatch |
-| input-referred noise at 125 C (uVrms) | at most 200 | 167.8 | 160.0 | 160.0 | 174.8 | 174.8 | .noise estimate plus kT/C, extracted core |
-| power at 10 MS/s (mW) | at most 4 at tt | 3.566 | | 2.989 | 4.261 | 4.220 | transistors, extracted core |
-| THD, stretch (dBc) | at most -70 | -106.8 | stopped | -93.3 | -110.4 | -97.1 | transistors, extracted core |
-| zero-input offset, worst of 10 seeds (mV) | stretch, within 5 | 4.214 | 4.152 | 4.257 | 4.084 | 4.133 | transistors, extracted core, mismatch |
-| start-up from vdd at 1.62 V (us) | at most 5 | 0.497 | 0.698 | 0.498 | 0.579 | 0.579 | transistors, extracted core |
-| sizing prediction error of the OTA step (%) | at most 20 | 6.27 | | | | | transistors, extracted core |
-| model against transistors, 0.05% settling (%) | at most 15 | 10.37 | 11.43 | 33.00 | 21.77 | 15.12 | model and transistors |
-| model SNDR, 4096 samples (dB) | at least 61.44 | 70.79 | 72.29 | 70.20 | 71.04 | 69.10 | model |
+| held error of a 1 Vpp sine (mV) | at most 3 | 0.240 | 0.216 | 0.497 | 0.116 | 0.380 | transistors, extracted core |
+| settling of a 1 V step to 0.05% (ns) | at most 40 | 16.89 | 17.80 | 30.09 | 13.67 | 17.44 | transistors, extracted core |
+| OTA DC gain (dB) | at least 66 | 83.26 | 79.11 | 77.04 | 84.20 | 75.02 | extracted core |
+| hold-loop phase margin, differential (deg) | at least 55 | 75.70 | 77.54 | 75.45 | 74.90 | 67.27 | extracted core |
+| hold-loop phase margin, lower CMFB loop (deg) | at least 55 | 74.94 | 75.45 | 75.56 | 72.38 | 71.27 | extracted core |
+| THD, 64-sample coherent record (dBc) | at most -64 | -106.1 | -102.8 | -96.2 | -99.6 | -98.8 | transistors, extracted core |
+| held ripple, worst of 10 seeds (mVpp) | at most 0.2 | 0.0132 | 0.0294 | 0.0098 | 0.0085 | 0.0170 | transistors, extracted core, mismatch |
+| input-referred noise at 125 C (uVrms) | at most 200 | 164.1 | 156.3 | 156.3 | 172.5 | 172.5 | .noise estimate plus kT/C, extracted core |
+| power at 10 MS/s (mW) | at most 4 at tt | 3.568 | 2.992 | 2.991 | 4.261 | 4.221 | transistors, extracted core |
+| THD, stretch (dBc) | at most -70 | -106.1 | -102.8 | -96.2 | -99.6 | -98.8 | transistors, extracted core |
+| zero-input offset, worst of 10 seeds (mV) | stretch, within 5 | 4.299 | 4.286 | 4.345 | 4.195 | 4.222 | transistors, extracted core, mismatch |
+| start-up from vdd at 1.62 V (us) | at most 5 | 0.897 | 0.497 | 0.898 | 0.979 | 1.079 | transistors, extracted core |
+| sizing prediction error of the OTA step (%) | at most 20 | 7.94 | | | | | transistors, extracted core |
+| model against transistors, 0.05% settling (%) | at most 15 | 2.92 | 5.65 | 24.82 | 14.29 | 15.81 | model and transistors |
+| model SNDR, 4096 samples (dB) | at least 61.44 | 70.86 | 72.37 | 70.27 | 71.12 | 69.11 | model |
 | controller bench failures | 0 | 0 | | | | | Icarus, no corners |
 | unknown outputs after reset | 0 | 0 | | | | | Icarus, no corners |
 | worst setup slack (ns) | at least 0 | 77.63 | | | | | OpenROAD, its own corners |
 | worst hold slack (ns) | at least 0 | 0.156 | | | | | OpenROAD, its own corners |
 | violations after routing | 0 | 0 | | | | | OpenROAD |
 | input switch on-resistance (Ohm) | at most 150 | 85.8 | 94.4 | 145.1 | 43.4 | 101.3 | schematic |
-| gain margin, differential (dB) | goal, at least 10 | 10.12 | 10.10 | 10.26 | 10.12 | 11.34 | extracted core |
-| gain margin, lower CMFB loop (dB) | goal, at least 10 | 34.84 | 34.53 | 35.41 | 34.17 | 36.72 | extracted core |
+| gain margin, differential (dB) | goal, at least 10 | 10.70 | 10.41 | 10.63 | 10.86 | 11.75 | extracted core |
+| gain margin, lower CMFB loop (dB) | goal, at least 10 | 38.56 | 38.94 | 40.00 | 36.98 | 39.47 | extracted core |
+| settling of the 1 V step (ns) | goal, at most 25 | 16.89 | 17.80 | 30.09 | 13.67 | 17.44 | transistors, extracted core |
+| saturation margin over own VDSAT (mV) | goal, at least 50 | 69.7 | 44.2 | 50.3 | 72.7 | 20.8 | extracted core |
 
 Power is a row at tt only. The other corners' power is printed for information, and at the fast
 corners it exceeds 4 mW. The noise row is taken at 125 C at every corner, so the two slow and the
 two fast corners read the same.
 
-Three rows are open:
-- At ss_cold the sine bench stops at its lead-in check, because the output CMFB's control node
-  moves 0.102 mV a period against the 0.1 mV that the check allows. The class-A output stage pulls
-  the output common mode at each hold start by an amount that follows the sample, and the check
-  reads that pattern as drift. The held error and THD are therefore not measured at ss_cold.
-- The model's settling time is more than 15% from the transistors' at ss_hot, ff_cold and ff_hot
-  (see Real-number model).
+### Common mode
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| output common mode's kick at the hold start (mV) | 30.2 | 14.6 | 17.5 | 31.7 | 82.8 |
+| common mode 20 ns into a stretched hold, from its level 1 us later (mV) | 11.0 | 7.2 | 13.0 | 11.3 | 11.1 |
+| output common-mode loop, unity crossing (MHz) | 8.98 | 9.51 | 6.78 | 11.50 | 7.93 |
+| output common-mode loop, DC gain (dB) | 24.5 | 24.3 | 21.9 | 25.5 | 24.3 |
+| first-stage common-mode loop, unity crossing (MHz) | 12.3 | 13.1 | 9.9 | 14.5 | 9.4 |
+| differential loop, unity crossing (MHz) | 60.5 | 59.2 | 43.0 | 83.9 | 58.5 |
+
+The output common mode is held within 10 mV of vcm, the window of every transient bench's lead-in.
+Over the 100 seeded ripple and offset runs it ends the lead-in between -8.5 and 8.2 mV from vcm. It
+moves further within a hold: the figures above are printed, not gated, and the 20 ns figure is
+mostly the held value's own common-mode shift, which the CMFB does not refresh away in a stretched
+hold.
+
+The rows hold with the inputs' common mode from 0.8 to 0.95 V. The sine bench was run at both ends
+at every corner (`make input-cm`): at 0.8 V the held error is 0.22 to 0.58 mV and THD -102.1 to
+-89.5 dBc, and at 0.95 V 0.11 to 0.50 mV and -106.1 to -91.8 dBc. At 1.0 V it stops at ss_cold and
+ff_cold, where the output common-mode loop has not settled by the end of the lead-in.
+
+### Open items
+
+- At ss_hot the step settles in 30.1 ns against the project's goal of 25 ns. The first-stage CMFB's
+  refresh capacitors join the Ahuja node through its sharing switches in hold and leave a slow
+  tail, which wider switches or smaller capacitors removed only at a cost to the output common
+  mode's accuracy or to the CMFB's convergence.
+- The model's settling time is more than 15% from the transistors' at ss_hot and ff_hot (see
+  Real-number model).
+- The smallest saturation margin over a device's own VDSAT is 44.2 mV at ss_cold (PMOS loads) and
+  20.8 mV at ff_hot (PMOS cascodes), against the project's goal of 50 mV.
 - Outside these rows, the switch cells put up to 52 mV more than vdd across a device at ff_cold,
-  and 95 mV inside the whole circuit, from the overshoot of their own inverters on fast clock edges.
-  The boosted devices see at most 29 mV over vdd.
+  and 95 mV inside the whole circuit on the class-A design (not run again), from the overshoot of
+  their own inverters on fast clock edges. The boosted devices see at most 29 mV over vdd.
 
 The seeded runs outside CI are recorded in the design review. In ten seeds of the sine bench at tt
 and at ss_hot the seed with the largest offset (4.2 mV) misses the held-error limit, because its
@@ -164,7 +194,9 @@ offset adds to the held value. Use the zero-input mode to measure and subtract t
 
 ## Plots
 
-The plots are drawn by `make plots` (`python3 -m lapwing.plots`) from the whole run named above.
+The plots are drawn by `make plots` (`python3 -m lapwing.plots`) from the whole run named under
+Performance, with the model's step and sine from the model bench run named there, whose folders
+were put in place of the whole run's model folders before the plots were drawn.
 
 ![Settling of the 1 V step at the slowest corner, transistors and model](settling.png)
 
@@ -204,58 +236,44 @@ and the feedback factor, the hold-start delay, and the OTA's slew rate in its ho
 summing nodes forced 0.6 V apart (`benches/model_slew.sp`, read over 0.1 to 0.4 V of the
 differential output). The closed loop's unit step is computed from a rational fit of the whole AC
 sweep, and alpha, zeta and wn are fitted to that step with each point's error taken relative to the
-error's envelope, so that the fit follows the tail that sets the 0.05% settling time. It writes the
+error's envelope, so that the fit follows the tail that sets the 0.05% settling time. Where three
+poles cannot follow that step (the fit leaves more than 0.3 envelopes of rms error, settles more
+than 5% away from the step, or the step does not settle), the bench fits the closed-loop response
+up to its -3 dB frequency instead, says so in its log and prints fit_from_step as 0. It writes the
 parameters, runs the model on a 1 V step and on a 4096-sample coherent sine (449 cycles, 1.096 MHz),
 and simulates the whole circuit's step on transistors with the extracted core for the comparison.
 It also fits the hold circuit's own closed-loop poles (`benches/hold_poles.sp`) and prints the
-fitted loop's slowest pole beside the circuit's slowest differential and common-mode poles. The
-whole run named under Performance predates these figures and the fit and slew rate above, so the
-table below does not hold them.
+fitted loop's slowest pole beside the circuit's slowest differential and common-mode poles.
 
-The parameters below come from the model bench at each corner in the whole run named under
-Performance, read from its command logs. The closed loop and the OTA's gain are simulated with the
-extracted OTA core, and the other blocks as schematic.
+The parameters below come from the model bench at each corner on commit fa0d663, read from its
+command logs. The closed loop and the OTA's gain are simulated with the extracted OTA core, and the
+other blocks as schematic.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| OTA DC gain (dB) | 84.09 | 80.01 | 77.59 | 84.98 | 75.22 |
-| alpha | 2.330 | 2.517 | 2.184 | 2.205 | 0.502 |
-| zeta | 1.380 | 1.457 | 1.321 | 1.329 | 0.515 |
-| omega_n / 2 pi (MHz) | 197.6 | 200.6 | 138.4 | 267.1 | 179.4 |
-| rms error of the closed-loop fit | 0.64% | 0.65% | 0.86% | 0.72% | 0.90% |
+| OTA DC gain (dB) | 83.26 | 79.11 | 77.04 | 84.20 | 75.02 |
+| fit | step | band | band | band | band |
+| alpha | 148.4 | 2.298 | 1.948 | 1.847 | 0.578 |
+| zeta | 1.008 | 1.366 | 1.231 | 1.194 | 0.560 |
+| omega_n / 2 pi (MHz) | 114.6 | 189.0 | 130.5 | 250.7 | 167.3 |
+| OTA slew rate in its hold network (V/us) | 86.6 | 70.7 | 62.9 | 110.2 | 98.6 |
 | input switch, largest ron over 0.65 to 1.15 V (Ohm) | 85.8 | 94.5 | 145.3 | 43.4 | 101.5 |
 | hold-start delay (ns) | 0.53 | 0.80 | 0.73 | 0.40 | 0.43 |
-| feedback factor beta | 0.782 | 0.762 | 0.805 | 0.728 | 0.796 |
+| feedback factor beta | 0.795 | 0.777 | 0.818 | 0.743 | 0.798 |
 | Cs (pF) | 0.999 | 1.123 | 1.123 | 0.882 | 0.882 |
-| sampled kT/C noise, differential (uVrms) | 103.0 | 86.7 | 110.3 | 100.2 | 125.2 |
-| model's 0.05% settling (ns) | 15.56 | 16.67 | 21.00 | 11.00 | 14.87 |
-| transistors' 0.05% settling (ns) | 17.36 | 18.82 | 31.34 | 14.06 | 17.51 |
-| model against transistors (limit 15%) | 10.4% | 11.4% | 33.0% | 21.8% | 15.1% |
-| model SNDR, 4096 samples (dB, limit 61.44) | 70.79 | 72.29 | 70.20 | 71.04 | 69.10 |
+| sampled kT/C noise, differential (uVrms) | 102.2 | 85.9 | 109.4 | 99.2 | 125.0 |
+| fitted loop's slowest pole (MHz) | 100.8 | 82.3 | 67.0 | 135.7 | 167.3 |
+| hold circuit's slowest differential pole (MHz) | 70.1 | 34.4 | 43.3 | 113.3 | 93.4 |
+| model's 0.05% settling (ns) | 16.40 | 18.80 | 22.62 | 11.71 | 14.68 |
+| transistors' 0.05% settling (ns) | 16.89 | 17.80 | 30.09 | 13.67 | 17.44 |
+| model against transistors (limit 15%) | 2.9% | 5.6% | 24.8% | 14.3% | 15.8% |
+| model SNDR, 4096 samples (dB, limit 61.44) | 70.86 | 72.37 | 70.27 | 71.12 | 69.11 |
 
 The model's SNDR is set by the sampled kT/C noise, and its distortion lies below the noise floor.
-
-In that whole run, with the class-A second stage, the model settles before the transistors at
-every corner and misses the 15% agreement at ss_hot, ff_cold and ff_hot.
-
-With the push-pull second stage, the fit to the step's tail and the slew rate, the model bench run
-alone at the five corners (`signoff sim signoff/lapwing.toml model` on commit e765ecb, extracted OTA
-core) reads as follows. The whole run was not repeated.
-
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| OTA slew rate in its hold network (V/us) | 88.9 | 70.7 | 64.8 | 112.5 | 101.0 |
-| fitted loop's slowest pole (MHz) | 80.8 | 101.1 | 74.4 | 107.6 | 129.7 |
-| hold circuit's slowest pole (MHz) | 81.7 | 69.5 | 62.1 | 105.4 | 129.4 |
-| model's 0.05% settling (ns) | 17.58 | 17.74 | 21.74 | 13.31 | 13.90 |
-| transistors' 0.05% settling (ns) | 18.19 | 18.79 | 20.87 | 13.96 | 14.99 |
-| model against transistors (limit 15%) | 3.4% | 5.6% | 4.2% | 4.6% | 7.3% |
-
-At ss_cold and ss_hot the hold circuit's slowest pole is a pair of damping 0.97, which a third-order
-loop cannot give with its small share of the step, so the fit's slowest pole lies higher there and
-its settling follows the closed loop's own step within 2%. The design notes give the trace and each
-attempt (Model against the transistors). Use the model for long records such as the 4096-sample
-SNDR, and take the settling time from the transistor figures.
+At ss_hot and ff_hot the transistor step carries the first-stage CMFB's slow tail (Open items),
+which a three-pole loop cannot follow, and the model settles 24.8% and 15.8% first. The design
+notes give the trace and each attempt (Model against the transistors). Use the model for long
+records such as the 4096-sample SNDR, and take the settling time from the transistor figures.
 
 ## Controller implementation
 
@@ -292,7 +310,13 @@ gate-level simulation of the routed netlist was run.
 
 - The model bench was run without mismatch. The crossing corners of the ranges were not run on the
   model, the controller or the flow.
-- The input common mode was not swept. Every row was measured with the inputs at 0.9 V.
+- The input common mode was run at 0.8 and 0.95 V on the sine bench alone, without mismatch. Every
+  row was measured with the inputs at 0.9 V.
+- The stress of the boosted devices inside the whole circuit (`make stress-circuit`) was not run
+  again on the push-pull design.
+- The model's two rows come from the model bench run alone at the five corners, after the whole
+  run named under Performance, in which the bench stopped at four corners before its fit had a
+  fallback.
 - The controller was not co-simulated with the transistors. The transistor benches take its levels
   from `benches/controller_levels.spice`, which its bench writes, and the long-hold run at ff_hot
   (`make long-hold`) uses the same file.
