@@ -142,7 +142,7 @@ The loop figures on the schematic (`make margins` on commit b79dda1) sit beside 
 The OTA core's own configuration passes DRC in KLayout and Magic, LVS and extraction. Its DC gain,
 with the extracted core alone and its bias and CMFB networks as schematic, reads 82.4 dB at tt and
 74.8 to 83.3 dB over the corners against at least 66 (`signoff run signoff/ota_core.toml` on
-commit 73d203b with the docs of the next commits, SIGNOFF PASS). The core measures 160 by 130 um. Each row with a supply source has
+commit 35f5567, SIGNOFF PASS). The core measures 160 by 130 um. Each row with a supply source has
 a met3 rail labelled vss or vdd, so connect the supplies to every rail. The design notes give each
 rail's hand estimate of its drop, at most 0.56 mV (Layout of the OTA core, Supply return of the
 second stage).
