@@ -7,9 +7,9 @@ btemp bench_temp 0 v = temper
 * Each capacitive loop gets a noiseless resistive divider in parallel, so that the operating point
 * has the transient's levels and the loops stay closed at DC. At the summing nodes the divider has
 * the ratio of Cs to Cp, so the hold network's response is unchanged at every frequency. The
-* dividers are stiff enough that switch leakage at 125 C moves a node by well under 1 mV. The
-* first-stage control divider loads each first-stage output with 10 MOhm, which lowers the DC gain
-* read by ota_ac by about 2 dB, so that figure is conservative.
+* dividers are stiff enough that switch leakage at 125 C moves a node by well under 1 mV. Each
+* CMFB control node is held instead from a buffered copy of its Castello network's level, which
+* loads no output or first-stage output.
 * The dividers are open (1e15 Ohm) during the lead-in and take their values after it, with each
 * hold source set so that every divider gives the transient's level.
 rdc_topp xdut.botp xdut.topp 1e15 noisy=0
