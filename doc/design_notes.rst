@@ -497,6 +497,13 @@ CI time
    and offset runs still take 72% of its simulation time, and ``.ci/run`` prints each bench's runs
    and time at its end.
 
+   With the push-pull design, the model's slew deck and fallback fit, and a fifth planted fault,
+   ``.ci/run`` on a clean clone of commit c665703 with an empty HOME took 31 min 37 s, over the
+   30 minutes aimed at. The whole circuit's benches took 21 min of it (153 core-minutes: the seeded
+   ripple and offset runs 56%, the model bench 16%, whose five runs of about 4.8 minutes each are
+   the longest single jobs), the faults 7.8 min and the core's configuration under a minute. It is
+   listed in ``signoff/pending``.
+
 Time step
    The first settle run had a 10 ps print step, which ngspice also takes as its largest time step,
    and it needed 30 s for each 100 ns period. A step of 0.2 to 1 ns, with the source edges as

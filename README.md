@@ -150,8 +150,8 @@ second stage).
 ![OTA core layout](doc/ota_core_layout.png)
 
 The whole `signoff run signoff/lapwing.toml` on commit b79dda1 took 32 minutes of wall time on 8
-cores while the records ran beside it, so it is not a measure of CI's time. `.ci/run` prints its
-own time at its end.
+cores while the records ran beside it. `.ci/run` on a clean clone of commit c665703, with an empty
+HOME, took 31 min 37 s in all, over the 30 minutes aimed at, which `signoff/pending` lists.
 
 ## Running it
 
