@@ -58,7 +58,7 @@ Output short released with the top plates
    short's gate is still boosted. Moving the short's gate to the top-plate booster, which falls at
    47 ns, removed that stress, but it left the outputs free for 3 ns while the first stage stays
    shorted, and the second stage's mismatch then drove them apart. Over 10 seeds of the settle
-   bench at tt, the largest |outp - outn| before the hold rose from 0.6 to 4.6 mV to 2.4 to
+   bench at tt, the largest \|outp - outn\| before the hold rose from 0.6 to 4.6 mV to 2.4 to
    26.5 mV (schematic, on the design of commit 4795460 with and without the move). The short
    therefore stays on its own booster. With the slower clock edges below, its largest VGS at
    ff_cold is 1.971 V, 14 mV under the supply at that instant.
@@ -585,7 +585,7 @@ Switch resistance from an open switch
 Model against the transistors
    The model_agreement row compares the 0.05% settling time of the model's 1 V step with the
    transistor step of the settle bench (extracted core) at the same corner. With the class-A second
-   stage the model settled first at every corner. The figures are |model - transistors| /
+   stage the model settled first at every corner. The figures are \|model - transistors\| /
    transistors.
 
    .. list-table::
@@ -807,7 +807,7 @@ Poles of the hold circuit
    RC ladder it gives the exact poles. The pole benches therefore fit the poles to closed-loop AC
    responses from 1 kHz to 10 GHz, the sensitivities at the outputs, at both sinks' gates and at
    ctl1 with every probe at 0, by vector fitting at the lowest order that leaves a relative rms
-   error of 1e-5. A pole's weight is |r/p| over the response's largest magnitude, its share of a
+   error of 1e-5. A pole's weight is \|r/p\| over the response's largest magnitude, its share of a
    step of the response, and a pole of weight under 1e-4 is not taken as the slowest. Poles past
    10 GHz only shape the response above the data and are not judged.
 
