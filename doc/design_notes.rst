@@ -498,11 +498,11 @@ CI time
    and time at its end.
 
    With the push-pull design, the model's slew deck and fallback fit, and a fifth planted fault,
-   ``.ci/run`` on a clean clone of commit c665703 with an empty HOME took 31 min 37 s, over the
-   30 minutes aimed at. The whole circuit's benches took 21 min of it (153 core-minutes: the seeded
-   ripple and offset runs 56%, the model bench 16%, whose five runs of about 4.8 minutes each are
-   the longest single jobs), the faults 7.8 min and the core's configuration under a minute. It is
-   listed in ``signoff/pending``.
+   ``.ci/run`` on a clean clone of commit e1d722a with an empty HOME took 27 min 19 s: 17.7 min on
+   the whole circuit's benches (the seeded ripple and offset runs take about half the simulation
+   time and the model bench a sixth, whose five runs of about 4.8 minutes each are the longest
+   single jobs), about 8 min on the faults and under a minute on the core's configuration. A run
+   on commit c665703 took 31 min 37 s while other simulations shared the cores.
 
 Time step
    The first settle run had a 10 ps print step, which ngspice also takes as its largest time step,

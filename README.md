@@ -150,8 +150,9 @@ second stage).
 ![OTA core layout](doc/ota_core_layout.png)
 
 The whole `signoff run signoff/lapwing.toml` on commit b79dda1 took 32 minutes of wall time on 8
-cores while the records ran beside it. `.ci/run` on a clean clone of commit c665703, with an empty
-HOME, took 31 min 37 s in all, over the 30 minutes aimed at, which `signoff/pending` lists.
+cores while the records ran beside it. `.ci/run` on a clean clone of commit e1d722a, with an empty
+HOME, took 27 min 19 s in all. A run on commit c665703 took 31 min 37 s while other simulations
+shared the cores.
 
 ## Running it
 
