@@ -258,7 +258,7 @@ Review of the drawn core, the model and the controller
 
 The drawn core, the model, the controller and the datasheet were read again, and the settle bench
 at ss_hot was run at three solver settings with its waveforms plotted. DR-30 to DR-38 are its
-findings. DR-39 to DR-43 come from a further reading of the plan and the work that followed.
+findings. DR-39 to DR-44 come from a further reading of the plan and the work that followed.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +365,11 @@ findings. DR-39 to DR-43 come from a further reading of the plan and the work th
        goal and the measured bias.
      - Targets from 25 ns with the sizing row's 20%, and 0.67 mA beside the OTA.
      - The sizing code's tests and the sizing row.
+   * - DR-44
+     - low
+     - The start-up row named no supply ramp, and its figures hold for the bench's 1 us ramp alone.
+     - The row names the ramp, and the datasheet states its conditions.
+     - The README and the datasheet.
 
 Recorded runs
 -------------

@@ -98,7 +98,7 @@ term, at 125 C at each corner, so the two ss corners and the two ff corners read
 | input-referred noise at 125 C (uVrms) | at most 200 | 164.1 | 156.3 to 172.5 | | met |
 | power at 10 MS/s (mW) | at most 4 at tt | 3.57 | | | met |
 | zero-input offset, magnitude (mV) | stretch, within 5 | | | 0.001 to 4.34 | met |
-| start-up from vdd at 1.62 V (us) | at most 5 | 0.90 | 0.50 to 1.08 | | met |
+| start-up from vdd at 1.62 V on a 1 us supply ramp (us) | at most 5 | 0.90 | 0.50 to 1.08 | | met |
 | sizing prediction error of the OTA step (%) | at most 20 | 7.9 | | | met |
 | model against transistors, 0.05% settling (%) | at most 15 | 2.9 | 2.9 to 24.8 | | open at ss_hot, ff_hot |
 | model SNDR, 4096 samples (dB) | at least 61.44 | 70.9 | 69.1 to 72.4 | | met |

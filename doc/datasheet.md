@@ -133,7 +133,7 @@ ones at the fast corners. Every transient bench carries 20 mVpp of 1 MHz ripple 
 | power at 10 MS/s (mW) | at most 4 at tt | 3.568 | 2.992 | 2.991 | 4.261 | 4.221 | transistors, extracted core |
 | THD, stretch (dBc) | at most -70 | -106.1 | -102.8 | -96.2 | -99.6 | -98.8 | transistors, extracted core |
 | zero-input offset, worst of 10 seeds (mV) | stretch, within 5 | 4.299 | 4.286 | 4.345 | 4.195 | 4.222 | transistors, extracted core, mismatch |
-| start-up from vdd at 1.62 V (us) | at most 5 | 0.897 | 0.497 | 0.898 | 0.979 | 1.079 | transistors, extracted core |
+| start-up from vdd at 1.62 V on a 1 us supply ramp (us) | at most 5 | 0.897 | 0.497 | 0.898 | 0.979 | 1.079 | transistors, extracted core |
 | sizing prediction error of the OTA step (%) | at most 20 | 7.94 | | | | | transistors, extracted core |
 | model against transistors, 0.05% settling (%) | at most 15 | 2.92 | 5.65 | 24.82 | 14.29 | 15.81 | model and transistors |
 | model SNDR, 4096 samples (dB) | at least 61.44 | 70.86 | 72.37 | 70.27 | 71.12 | 69.11 | model |
@@ -150,7 +150,8 @@ ones at the fast corners. Every transient bench carries 20 mVpp of 1 MHz ripple 
 
 Power is a row at tt only. The other corners' power is printed for information, and at the fast
 corners it exceeds 4 mW. The noise row is taken at 125 C at every corner, so the two slow and the
-two fast corners read the same.
+two fast corners read the same. The start-up row is measured on a 1 us supply ramp with vcm and
+iref present from the start, and its figures hold for that ramp alone.
 
 ### Common mode
 
